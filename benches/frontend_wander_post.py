@@ -1,0 +1,48 @@
+"""Baseline wander and high-pass corner from the frontend_wander deck."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model.frontend_wave import PERIOD_BITS, check_pattern, midband_gain, wander_mv  # noqa: E402
+from model.measure import MeasureError, highpass_corner_hz, read_wrdata, vector  # noqa: E402
+
+T_START = 0.5e-9
+BITS = 3 * PERIOD_BITS
+
+
+def figures(folder):
+    ac_path = folder / "frontend_wander_ac.txt"
+    tran_path = folder / "frontend_wander_tran.txt"
+    ac = read_wrdata(ac_path)
+    freq = vector(ac, "frequency", ac_path).real
+    h_pad = (vector(ac, "v(inp)", ac_path) - vector(ac, "v(inn)", ac_path)) / vector(ac, "v(pad)", ac_path)
+    h_tap = (vector(ac, "v(inp)", ac_path) - vector(ac, "v(inn)", ac_path)) / vector(ac, "v(xdut.tap)", ac_path)
+
+    tran = read_wrdata(tran_path)
+    t = vector(tran, "time", tran_path)
+    check_pattern(t, vector(tran, "v(pad)", tran_path), T_START, BITS)
+    v_diff = vector(tran, "v(inp)", tran_path) - vector(tran, "v(inn)", tran_path)
+    v_tap = vector(tran, "v(xdut.tap)", tran_path)
+    return {
+        "wander_mv": wander_mv(t, v_diff, v_tap, midband_gain(freq, h_tap), T_START, BITS),
+        "hp_corner_hz": highpass_corner_hz(freq, h_pad),
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("frontend_wander_post: SIGNOFF_DIR is not set")
+    try:
+        results = figures(Path(folder))
+    except MeasureError as err:
+        sys.exit(f"frontend_wander_post: {err}")
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

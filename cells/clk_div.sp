@@ -1,0 +1,81 @@
+* clk_div: divide ck_l by 2 (ck4g) and by 4 (ck2g), synchronous
+
+* master-slave flip-flop, q follows x on the rising edge of the clock
+.subckt clk_div_msff x ckb ckd q vdd vss
+* master, transparent while the clock is low
+Nmtn x ckb m1 vss nmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+Nmtp x ckd m1 vdd pmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+Nm2n m2 m1 vss vss nmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+Nm2p m2 m1 vdd vdd pmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+* keeper, on while the clock is high; 1 fin, weakest device
+Nmkp1 mk1 m2 vdd vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
+Nmkp2 m1 ckb mk1 vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
+Nmkn1 mk2 m2 vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
+Nmkn2 m1 ckd mk2 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
+
+* slave, transparent while the clock is high
+Nstn m2 ckd s1 vss nmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+Nstp m2 ckb s1 vdd pmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+Nqn q s1 vss vss nmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+Nqp q s1 vdd vdd pmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+* keeper, on while the clock is low
+Nskp1 sk1 q vdd vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
+Nskp2 s1 ckd sk1 vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
+Nskn1 sk2 q vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
+Nskn2 s1 ckb sk2 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
+
+Cw1 m1 vss {0.15f*wire*cscale}
+Cw2 m2 vss {0.15f*wire*cscale}
+Cw3 mk1 vss {0.15f*wire*cscale}
+Cw4 mk2 vss {0.15f*wire*cscale}
+Cw5 s1 vss {0.15f*wire*cscale}
+Cw6 q vss {0.15f*wire*cscale}
+Cw7 sk1 vss {0.15f*wire*cscale}
+Cw8 sk2 vss {0.15f*wire*cscale}
+.ends clk_div_msff
+
+.subckt clk_div ck_l ck4g ck2g vdd vss
+
+* local clock
+* 2 fins: drives the pass and keeper gates of two flip-flops
+Nckbn ckb ck_l vss vss nmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+Nckbp ckb ck_l vdd vdd pmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+Nckdn ckd ckb vss vss nmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+Nckdp ckd ckb vdd vdd pmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+
+* divide by 2: toggles on every edge
+Xffa qab ckb ckd qa vdd vss clk_div_msff
+Nqabn qab qa vss vss nmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+Nqabp qab qa vdd vdd pmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+
+* divide by 4: toggles when qa is high, xb = qa ^ qb = !(qa & qb | qab & qbb)
+Nxn1 xb qa xba vss nmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+Nxn2 xba qb vss vss nmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+Nxn3 xb qab xbb vss nmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+Nxn4 xbb qbb vss vss nmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+Nxp1 xbc qa vdd vdd pmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+Nxp2 xbc qb vdd vdd pmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+Nxp3 xb qab xbc vdd pmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+Nxp4 xb qbb xbc vdd pmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+Xffb xb ckb ckd qb vdd vss clk_div_msff
+Nqbbn qbb qb vss vss nmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+Nqbbp qbb qb vdd vdd pmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+
+* outputs, equal paths so that ck4g and ck2g switch together
+* 4 fins: two deserialiser enable gates, the logic's clock pin and 1 fF of wire
+Nc4n ck4g qab vss vss nmos_lvt l=20n nfin=4 adeo={4*1.2e-15} aseo={4*1.2e-15} pdeo={4*88n} pseo={4*88n}
+Nc4p ck4g qab vdd vdd pmos_lvt l=20n nfin=4 adeo={4*1.2e-15} aseo={4*1.2e-15} pdeo={4*88n} pseo={4*88n}
+Nc2n ck2g qbb vss vss nmos_lvt l=20n nfin=4 adeo={4*1.2e-15} aseo={4*1.2e-15} pdeo={4*88n} pseo={4*88n}
+Nc2p ck2g qbb vdd vdd pmos_lvt l=20n nfin=4 adeo={4*1.2e-15} aseo={4*1.2e-15} pdeo={4*88n} pseo={4*88n}
+
+Cw1 ckb vss {0.15f*wire*cscale}
+Cw2 ckd vss {0.15f*wire*cscale}
+Cw3 qa vss {0.15f*wire*cscale}
+Cw4 qab vss {0.15f*wire*cscale}
+Cw5 xb vss {0.15f*wire*cscale}
+Cw6 xba vss {0.15f*wire*cscale}
+Cw7 xbb vss {0.15f*wire*cscale}
+Cw8 xbc vss {0.15f*wire*cscale}
+Cw9 qb vss {0.15f*wire*cscale}
+Cw10 qbb vss {0.15f*wire*cscale}
+.ends clk_div

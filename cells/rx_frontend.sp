@@ -1,0 +1,42 @@
+* rx_frontend: split termination, AC coupling, line DC replica and mute
+.subckt rx_frontend pad inp inn mute vcm vdd vss
+
+* termination and pad
+Rtop pad tap {25*rscale}       $ upper half of the 50 ohm termination
+Rbot tap vss {25*rscale}       $ lower half, tap gives half the line swing
+Cpad pad vss {200f*cscale}     $ pad and ESD load
+
+* coupling, bias and replica
+Ccouple tap ac {1.6p*cscale}   $ with 194k of bias and replica, corner under 0.75 MHz at ff_cold
+Rbias ac vcm {240k*rscale}     $ sets vcm on the coupled node, large for a low corner
+Rrep ac rep {1meg*rscale}      $ replica low-pass, 80 kHz with Crep
+Crep rep vss {2p*cscale}       $ holds the line DC level for inn
+
+* mute complement
+Nmute_invn muteb mute vss vss nmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}  $ static, minimum drive
+Nmute_invp muteb mute vdd vdd pmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}  $ static, minimum drive
+
+* series switches, open in mute
+Nser_pn ac muteb inp vss nmos_slvt l=20n nfin=16 adeo={16*1.2e-15} aseo={16*1.2e-15} pdeo={16*88n} pseo={16*88n}  $ 16 fins, Ron under 700 ohm at ss_hot over 0.2-0.7 V
+Nser_pp ac mute inp vdd pmos_slvt l=20n nfin=16 adeo={16*1.2e-15} aseo={16*1.2e-15} pdeo={16*88n} pseo={16*88n}  $ pairs the nmos, slvt for mid-rail at 0.665 V
+Nser_nn rep muteb inn vss nmos_slvt l=20n nfin=16 adeo={16*1.2e-15} aseo={16*1.2e-15} pdeo={16*88n} pseo={16*88n}  $ same as inp side, matched load and injection
+Nser_np rep mute inn vdd pmos_slvt l=20n nfin=16 adeo={16*1.2e-15} aseo={16*1.2e-15} pdeo={16*88n} pseo={16*88n}  $ same as inp side
+
+* mute switches, tie inputs to vcm
+Nmut_pn inp mute vcm vss nmos_slvt l=20n nfin=8 adeo={8*1.2e-15} aseo={8*1.2e-15} pdeo={8*88n} pseo={8*88n}  $ 8 fins, shunts the off series switch feedthrough
+Nmut_pp inp muteb vcm vdd pmos_slvt l=20n nfin=8 adeo={8*1.2e-15} aseo={8*1.2e-15} pdeo={8*88n} pseo={8*88n}  $ pairs the nmos
+Nmut_nn inn mute vcm vss nmos_slvt l=20n nfin=8 adeo={8*1.2e-15} aseo={8*1.2e-15} pdeo={8*88n} pseo={8*88n}  $ same as inp side
+Nmut_np inn muteb vcm vdd pmos_slvt l=20n nfin=8 adeo={8*1.2e-15} aseo={8*1.2e-15} pdeo={8*88n} pseo={8*88n}  $ same as inp side
+
+* wire loads
+Cw_pad pad vss {0.15f*wire*cscale}
+Cw_tap tap vss {0.15f*wire*cscale}
+Cw_ac ac vss {0.15f*wire*cscale}
+Cw_rep rep vss {0.15f*wire*cscale}
+Cw_inp inp vss {0.15f*wire*cscale}
+Cw_inn inn vss {0.15f*wire*cscale}
+Cw_mute mute vss {0.15f*wire*cscale}
+Cw_muteb muteb vss {0.15f*wire*cscale}
+Cw_vcm vcm vss {0.15f*wire*cscale}
+
+.ends rx_frontend

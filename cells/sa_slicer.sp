@@ -1,0 +1,52 @@
+* sa_slicer: StrongARM comparator with a NAND SR latch
+.subckt sa_slicer inp inn ck q qb ip in vdd vss
+
+* tail and input pair
+Ntail cs ck vss vss nmos_lvt l=20n nfin=16 adeo={16*1.2e-15} aseo={16*1.2e-15} pdeo={16*88n} pseo={16*88n}
+Nin1 ip inp cs vss nmos_lvt l=20n nfin=16 adeo={16*1.2e-15} aseo={16*1.2e-15} pdeo={16*88n} pseo={16*88n}
+Nin2 in inn cs vss nmos_lvt l=20n nfin=16 adeo={16*1.2e-15} aseo={16*1.2e-15} pdeo={16*88n} pseo={16*88n}
+
+* regenerative pair
+Nlat1 sp sn ip vss nmos_slvt l=20n nfin=6 adeo={6*1.2e-15} aseo={6*1.2e-15} pdeo={6*88n} pseo={6*88n}
+Nlat2 sn sp in vss nmos_slvt l=20n nfin=6 adeo={6*1.2e-15} aseo={6*1.2e-15} pdeo={6*88n} pseo={6*88n}
+Nlat3 sp sn vdd vdd pmos_slvt l=20n nfin=4 adeo={4*1.2e-15} aseo={4*1.2e-15} pdeo={4*88n} pseo={4*88n}
+Nlat4 sn sp vdd vdd pmos_slvt l=20n nfin=4 adeo={4*1.2e-15} aseo={4*1.2e-15} pdeo={4*88n} pseo={4*88n}
+
+* reset
+Nrst1 sp ck vdd vdd pmos_lvt l=20n nfin=3 adeo={3*1.2e-15} aseo={3*1.2e-15} pdeo={3*88n} pseo={3*88n}
+Nrst2 sn ck vdd vdd pmos_lvt l=20n nfin=3 adeo={3*1.2e-15} aseo={3*1.2e-15} pdeo={3*88n} pseo={3*88n}
+Nrst3 ip ck vdd vdd pmos_lvt l=20n nfin=3 adeo={3*1.2e-15} aseo={3*1.2e-15} pdeo={3*88n} pseo={3*88n}
+Nrst4 in ck vdd vdd pmos_lvt l=20n nfin=3 adeo={3*1.2e-15} aseo={3*1.2e-15} pdeo={3*88n} pseo={3*88n}
+
+* output inverters
+Nbp1 spb sp vdd vdd pmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+Nbn1 spb sp vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
+Nbp2 snb sn vdd vdd pmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+Nbn2 snb sn vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
+
+* SR latch
+Nsrp1 srq qb vdd vdd pmos_lvt l=20n nfin=4 adeo={4*1.2e-15} aseo={4*1.2e-15} pdeo={4*88n} pseo={4*88n}
+Nsrp2 q snb srq vdd pmos_lvt l=20n nfin=4 adeo={4*1.2e-15} aseo={4*1.2e-15} pdeo={4*88n} pseo={4*88n}
+Nsrn1 q snb vss vss nmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+Nsrn2 q qb vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
+Nsrp3 srqb q vdd vdd pmos_lvt l=20n nfin=4 adeo={4*1.2e-15} aseo={4*1.2e-15} pdeo={4*88n} pseo={4*88n}
+Nsrp4 qb spb srqb vdd pmos_lvt l=20n nfin=4 adeo={4*1.2e-15} aseo={4*1.2e-15} pdeo={4*88n} pseo={4*88n}
+Nsrn3 qb spb vss vss nmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+Nsrn4 qb q vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
+
+* wire loads
+Cw1 inp vss {0.15f*wire*cscale}
+Cw2 inn vss {0.15f*wire*cscale}
+Cw3 ck vss {0.15f*wire*cscale}
+Cw4 q vss {0.15f*wire*cscale}
+Cw5 qb vss {0.15f*wire*cscale}
+Cw6 ip vss {0.15f*wire*cscale}
+Cw7 in vss {0.15f*wire*cscale}
+Cw8 cs vss {0.15f*wire*cscale}
+Cw9 sp vss {0.15f*wire*cscale}
+Cw10 sn vss {0.15f*wire*cscale}
+Cw11 srq vss {0.15f*wire*cscale}
+Cw12 srqb vss {0.15f*wire*cscale}
+Cw13 spb vss {0.15f*wire*cscale}
+Cw14 snb vss {0.15f*wire*cscale}
+.ends sa_slicer
