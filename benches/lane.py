@@ -1,0 +1,236 @@
+#!/usr/bin/env python3
+"""Lane bench: PRBS7 through driver, channel, pad and the whole lane on transistors."""
+
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import channel, driver, lanedeck, measure, pulse  # noqa: E402
+from model.lanedeck import UI, LaneError  # noqa: E402
+from model.measure import MeasureError  # noqa: E402
+
+CODES = ROOT / "model" / "codes_tt.toml"
+LEAD_BITS = 24          # pattern history before the first compared bit
+COMPARED_BITS = 136     # at least one whole PRBS7 period
+LATENCY_BITS = 16       # slicer, selecting flip-flop and deserialiser
+T_FIRST = 0.2e-9        # idle before bit 0
+LINE_DELAY = 0.5e-9     # T line in place of the bulk delay
+
+
+def log(text):
+    print(text, file=sys.stderr)
+
+
+def load_codes(path=CODES):
+    codes = tomllib.loads(Path(path).read_text())
+    for key in ("ctle", "thr_p", "thr_m", "thr_e", "trim_p", "trim_m", "trim_e", "thr_step_mv", "aperture_ps"):
+        if key not in codes:
+            raise LaneError(f"{path}: code {key} missing")
+    return codes
+
+
+def channel_text(corner, delay):
+    return channel.spice_channel(corner.temp, delay=delay)
+
+
+# Clock path
+
+def clock_path_delay(corner, codes, delay):
+    """From the bench clock source's 50% point to the +h1 slicer's ck_s 50% point."""
+    source_delay = 100e-12
+    deck = lanedeck.bench_parts(corner, codes, channel_text(corner, delay)) + f"""
+vdrv drv 0 dc 0.6
+{lanedeck.clock_source(source_delay)}
+.tran 0.5p 1n 0 1p
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata clock.txt v(xlane.ck_s)
+.endc
+.end
+"""
+    data = measure.read_wrdata(lanedeck.run_ngspice(deck, "clock", corner.run_dir, "clock.txt"))
+    t = measure.vector(data, "time", "clock")
+    edges = measure.rising_edges(t, measure.vector(data, "v(xlane.ck_s)", "clock"), corner.vdd / 2)
+    source_mid = source_delay + (lanedeck.CLOCK_EDGE_1090 / 0.8) / 2
+    # an edge after the buffers have settled; only the phase within the UI matters
+    later = edges[edges > 0.5e-9]
+    if later.size == 0:
+        raise LaneError("no rising edge of ck_s in the clock run")
+    return float((later[-1] - source_mid) % UI)
+
+
+# Transient
+
+def transient(corner, codes, delay, clock_delay):
+    n_bits = LEAD_BITS + COMPARED_BITS + LATENCY_BITS
+    bits = driver.prbs7(n_bits)
+    t_stop = T_FIRST + delay + n_bits * UI + 0.3e-9
+    probes = (["v(xlane.ck_s)", "v(xlane.outp)", "v(xlane.outn)", "v(ck2g)"]
+              + [f"v(dout{i})" for i in range(4)] + [f"v(eout{i})" for i in range(4)] + ["i(vsup)"])
+    deck = lanedeck.bench_parts(corner, codes, channel_text(corner, delay)) + f"""
+{driver.pwl_text(bits, ui=UI, t0=T_FIRST, name="vdrv", node="drv")}
+{lanedeck.clock_source(clock_delay)}
+.tran 0.5p {t_stop:.4e} 0 1p
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata lane.txt {" ".join(probes)}
+.endc
+.end
+"""
+    data = measure.read_wrdata(lanedeck.run_ngspice(deck, "lane", corner.run_dir, "lane.txt"))
+    t = measure.vector(data, "time", "lane")
+    if t[-1] < t_stop * 0.999:
+        raise LaneError(f"transient stopped at {t[-1]:.3e} s of {t_stop:.3e} s")
+    return bits, data
+
+
+def nibble_bits(data, vdd, t_from):
+    t = data["time"]
+    edges = measure.rising_edges(t, measure.vector(data, "v(ck2g)", "lane"), vdd / 2)
+    edges = edges[edges > t_from]
+    if edges.size < 8:
+        raise MeasureError("fewer than 8 rising edges of ck2g in the compared window")
+    out = {}
+    for stream in ("dout", "eout"):
+        columns = [measure.logic_levels(measure.sample(t, measure.vector(data, f"v({stream}{i})", "lane"), edges), vdd)
+                   for i in range(4)]
+        out[stream] = measure.nibbles_to_bits(np.stack(columns, axis=1))
+    return out
+
+
+def slicer_samples(data, vdd, aperture, t_from):
+    t = data["time"]
+    edges = measure.rising_edges(t, measure.vector(data, "v(xlane.ck_s)", "lane"), vdd / 2) + aperture
+    edges = edges[(edges > t_from) & (edges < t[-1])]
+    y = measure.sample(t, data["v(xlane.outp)"] - data["v(xlane.outn)"], edges)
+    return edges, y
+
+
+def align_samples(y, bits):
+    """Index m such that slicer sample i belongs to sent bit i - m."""
+    symbols = 2.0 * bits - 1.0
+    best = None
+    for m in range(-len(y) + 8, len(bits)):
+        lo = max(0, m)
+        hi = min(len(y), len(bits) + m)
+        if hi - lo < 64:
+            continue
+        score = float(np.dot(y[lo:hi], symbols[lo - m:hi - m])) / (hi - lo)
+        if best is None or score > best[0]:
+            best = (score, m)
+    if best is None or best[0] <= 0:
+        raise MeasureError("slicer samples do not follow the sent bits at any alignment")
+    return best[1]
+
+
+def measure_lane(corner, codes, bits, data, model):
+    vdd = corner.vdd
+    t_from = T_FIRST + LINE_DELAY + LEAD_BITS * UI
+    received = nibble_bits(data, vdd, t_from)
+    errors, compared, latency_d = measure.compare_bits(bits, received["dout"], max_latency=len(bits))
+
+    times, y = slicer_samples(data, vdd, codes["aperture_ps"] * 1e-12, t_from)
+    m = align_samples(y, bits)
+    first = max(0, m)
+    y_bits = bits[first - m:first - m + len(y) - first]
+    y = y[first:first + y_bits.size]
+    eye_plus = measure.conditional_eye(y, y_bits, 1)
+    eye_minus = measure.conditional_eye(y, y_bits, 0)
+
+    # error slicer: e[k] against its own threshold for the same k
+    theta = codes["thr_e"] * codes["thr_step_mv"] * 1e-3
+    expected_e = (y > theta).astype(int)
+    k0 = first - m
+    e_errors, e_bits, latency_e_rel = measure.compare_bits(expected_e, received["eout"], max_latency=len(bits))
+    latency_e = latency_e_rel + k0
+    clear = np.abs(y - theta) > 10e-3
+    # the latencies are of received index against sent index, so equal latency pairs e[k] with d[k]
+    e_stream = received["eout"]
+    idx = np.arange(expected_e.size) + latency_e_rel
+    valid = (idx >= 0) & (idx < e_stream.size) & clear
+    e_mismatch = int(np.count_nonzero(e_stream[idx[valid]] != expected_e[valid]))
+
+    window_start = times[first]
+    window_stop = window_start + compared * UI
+    current = -measure.vector(data, "i(vsup)", "lane")
+    energy = measure.energy_per_bit_pj(data["time"], current, vdd, window_start,
+                                       min(window_stop, data["time"][-1]), compared)
+
+    agreement = max(abs(model["eye_plus"] - eye_plus) / abs(eye_plus),
+                    abs(model["eye_minus"] - eye_minus) / abs(eye_minus)) * 100
+    return {
+        "errors": errors, "bits": compared,
+        "eye_plus_mv": eye_plus * 1e3, "eye_minus_mv": eye_minus * 1e3,
+        "energy_pj": energy, "agreement_pct": agreement,
+        "error_offset_bits": latency_e - latency_d, "error_mismatches": e_mismatch,
+        "model_eye_plus_mv": model["eye_plus"] * 1e3, "model_eye_minus_mv": model["eye_minus"] * 1e3,
+    }
+
+
+def plot_eye(path, y, bits, times, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(4.5, 3.2), dpi=110)
+    previous = np.concatenate(([0], bits[:-1]))
+    for prev, colour in ((1, "tab:red"), (0, "tab:blue")):
+        sel = previous == prev
+        ax.plot(np.where(sel)[0], y[sel] * 1e3, ".", ms=3, color=colour, label=f"after a {prev}")
+    ax.set_xlabel("bit")
+    ax.set_ylabel("slicer input at sampling (mV)")
+    ax.set_title(f"lane samples, {corner.name}")
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt", help="corner when run outside signoff")
+    parser.add_argument("--behavioural", action="store_true", help="behavioural stand-ins in place of the cells")
+    parser.add_argument("--bulk", action="store_true", help="whole bulk delay of the line in place of 0.5 ns")
+    parser.add_argument("--codes", default=str(CODES))
+    parser.add_argument("--plot", help="write a PNG of the slicer samples")
+    args = parser.parse_args(argv)
+
+    corner = lanedeck.corner_from_signoff()
+    if corner is None:
+        tag = args.corner + ("_behavioural" if args.behavioural else "") + ("_bulk" if args.bulk else "")
+        corner = lanedeck.corner_standalone(args.corner, ROOT / "build" / "lane" / tag, args.behavioural)
+    elif args.behavioural:
+        raise LaneError("behavioural stand-ins never run under signoff")
+    global LINE_DELAY
+    delay = channel.bulk_delay_s(corner.temp) if args.bulk else LINE_DELAY
+    LINE_DELAY = delay
+
+    codes = load_codes(args.codes)
+    model = lanedeck.pattern_eye(corner, codes, channel_text(corner, delay))
+    path_delay = clock_path_delay(corner, codes, delay) + codes["aperture_ps"] * 1e-12
+    clock_delay = (T_FIRST + model["centre"] - path_delay) % UI
+    log(f"model eye centre {model['centre'] * 1e12:.1f} ps, clock path {path_delay * 1e12:.1f} ps, "
+        f"clock source delay {clock_delay * 1e12:.1f} ps")
+
+    bits, data = transient(corner, codes, delay, clock_delay)
+    figures = measure_lane(corner, codes, bits, data, model)
+    figures["clock_delay_ps"] = clock_delay * 1e12
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (LaneError, MeasureError, OSError) as err:
+        log(f"lane: {err}")
+        sys.exit(1)

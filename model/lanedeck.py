@@ -1,0 +1,214 @@
+"""Decks of the whole lane: corner set-up, code pins, AC and transient decks, ngspice runs."""
+
+import os
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from model import driver, measure, pulse
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "cieq.limits.toml"
+LANE = ROOT / "cells" / "rx_lane.sp"
+BEHAVIOURAL = ROOT / "benches" / "behavioural" / "cells.sp"
+UI = 125e-12
+CLOCK_EDGE_1090 = 15e-12
+
+
+class LaneError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    rscale: float
+    cscale: float
+    header: Path
+    netlist: Path
+    run_dir: Path
+
+
+def _models_file(process):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "ngspice"
+    return kit / f"7nm_{process.upper()}.pm"
+
+
+def corner_from_signoff():
+    """The corner that signoff hands a command bench, or None outside signoff."""
+    if "SIGNOFF_HEADER" not in os.environ:
+        return None
+    env = os.environ
+    try:
+        return Corner(env["SIGNOFF_CORNER"], env["SIGNOFF_PROCESS"], float(env["SIGNOFF_VDD"]),
+                      float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_RSCALE"]), float(env["SIGNOFF_CSCALE"]),
+                      Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]), Path(env["SIGNOFF_DIR"]))
+    except KeyError as err:
+        raise LaneError(f"signoff environment lacks {err}") from None
+
+
+def corner_standalone(name, run_dir, behavioural=False):
+    """The same corner as signoff would give, built from the limits file, for make targets."""
+    corners = {c["name"]: c for c in tomllib.loads(LIMITS.read_text())["corner"]}
+    if name not in corners:
+        raise LaneError(f"no corner {name!r} in {LIMITS.name}")
+    c = corners[name]
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    header = run_dir / "header.spice"
+    header.write_text(
+        f"* {name}\n.include {_models_file(c['process'])}\n.temp {c['temp']}\n"
+        f".param vdd={c['vdd']}\n.param rscale={c['params']['rscale']}\n.param cscale={c['params']['cscale']}\n")
+    netlist = run_dir / "cells.spice"
+    if behavioural:
+        netlist.write_text(BEHAVIOURAL.read_text())
+    else:
+        cells = sorted(p for p in (ROOT / "cells").glob("*.sp") if p.name != LANE.name)
+        netlist.write_text("\n".join(p.read_text() for p in cells))
+    return Corner(name, c["process"], c["vdd"], c["temp"], c["params"]["rscale"], c["params"]["cscale"],
+                  header, netlist, run_dir)
+
+
+# Codes to pin levels
+
+def signed_code_pins(prefix, value, magnitude_bits):
+    """Sign-magnitude pins: prefix0.. the magnitude (LSB first), then the sign (1 = positive)."""
+    limit = 2 ** magnitude_bits - 1
+    if not -limit <= value <= limit:
+        raise LaneError(f"{prefix} code {value} outside +-{limit}")
+    pins = {f"{prefix}{i}": (abs(value) >> i) & 1 for i in range(magnitude_bits)}
+    pins[f"{prefix}{magnitude_bits}"] = 1 if value > 0 else 0
+    return pins
+
+
+def code_pins(codes):
+    pins = {}
+    ctle = codes["ctle"]
+    if not 0 <= ctle <= 15:
+        raise LaneError(f"ctle code {ctle} outside 0..15")
+    pins.update({f"ctle{i}": (ctle >> i) & 1 for i in range(4)})
+    for slicer in ("p", "m", "e"):
+        pins.update(signed_code_pins(f"thr{slicer}", codes[f"thr_{slicer}"], 7))
+        pins.update(signed_code_pins(f"trim{slicer}", codes[f"trim_{slicer}"], 5))
+    pins.update({"mute": 0, "sel0": 0, "sel1": 0})
+    return pins
+
+
+LANE_PORTS = (["pad", "ck_in", "iref", "mute", "sel0", "sel1"]
+              + [f"ctle{i}" for i in range(4)]
+              + [f"thr{s}{i}" for s in "pme" for i in range(8)]
+              + [f"trim{s}{i}" for s in "pme" for i in range(6)]
+              + [f"dout{i}" for i in range(4)] + [f"eout{i}" for i in range(4)] + ["ck2g", "vdd", "vss"])
+
+
+def lane_instance(codes):
+    pins = code_pins(codes)
+    nodes = []
+    for port in LANE_PORTS:
+        if port in pins:
+            nodes.append("vcodes" if pins[port] else "0")
+        elif port == "vss":
+            nodes.append("0")
+        else:
+            nodes.append(port)
+    lines = ["xlane " + " ".join(nodes[:12])]
+    for i in range(12, len(nodes), 12):
+        lines.append("+ " + " ".join(nodes[i:i + 12]))
+    lines[-1] += " rx_lane"
+    return "\n".join(lines)
+
+
+def bench_parts(corner, codes, channel_text):
+    """Supply, code levels, reference current, channel and the lane with its output loads."""
+    loads = "\n".join(f"cl{n} {n} 0 1f" for n in [f"dout{i}" for i in range(4)] + [f"eout{i}" for i in range(4)])
+    return f"""cieq lane, corner {corner.name}
+.include {corner.header}
+.include {corner.netlist}
+.include {LANE}
+.param wire=1
+{channel_text}
+vsup vdd 0 {{vdd}}
+vcode vcodes 0 {{vdd}}
+vrefsup vrefsup 0 {{vdd}}
+iref vrefsup iref 10u
+rdrv drv near 50
+xchannel near pad coax_channel
+rck ckgen ck_in 100
+{lane_instance(codes)}
+{loads}
+cl2g ck2g 0 1f
+"""
+
+
+def clock_source(delay, vdd_expr="{vdd}"):
+    rise = CLOCK_EDGE_1090 / 0.8
+    width = UI / 2 - rise
+    return f"vck ckgen 0 pulse(0 {vdd_expr} {delay:.4e} {rise:.4e} {rise:.4e} {width:.4e} {UI:.4e})"
+
+
+def write_spiceinit(run_dir):
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    (Path(run_dir) / ".spiceinit").write_text(
+        f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi {osdi}\n")
+
+
+FATAL = ("error", "fatal", "aborted", "timestep too small", "singular matrix", "no such vector",
+         "simulation interrupted", "cannot", "unknown")
+
+
+def run_ngspice(deck_text, name, run_dir, data_file):
+    """Run a deck in run_dir; fail on any error line or a missing data file."""
+    run_dir = Path(run_dir)
+    write_spiceinit(run_dir)
+    deck = run_dir / f"{name}.sp"
+    log = run_dir / f"{name}.log"
+    data = run_dir / data_file
+    if data.exists():
+        data.unlink()
+    deck.write_text(deck_text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    bad = [line for line in log.read_text().splitlines()
+           if any(word in line.lower() for word in FATAL) and "warning" not in line.lower()]
+    if result.returncode != 0 or bad or not data.is_file():
+        detail = "; ".join(bad[:3]) or f"exit {result.returncode}, data file {data.name} missing"
+        raise LaneError(f"ngspice run {name} failed: {detail} (log in {log})")
+    return data
+
+
+# Model: small-signal transfer at the pattern's harmonics
+
+def pattern_eye(corner, codes, channel_text, f_max=40e9, name="model_ac"):
+    """PRBS7 response at the slicer inputs from an AC run, its eye centre and conditional eyes.
+
+    The clock is held low, so the slicers load the CTLE as they do in reset.
+    """
+    bits = driver.prbs7(127)
+    freq = pulse.harmonics(127, UI, f_max)
+    deck = bench_parts(corner, codes, channel_text) + f"""
+vdrv drv 0 dc 0.6 ac 1
+vck ckgen 0 dc 0
+.ac lin {freq.size} {freq[0]:.9e} {freq[-1]:.9e}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+let vslicer = v(xlane.outp) - v(xlane.outn)
+wrdata {name}.txt vslicer
+.endc
+.end
+"""
+    data = measure.read_wrdata(run_ngspice(deck, name, corner.run_dir, f"{name}.txt"))
+    f = measure.vector(data, "frequency", name)
+    h = measure.vector(data, "vslicer", name)
+    if f.size != freq.size or np.max(np.abs(f - freq)) > 1e-3 * freq[0]:
+        raise LaneError("model AC sweep did not land on the pattern harmonics")
+    t, y = pulse.pattern_response(freq, h, bits, UI, swing=1.2)
+    centre, plus, minus = pulse.eye_centre(t, y, bits, UI)
+    return {"t": t, "y": y, "centre": centre, "eye_plus": plus, "eye_minus": minus, "bits": bits}
