@@ -1,6 +1,7 @@
 * frontend: pad return loss and high-pass corner of rx_frontend
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include ../cells/rx_frontend.sp
+.include ../cells/ctle_stage.sp
 .param wire=1
 
 * supplies and levels
@@ -20,9 +21,18 @@ Cw_pad pad 0 {5f*wire*cscale}
 Cw_inp inp 0 {1f*wire*cscale}
 Cw_inn inn 0 {1f*wire*cscale}
 
-* first CTLE stage input, stand-in
-Cin_p inp 0 4f
-Cin_n inn 0 4f
+* CTLE load, both stages at code 15
+* Bench bias diode at 5 uA per fin, held by 1 pF as in the lane bias.
+Ibn vdd vbn 20u
+Nbn vbn vbn vss vss nmos_lvt l=20n nfin=4 adeo={4*1.2e-15} aseo={4*1.2e-15} pdeo={4*88n} pseo={4*88n}
+Cbn vbn 0 1p
+Cw_vbn vbn 0 {1f*wire*cscale}
+Xctle1 inp inn midp midn vdd vdd vdd vdd vbn vdd vss ctle_stage
+Xctle2 midp midn outp outn vdd vdd vdd vdd vbn vdd vss ctle_stage
+Cw_midp midp 0 {1f*wire*cscale}
+Cw_midn midn 0 {1f*wire*cscale}
+Cw_outp outp 0 {6f*wire*cscale}
+Cw_outn outn 0 {6f*wire*cscale}
 
 .control
 ac dec 20 1k 10g

@@ -117,54 +117,68 @@ def slicer_samples(data, vdd, aperture, t_from):
 
 
 def align_samples(y, bits):
-    """Index m such that slicer sample i belongs to sent bit i - m."""
+    """Sent-bit index of the first slicer sample, found by correlation."""
     symbols = 2.0 * bits - 1.0
     best = None
-    for m in range(-len(y) + 8, len(bits)):
-        lo = max(0, m)
-        hi = min(len(y), len(bits) + m)
-        if hi - lo < 64:
-            continue
-        score = float(np.dot(y[lo:hi], symbols[lo - m:hi - m])) / (hi - lo)
+    for offset in range(bits.size - 64):
+        n = min(y.size, bits.size - offset)
+        score = float(np.dot(y[:n], symbols[offset:offset + n])) / n
         if best is None or score > best[0]:
-            best = (score, m)
+            best = (score, offset)
     if best is None or best[0] <= 0:
-        raise MeasureError("slicer samples do not follow the sent bits at any alignment")
+        raise MeasureError("slicer samples do not follow the sent bits at any offset")
     return best[1]
 
 
-def measure_lane(corner, codes, bits, data, model):
+def error_stream_offset(expected, clear, received, centre, span=4):
+    """Offset of the e stream, by the fewest mismatches on samples clear of the threshold.
+
+    expected[k] and clear[k] are indexed by sent bit; received[i] is e for
+    sent bit offset + i. Returns (offset, mismatches, bits compared).
+    """
+    best = None
+    for offset in range(max(0, centre - span), centre + span + 1):
+        n = min(received.size, expected.size - offset)
+        if n <= 0:
+            continue
+        use = clear[offset:offset + n] & (received[:n] >= 0)
+        mismatches = int(np.count_nonzero(received[:n][use] != expected[offset:offset + n][use]))
+        if best is None or mismatches < best[1]:
+            best = (offset, mismatches, int(np.count_nonzero(use)))
+    if best is None or best[2] < 32:
+        raise MeasureError("too few error-slicer samples clear of the threshold")
+    return best
+
+
+def measure_lane(corner, codes, bits, data, model, with_energy=True):
     vdd = corner.vdd
     t_from = T_FIRST + LINE_DELAY + LEAD_BITS * UI
     received = nibble_bits(data, vdd, t_from)
-    errors, compared, latency_d = measure.compare_bits(bits, received["dout"], max_latency=len(bits))
+    errors, compared, offset_d = measure.compare_bits(bits, received["dout"], bits.size - 1, min_bits=127)
 
+    # slicer input at each sampling instant, by sent bit
     times, y = slicer_samples(data, vdd, codes["aperture_ps"] * 1e-12, t_from)
-    m = align_samples(y, bits)
-    first = max(0, m)
-    y_bits = bits[first - m:first - m + len(y) - first]
-    y = y[first:first + y_bits.size]
-    eye_plus = measure.conditional_eye(y, y_bits, 1)
-    eye_minus = measure.conditional_eye(y, y_bits, 0)
+    first = align_samples(y, bits)
+    n = min(y.size, bits.size - first)
+    y_by_bit = np.full(bits.size, np.nan)
+    y_by_bit[first:first + n] = y[:n]
+    sampled = ~np.isnan(y_by_bit)
+    eye_plus = measure.conditional_eye(y_by_bit[sampled], bits[sampled], 1)
+    eye_minus = measure.conditional_eye(y_by_bit[sampled], bits[sampled], 0)
 
-    # error slicer: e[k] against its own threshold for the same k
+    # error slicer: e[k] must leave in the same nibble slot as d[k]
     theta = codes["thr_e"] * codes["thr_step_mv"] * 1e-3
-    expected_e = (y > theta).astype(int)
-    k0 = first - m
-    e_errors, e_bits, latency_e_rel = measure.compare_bits(expected_e, received["eout"], max_latency=len(bits))
-    latency_e = latency_e_rel + k0
-    clear = np.abs(y - theta) > 10e-3
-    # the latencies are of received index against sent index, so equal latency pairs e[k] with d[k]
-    e_stream = received["eout"]
-    idx = np.arange(expected_e.size) + latency_e_rel
-    valid = (idx >= 0) & (idx < e_stream.size) & clear
-    e_mismatch = int(np.count_nonzero(e_stream[idx[valid]] != expected_e[valid]))
+    expected_e = (np.nan_to_num(y_by_bit, nan=theta) > theta).astype(int)
+    clear = sampled & (np.abs(np.nan_to_num(y_by_bit, nan=theta) - theta) > 14e-3)
+    offset_e, e_mismatch, e_compared = error_stream_offset(expected_e, clear, received["eout"], offset_d)
 
-    window_start = times[first]
-    window_stop = window_start + compared * UI
-    current = -measure.vector(data, "i(vsup)", "lane")
-    energy = measure.energy_per_bit_pj(data["time"], current, vdd, window_start,
-                                       min(window_stop, data["time"][-1]), compared)
+    energy = None
+    if with_energy:
+        window_start = times[0]
+        window_stop = window_start + compared * UI
+        current = -measure.vector(data, "i(vsup)", "lane")
+        energy = measure.energy_per_bit_pj(data["time"], current, vdd, window_start,
+                                           min(window_stop, data["time"][-1]), compared)
 
     agreement = max(abs(model["eye_plus"] - eye_plus) / abs(eye_plus),
                     abs(model["eye_minus"] - eye_minus) / abs(eye_minus)) * 100
@@ -172,24 +186,30 @@ def measure_lane(corner, codes, bits, data, model):
         "errors": errors, "bits": compared,
         "eye_plus_mv": eye_plus * 1e3, "eye_minus_mv": eye_minus * 1e3,
         "energy_pj": energy, "agreement_pct": agreement,
-        "error_offset_bits": latency_e - latency_d, "error_mismatches": e_mismatch,
+        "error_offset_bits": offset_e - offset_d, "error_mismatches": e_mismatch,
+        "error_bits_compared": e_compared,
         "model_eye_plus_mv": model["eye_plus"] * 1e3, "model_eye_minus_mv": model["eye_minus"] * 1e3,
-    }
+    }, y_by_bit
 
 
-def plot_eye(path, y, bits, times, corner):
+def plot_eye(path, data, codes, corner):
+    """Slicer input folded over two UI around the sampling instants of the compared bits."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    t = data["time"]
+    y = data["v(xlane.outp)"] - data["v(xlane.outn)"]
+    t_from = T_FIRST + LINE_DELAY + LEAD_BITS * UI
+    edges = measure.rising_edges(t, data["v(xlane.ck_s)"], corner.vdd / 2) + codes["aperture_ps"] * 1e-12
+    edges = edges[(edges > t_from) & (edges < t[-1] - UI)]
     fig, ax = plt.subplots(figsize=(4.5, 3.2), dpi=110)
-    previous = np.concatenate(([0], bits[:-1]))
-    for prev, colour in ((1, "tab:red"), (0, "tab:blue")):
-        sel = previous == prev
-        ax.plot(np.where(sel)[0], y[sel] * 1e3, ".", ms=3, color=colour, label=f"after a {prev}")
-    ax.set_xlabel("bit")
-    ax.set_ylabel("slicer input at sampling (mV)")
-    ax.set_title(f"lane samples, {corner.name}")
-    ax.legend(fontsize=7)
+    grid = np.linspace(-UI, UI, 161)
+    for edge in edges[::2]:
+        ax.plot(grid * 1e12, np.interp(edge + grid, t, y) * 1e3, color="tab:blue", lw=0.4, alpha=0.35)
+    ax.axvline(0, color="k", lw=0.6)
+    ax.set_xlabel("time from sampling instant (ps)")
+    ax.set_ylabel("slicer input (mV)")
+    ax.set_title(f"transistor lane, {corner.name}, {edges.size} bits", fontsize=9)
     fig.tight_layout()
     fig.savefig(path)
 
@@ -221,9 +241,14 @@ def main(argv=None):
         f"clock source delay {clock_delay * 1e12:.1f} ps")
 
     bits, data = transient(corner, codes, delay, clock_delay)
-    figures = measure_lane(corner, codes, bits, data, model)
+    # behavioural stand-ins draw no supply current
+    figures, y_by_bit = measure_lane(corner, codes, bits, data, model, with_energy=not args.behavioural)
+    if args.plot:
+        plot_eye(args.plot, data, codes, corner)
     figures["clock_delay_ps"] = clock_delay * 1e12
     for name, value in figures.items():
+        if value is None:
+            continue
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 

@@ -17,16 +17,16 @@ Nmute_invn muteb mute vss vss nmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2
 Nmute_invp muteb mute vdd vdd pmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}  $ static, minimum drive
 
 * series switches, open in mute
-Nser_pn ac muteb inp vss nmos_slvt l=20n nfin=16 adeo={16*1.2e-15} aseo={16*1.2e-15} pdeo={16*88n} pseo={16*88n}  $ 16 fins, Ron under 700 ohm at ss_hot over 0.2-0.7 V
-Nser_pp ac mute inp vdd pmos_slvt l=20n nfin=16 adeo={16*1.2e-15} aseo={16*1.2e-15} pdeo={16*88n} pseo={16*88n}  $ pairs the nmos, slvt for mid-rail at 0.665 V
-Nser_nn rep muteb inn vss nmos_slvt l=20n nfin=16 adeo={16*1.2e-15} aseo={16*1.2e-15} pdeo={16*88n} pseo={16*88n}  $ same as inp side, matched load and injection
-Nser_np rep mute inn vdd pmos_slvt l=20n nfin=16 adeo={16*1.2e-15} aseo={16*1.2e-15} pdeo={16*88n} pseo={16*88n}  $ same as inp side
+Nser_pn ac muteb inp vss nmos_slvt l=20n nfin=32 adeo={32*1.2e-15} aseo={32*1.2e-15} pdeo={32*88n} pseo={32*88n}  $ 32 fins with the pmos, Ron under 470 ohm over 0.2-0.75 V at ss
+Nser_pp ac mute inp vdd pmos_rvt l=20n nfin=32 adeo={32*1.2e-15} aseo={32*1.2e-15} pdeo={32*88n} pseo={32*88n}  $ rvt, ac swings past vdd at vcm 0.55 and an slvt leaks there
+Nser_nn rep muteb inn vss nmos_slvt l=20n nfin=32 adeo={32*1.2e-15} aseo={32*1.2e-15} pdeo={32*88n} pseo={32*88n}  $ same as inp side, matched load and injection
+Nser_np rep mute inn vdd pmos_rvt l=20n nfin=32 adeo={32*1.2e-15} aseo={32*1.2e-15} pdeo={32*88n} pseo={32*88n}  $ same as inp side
 
 * mute switches, tie inputs to vcm
 Nmut_pn inp mute vcm vss nmos_slvt l=20n nfin=8 adeo={8*1.2e-15} aseo={8*1.2e-15} pdeo={8*88n} pseo={8*88n}  $ 8 fins, shunts the off series switch feedthrough
-Nmut_pp inp muteb vcm vdd pmos_slvt l=20n nfin=8 adeo={8*1.2e-15} aseo={8*1.2e-15} pdeo={8*88n} pseo={8*88n}  $ pairs the nmos
+Nmut_pp inp muteb vcm vdd pmos_rvt l=20n nfin=8 adeo={8*1.2e-15} aseo={8*1.2e-15} pdeo={8*88n} pseo={8*88n}  $ rvt, off while inp swings past vdd
 Nmut_nn inn mute vcm vss nmos_slvt l=20n nfin=8 adeo={8*1.2e-15} aseo={8*1.2e-15} pdeo={8*88n} pseo={8*88n}  $ same as inp side
-Nmut_np inn muteb vcm vdd pmos_slvt l=20n nfin=8 adeo={8*1.2e-15} aseo={8*1.2e-15} pdeo={8*88n} pseo={8*88n}  $ same as inp side
+Nmut_np inn muteb vcm vdd pmos_rvt l=20n nfin=8 adeo={8*1.2e-15} aseo={8*1.2e-15} pdeo={8*88n} pseo={8*88n}  $ same as inp side
 
 * wire loads
 Cw_pad pad vss {0.15f*wire*cscale}

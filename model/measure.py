@@ -163,12 +163,13 @@ def nibbles_to_bits(nibbles):
     return nibbles.reshape(-1)
 
 
-def compare_bits(sent, received, max_latency, min_bits=1):
+def compare_bits(sent, received, max_offset, min_bits=1):
     """Align received bits to the sent ones and count errors.
 
-    received[i] is taken to be sent[i - latency]; every latency from 0 to
-    max_latency is tried and the one with the fewest errors wins. An undecided
-    received bit (-1) always counts as an error. Returns (errors, bits, latency).
+    received[i] is taken to be sent[offset + i]; every offset from 0 to
+    max_offset whose overlap holds at least min_bits is tried, and the one
+    with the fewest errors wins. An undecided received bit (-1) always counts
+    as an error. Returns (errors, bits, offset).
     """
     sent = np.asarray(sent)
     received = np.asarray(received)
@@ -179,15 +180,15 @@ def compare_bits(sent, received, max_latency, min_bits=1):
     if not np.all(np.isin(received, (-1, 0, 1))):
         raise MeasureError("received bits must be 0, 1 or -1")
     best = None
-    for latency in range(max_latency + 1):
-        n = min(received.size, sent.size + latency) - latency
+    for offset in range(max_offset + 1):
+        n = min(received.size, sent.size - offset)
         if n < min_bits:
             continue
-        errors = int(np.count_nonzero(received[latency:latency + n] != sent[:n]))
+        errors = int(np.count_nonzero(received[:n] != sent[offset:offset + n]))
         if best is None or errors < best[0]:
-            best = (errors, n, latency)
+            best = (errors, n, offset)
     if best is None:
-        raise MeasureError(f"fewer than {min_bits} bits overlap at every latency up to {max_latency}")
+        raise MeasureError(f"fewer than {min_bits} bits overlap at every offset up to {max_offset}")
     return best
 
 

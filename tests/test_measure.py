@@ -110,15 +110,25 @@ def test_boost_needs_four_gigahertz_in_the_sweep():
 
 # Bits
 
-def test_compare_bits_finds_latency_and_errors():
+def test_compare_bits_finds_offset_and_errors():
     rng = np.random.default_rng(1)
     sent = rng.integers(0, 2, 300)
-    received = np.concatenate((rng.integers(0, 2, 7), sent))[:250]
+    received = sent[7:257].copy()
     received[40] ^= 1
     received[100] ^= 1
-    errors, bits, latency = measure.compare_bits(sent, received, max_latency=20)
-    assert (errors, latency) == (2, 7)
-    assert bits == 243
+    errors, bits, offset = measure.compare_bits(sent, received, max_offset=40, min_bits=200)
+    assert (errors, offset, bits) == (2, 7, 250)
+    # the same stream received two bits later lands two bits further on
+    assert measure.compare_bits(sent, sent[9:259], 40, 200)[2] == 9
+
+
+def test_compare_bits_needs_the_overlap():
+    # a short overlap with no error must not beat the true offset
+    sent = np.array([0, 1, 1, 0, 1, 0, 0, 1] * 16)
+    received = sent[3:].copy()
+    received[10] ^= 1
+    errors, bits, offset = measure.compare_bits(sent, received, max_offset=sent.size - 1, min_bits=100)
+    assert (errors, offset) == (1, 3)
 
 
 def test_compare_bits_counts_undecided_and_inversion():
@@ -126,7 +136,7 @@ def test_compare_bits_counts_undecided_and_inversion():
     received = sent.copy()
     received[5] = -1
     assert measure.compare_bits(sent, received, 0)[0] == 1
-    # an inverted stream is all errors at the right latency, never a pass
+    # an inverted stream is all errors at the right offset, never a pass
     errors, bits, _ = measure.compare_bits(sent, 1 - sent, 0)
     assert errors == bits == sent.size
 
