@@ -1,12 +1,13 @@
 """Baseline wander and high-pass corner from the frontend_wander deck."""
 
+import math
 import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.frontend_wave import PERIOD_BITS, check_pattern, midband_gain, wander_mv  # noqa: E402
+from model.frontend_wave import PERIOD_BITS, baseline_at_centres, check_pattern, midband_gain, prbs7, wander_mv  # noqa: E402
 from model.measure import MeasureError, highpass_corner_hz, read_wrdata, vector  # noqa: E402
 
 T_START = 0.5e-9
@@ -26,9 +27,11 @@ def figures(folder):
     check_pattern(t, vector(tran, "v(pad)", tran_path), T_START, BITS)
     v_diff = vector(tran, "v(inp)", tran_path) - vector(tran, "v(inn)", tran_path)
     v_tap = vector(tran, "v(xdut.tap)", tran_path)
+    baseline = baseline_at_centres(t, v_diff, v_tap, midband_gain(freq, h_tap), T_START, BITS)
+    corner = highpass_corner_hz(freq, h_pad)
     return {
-        "wander_mv": wander_mv(t, v_diff, v_tap, midband_gain(freq, h_tap), T_START, BITS),
-        "hp_corner_hz": highpass_corner_hz(freq, h_pad),
+        "wander_mv": wander_mv(baseline, prbs7(BITS), 1 / (2 * math.pi * corner)),
+        "hp_corner_hz": corner,
     }
 
 

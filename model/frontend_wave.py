@@ -71,18 +71,59 @@ def midband_gain(freq, h, f_mid=100e6):
     return gain
 
 
-def wander_mv(t, v_diff, v_tap, gain, t_start, count, ui=UI):
-    """Peak-to-peak baseline of v_diff at bit centres, in mV.
+def baseline_at_centres(t, v_diff, v_tap, gain, t_start, count, ui=UI):
+    """v_diff at bit centres less the tap's excursion from its level at t = 0, times the gain.
 
-    The baseline is what is left of v_diff once the tap's excursion from its
-    level at t = 0, times the mid-band gain, is taken off. The driver idles at
-    the pattern mean, so that is the level the tap keeps when nothing wanders.
+    The driver idles at the pattern mean, so that is the level the tap keeps
+    when nothing wanders.
     """
-    t = np.asarray(t, dtype=float)
     v_tap = np.asarray(v_tap, dtype=float)
     centres = bit_centres(t_start, count, ui)
-    baseline = sample(t, v_diff, centres) - gain * (sample(t, v_tap, centres) - v_tap[0])
-    return 1e3 * float(baseline.max() - baseline.min())
+    return sample(t, v_diff, centres) - gain * (sample(t, v_tap, centres) - v_tap[0])
+
+
+def droop(bits, tau, ui=UI):
+    """Running disparity of the bits, decaying with tau, at each bit centre (in seconds).
+
+    This is the shape of first-order baseline wander: a coupling capacitor
+    charges with the pattern's imbalance and leaks it away with tau.
+    """
+    symbols = 2.0 * np.asarray(bits) - 1.0
+    symbols -= symbols[:PERIOD_BITS].mean()
+    decay = np.exp(-ui / tau)
+    total = 0.0
+    shape = np.empty(symbols.size)
+    for k, symbol in enumerate(symbols):
+        total = total * decay + symbol * ui
+        shape[k] = total - 0.5 * symbol * ui
+    return shape
+
+
+def wander_mv(baseline, bits, tau, ui=UI):
+    """Peak-to-peak baseline wander in mV, with the short-memory ISI taken out.
+
+    The baseline is fitted as a * droop + one level for each pattern of the
+    last three bits. The pattern levels take up the front end's own settling
+    and the input's nonlinear loading, which repeat with the local pattern,
+    and a * droop is what is left of the long-memory part.
+    """
+    baseline = np.asarray(baseline, dtype=float)
+    bits = np.asarray(bits)
+    if baseline.shape != bits.shape or baseline.size < 2 * PERIOD_BITS:
+        raise MeasureError("wander needs matching baseline and bits over two PRBS7 periods or more")
+    if not tau > 0:
+        raise MeasureError("wander needs a positive time constant")
+    shape = droop(bits, tau, ui)
+    pattern = 4 * bits[2:] + 2 * bits[1:-1] + bits[:-2]
+    columns = [shape[2:]] + [(pattern == p).astype(float) for p in range(8)]
+    fit = np.column_stack(columns)
+    coefficients = np.linalg.lstsq(fit, baseline[2:], rcond=None)[0]
+    wander = coefficients[0] * shape
+    residual = baseline[2:] - fit @ coefficients
+    if np.std(residual) > 0.5 * max(np.ptp(wander), 1e-6):
+        raise MeasureError(f"baseline does not follow a first-order droop (residual "
+                           f"{1e3 * np.std(residual):.3g} mV rms against {1e3 * np.ptp(wander):.3g} mV)")
+    return 1e3 * float(np.ptp(wander))
 
 
 def peak_abs_mv(t, v, t_from, t_to):

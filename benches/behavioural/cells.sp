@@ -12,6 +12,7 @@ c1 m vss 2f
 e1 mb vss m vss 1
 s2 mb s ck vss bsw
 c2 s vss 2f
+rleak s vss 1g
 * 8 ps clock to q
 e2 qi vss s vss 1
 r2 qi q 2k
@@ -26,6 +27,8 @@ c1 m vss 2f
 e1 mb vss m vss 1
 s2 mb s ckb vss bsw
 c2 s vss 2f
+* the leak sets a held node firmly low at the operating point; against roff alone it would sit mid-rail
+rleak s vss 1g
 e2 qi vss s vss 1
 r2 qi q 2k
 c3 q vss 4f
