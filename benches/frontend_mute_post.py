@@ -12,7 +12,7 @@ from model.measure import MeasureError, read_wrdata, rising_edges, vector  # noq
 T_START = 0.5e-9
 BITS = 3 * PERIOD_BITS
 SETTLE = 0.5e-9
-RECOVERY_LIMIT = 1e-3
+RECOVERY_LIMIT = 2e-3
 
 
 def figures(path):

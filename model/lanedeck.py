@@ -59,7 +59,7 @@ def corner_standalone(name, run_dir, behavioural=False):
     if name not in corners:
         raise LaneError(f"no corner {name!r} in {LIMITS.name}")
     c = corners[name]
-    run_dir = Path(run_dir)
+    run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     header = run_dir / "header.spice"
     header.write_text(
