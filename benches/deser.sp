@@ -10,6 +10,10 @@ deser: clock buffer, divider, selecting flip-flops and deserialisers
 .param wire=1
 .temp 25
 
+* Merge breakpoints closer than 1 fs. Steps of exactly 0.5 ps otherwise land a
+* rounding error short of a source corner, and the run stops with a timestep too small.
+.options minbreak=1e-15
+
 * slicer q delay after the bench clock edge
 .param tq=60p
 
@@ -94,6 +98,11 @@ let i_seld = -i(vseld)
 let i_sele = -i(vsele)
 let i_desd = -i(vdesd)
 let i_dese = -i(vdese)
-wrdata deser.txt v(vdd) v(ck_in) v(ck_s) v(ck_l) v(ck4g) v(ck2g) v(d) v(e) v(dq0) v(dq1) v(dq2) v(dq3) v(eq0) v(eq1) v(eq2) v(eq3) i_buf i_div i_seld i_sele i_desd i_dese
+let stop = time[length(time) - 1]
+if stop > 5.79e-9
+  wrdata deser.txt v(vdd) v(ck_in) v(ck_s) v(ck_l) v(ck4g) v(ck2g) v(d) v(e) v(dq0) v(dq1) v(dq2) v(dq3) v(eq0) v(eq1) v(eq2) v(eq3) i_buf i_div i_seld i_sele i_desd i_dese
+else
+  echo "transient stopped early, at $&stop s"
+end
 .endc
 .end

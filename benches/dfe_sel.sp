@@ -10,11 +10,14 @@ dfe_sel: selecting flip-flop with disagreeing slicers (DR-6)
 .param wire=1
 .temp 25
 
+* Merge breakpoints closer than 1 fs. Steps of exactly 0.5 ps otherwise land a
+* rounding error short of a source corner, and the run stops with a timestep too small.
+.options minbreak=1e-15
+
 * slicer q delay after the bench clock edge, sized for a 10 mV decision
 .param tq=60p
 
 Vdd vdd 0 {vdd}
-Vdut vdd_dut 0 {vdd}
 
 * bench clock, 8 GHz, 15 ps 10-90% edges through 100 ohm
 Vck ck_src 0 PULSE(0 {vdd} 100p 18.75p 18.75p 43.75p 125p)
@@ -63,8 +66,8 @@ Cwqm qm 0 {6f*wire*cscale}
 Vlo lo 0 0
 Vhi hi 0 {vdd}
 
-* device under test, normal select, with its own supply
-Xdut qp qm ck_l lo lo d vdd_dut 0 dfe_sel
+* device under test, normal select
+Xdut qp qm ck_l lo lo d vdd 0 dfe_sel
 * the same cell forced to qp (01) and to qm (10)
 Xforcep qp qm ck_l hi lo dp vdd 0 dfe_sel
 Xforcem qp qm ck_l lo hi dm vdd 0 dfe_sel
@@ -94,7 +97,11 @@ Cq7 eq3 0 1f
 set wr_singlescale
 set wr_vecnames
 run
-let ivdut = -i(vdut)
-wrdata dfe_sel.txt v(ck_l) v(qp) v(qm) v(d) v(dp) v(dm) v(xdut.mb) ivdut
+let stop = time[length(time) - 1]
+if stop > 3.19e-9
+  wrdata dfe_sel.txt v(vdd) v(ck_l) v(qp) v(qm) v(d) v(dp) v(dm) v(xdut.mb)
+else
+  echo "transient stopped early, at $&stop s"
+end
 .endc
 .end

@@ -86,25 +86,30 @@ Nsrc4 d4 vbdac vss vss nmos_lvt l=20n nfin=16 adeo={16*1.2e-15} aseo={16*1.2e-15
 Nsrc5 d5 vbdac vss vss nmos_lvt l=20n nfin=32 adeo={32*1.2e-15} aseo={32*1.2e-15} pdeo={32*88n} pseo={32*88n}
 Nsrc6 d6 vbdac vss vss nmos_lvt l=20n nfin=64 adeo={64*1.2e-15} aseo={64*1.2e-15} pdeo={64*88n} pseo={64*88n}
 
-* sign steering
-Nswp0 cp enp0 d0 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nswn0 cn enn0 d0 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nswp1 cp enp1 d1 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nswn1 cn enn1 d1 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nswp2 cp enp2 d2 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nswn2 cn enn2 d2 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nswp3 cp enp3 d3 vss nmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
-Nswn3 cn enn3 d3 vss nmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
-Nswp4 cp enp4 d4 vss nmos_lvt l=20n nfin=4 adeo={4*1.2e-15} aseo={4*1.2e-15} pdeo={4*88n} pseo={4*88n}
-Nswn4 cn enn4 d4 vss nmos_lvt l=20n nfin=4 adeo={4*1.2e-15} aseo={4*1.2e-15} pdeo={4*88n} pseo={4*88n}
-Nswp5 cp enp5 d5 vss nmos_lvt l=20n nfin=8 adeo={8*1.2e-15} aseo={8*1.2e-15} pdeo={8*88n} pseo={8*88n}
-Nswn5 cn enn5 d5 vss nmos_lvt l=20n nfin=8 adeo={8*1.2e-15} aseo={8*1.2e-15} pdeo={8*88n} pseo={8*88n}
-Nswp6 cp enp6 d6 vss nmos_lvt l=20n nfin=16 adeo={16*1.2e-15} aseo={16*1.2e-15} pdeo={16*88n} pseo={16*88n}  $ about 1 fin per 4 sink fins
-Nswn6 cn enn6 d6 vss nmos_lvt l=20n nfin=16 adeo={16*1.2e-15} aseo={16*1.2e-15} pdeo={16*88n} pseo={16*88n}
+* evaluation gates
+Nck0 x0 ck d0 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
+Nck1 x1 ck d1 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
+Nck2 x2 ck d2 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
+Nck3 x3 ck d3 vss nmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+Nck4 x4 ck d4 vss nmos_lvt l=20n nfin=4 adeo={4*1.2e-15} aseo={4*1.2e-15} pdeo={4*88n} pseo={4*88n}
+Nck5 x5 ck d5 vss nmos_lvt l=20n nfin=8 adeo={8*1.2e-15} aseo={8*1.2e-15} pdeo={8*88n} pseo={8*88n}
+Nck6 x6 ck d6 vss nmos_lvt l=20n nfin=16 adeo={16*1.2e-15} aseo={16*1.2e-15} pdeo={16*88n} pseo={16*88n}
 
-* evaluation gate
-Nckp ip ck cp vss nmos_lvt l=20n nfin=16 adeo={16*1.2e-15} aseo={16*1.2e-15} pdeo={16*88n} pseo={16*88n}  $ full-scale current at low drop
-Nckn in ck cn vss nmos_lvt l=20n nfin=16 adeo={16*1.2e-15} aseo={16*1.2e-15} pdeo={16*88n} pseo={16*88n}
+* sign steering
+Nswp0 ip enp0 x0 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
+Nswn0 in enn0 x0 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
+Nswp1 ip enp1 x1 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
+Nswn1 in enn1 x1 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
+Nswp2 ip enp2 x2 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
+Nswn2 in enn2 x2 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
+Nswp3 ip enp3 x3 vss nmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+Nswn3 in enn3 x3 vss nmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+Nswp4 ip enp4 x4 vss nmos_lvt l=20n nfin=4 adeo={4*1.2e-15} aseo={4*1.2e-15} pdeo={4*88n} pseo={4*88n}
+Nswn4 in enn4 x4 vss nmos_lvt l=20n nfin=4 adeo={4*1.2e-15} aseo={4*1.2e-15} pdeo={4*88n} pseo={4*88n}
+Nswp5 ip enp5 x5 vss nmos_lvt l=20n nfin=8 adeo={8*1.2e-15} aseo={8*1.2e-15} pdeo={8*88n} pseo={8*88n}
+Nswn5 in enn5 x5 vss nmos_lvt l=20n nfin=8 adeo={8*1.2e-15} aseo={8*1.2e-15} pdeo={8*88n} pseo={8*88n}
+Nswp6 ip enp6 x6 vss nmos_lvt l=20n nfin=16 adeo={16*1.2e-15} aseo={16*1.2e-15} pdeo={16*88n} pseo={16*88n}
+Nswn6 in enn6 x6 vss nmos_lvt l=20n nfin=16 adeo={16*1.2e-15} aseo={16*1.2e-15} pdeo={16*88n} pseo={16*88n}
 
 * wire loads
 Cw1 code0 vss {0.15f*wire*cscale}
@@ -162,6 +167,11 @@ Cw52 d3 vss {0.15f*wire*cscale}
 Cw53 d4 vss {0.15f*wire*cscale}
 Cw54 d5 vss {0.15f*wire*cscale}
 Cw55 d6 vss {0.15f*wire*cscale}
-Cw56 cp vss {0.15f*wire*cscale}
-Cw57 cn vss {0.15f*wire*cscale}
+Cw56 x0 vss {0.15f*wire*cscale}
+Cw57 x1 vss {0.15f*wire*cscale}
+Cw58 x2 vss {0.15f*wire*cscale}
+Cw59 x3 vss {0.15f*wire*cscale}
+Cw60 x4 vss {0.15f*wire*cscale}
+Cw61 x5 vss {0.15f*wire*cscale}
+Cw62 x6 vss {0.15f*wire*cscale}
 .ends thr_dac

@@ -69,21 +69,24 @@ Nsrc3b m3 vbdac vss vss nmos_lvt l=20n nfin=24 adeo={24*1.2e-15} aseo={24*1.2e-1
 Nsrc4a d4 vbdac m4 vss nmos_lvt l=20n nfin=48 adeo={48*1.2e-15} aseo={48*1.2e-15} pdeo={48*88n} pseo={48*88n}
 Nsrc4b m4 vbdac vss vss nmos_lvt l=20n nfin=48 adeo={48*1.2e-15} aseo={48*1.2e-15} pdeo={48*88n} pseo={48*88n}
 
-* sign steering
-Nswp0 cp enp0 d0 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nswn0 cn enn0 d0 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nswp1 cp enp1 d1 vss nmos_lvt l=20n nfin=3 adeo={3*1.2e-15} aseo={3*1.2e-15} pdeo={3*88n} pseo={3*88n}
-Nswn1 cn enn1 d1 vss nmos_lvt l=20n nfin=3 adeo={3*1.2e-15} aseo={3*1.2e-15} pdeo={3*88n} pseo={3*88n}
-Nswp2 cp enp2 d2 vss nmos_lvt l=20n nfin=6 adeo={6*1.2e-15} aseo={6*1.2e-15} pdeo={6*88n} pseo={6*88n}
-Nswn2 cn enn2 d2 vss nmos_lvt l=20n nfin=6 adeo={6*1.2e-15} aseo={6*1.2e-15} pdeo={6*88n} pseo={6*88n}
-Nswp3 cp enp3 d3 vss nmos_lvt l=20n nfin=12 adeo={12*1.2e-15} aseo={12*1.2e-15} pdeo={12*88n} pseo={12*88n}
-Nswn3 cn enn3 d3 vss nmos_lvt l=20n nfin=12 adeo={12*1.2e-15} aseo={12*1.2e-15} pdeo={12*88n} pseo={12*88n}
-Nswp4 cp enp4 d4 vss nmos_lvt l=20n nfin=24 adeo={24*1.2e-15} aseo={24*1.2e-15} pdeo={24*88n} pseo={24*88n}  $ about 1 fin per 2 sink fins
-Nswn4 cn enn4 d4 vss nmos_lvt l=20n nfin=24 adeo={24*1.2e-15} aseo={24*1.2e-15} pdeo={24*88n} pseo={24*88n}
+* evaluation gates
+Nck0 x0 ck d0 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
+Nck1 x1 ck d1 vss nmos_lvt l=20n nfin=3 adeo={3*1.2e-15} aseo={3*1.2e-15} pdeo={3*88n} pseo={3*88n}
+Nck2 x2 ck d2 vss nmos_lvt l=20n nfin=6 adeo={6*1.2e-15} aseo={6*1.2e-15} pdeo={6*88n} pseo={6*88n}
+Nck3 x3 ck d3 vss nmos_lvt l=20n nfin=12 adeo={12*1.2e-15} aseo={12*1.2e-15} pdeo={12*88n} pseo={12*88n}
+Nck4 x4 ck d4 vss nmos_lvt l=20n nfin=24 adeo={24*1.2e-15} aseo={24*1.2e-15} pdeo={24*88n} pseo={24*88n}
 
-* evaluation gate
-Nckp ip ck cp vss nmos_lvt l=20n nfin=8 adeo={8*1.2e-15} aseo={8*1.2e-15} pdeo={8*88n} pseo={8*88n}  $ full-scale current at low drop
-Nckn in ck cn vss nmos_lvt l=20n nfin=8 adeo={8*1.2e-15} aseo={8*1.2e-15} pdeo={8*88n} pseo={8*88n}
+* sign steering
+Nswp0 ip enp0 x0 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
+Nswn0 in enn0 x0 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
+Nswp1 ip enp1 x1 vss nmos_lvt l=20n nfin=3 adeo={3*1.2e-15} aseo={3*1.2e-15} pdeo={3*88n} pseo={3*88n}
+Nswn1 in enn1 x1 vss nmos_lvt l=20n nfin=3 adeo={3*1.2e-15} aseo={3*1.2e-15} pdeo={3*88n} pseo={3*88n}
+Nswp2 ip enp2 x2 vss nmos_lvt l=20n nfin=6 adeo={6*1.2e-15} aseo={6*1.2e-15} pdeo={6*88n} pseo={6*88n}
+Nswn2 in enn2 x2 vss nmos_lvt l=20n nfin=6 adeo={6*1.2e-15} aseo={6*1.2e-15} pdeo={6*88n} pseo={6*88n}
+Nswp3 ip enp3 x3 vss nmos_lvt l=20n nfin=12 adeo={12*1.2e-15} aseo={12*1.2e-15} pdeo={12*88n} pseo={12*88n}
+Nswn3 in enn3 x3 vss nmos_lvt l=20n nfin=12 adeo={12*1.2e-15} aseo={12*1.2e-15} pdeo={12*88n} pseo={12*88n}
+Nswp4 ip enp4 x4 vss nmos_lvt l=20n nfin=24 adeo={24*1.2e-15} aseo={24*1.2e-15} pdeo={24*88n} pseo={24*88n}
+Nswn4 in enn4 x4 vss nmos_lvt l=20n nfin=24 adeo={24*1.2e-15} aseo={24*1.2e-15} pdeo={24*88n} pseo={24*88n}
 
 * wire loads
 Cw1 code0 vss {0.15f*wire*cscale}
@@ -132,6 +135,9 @@ Cw43 m3 vss {0.15f*wire*cscale}
 Cw44 d3 vss {0.15f*wire*cscale}
 Cw45 m4 vss {0.15f*wire*cscale}
 Cw46 d4 vss {0.15f*wire*cscale}
-Cw47 cp vss {0.15f*wire*cscale}
-Cw48 cn vss {0.15f*wire*cscale}
+Cw47 x0 vss {0.15f*wire*cscale}
+Cw48 x1 vss {0.15f*wire*cscale}
+Cw49 x2 vss {0.15f*wire*cscale}
+Cw50 x3 vss {0.15f*wire*cscale}
+Cw51 x4 vss {0.15f*wire*cscale}
 .ends trim_dac
