@@ -10,12 +10,17 @@ deser: clock buffer, divider, selecting flip-flops and deserialisers
 .param wire=1
 .temp 25
 
-* Merge breakpoints closer than 1 fs. Steps of exactly 0.5 ps otherwise land a
-* rounding error short of a source corner, and the run stops with a timestep too small.
+* Steps of exactly 0.5 ps can land a rounding error short of a source corner or
+* of the stop time, and the run then ends on a timestep too small. We merge close
+* breakpoints and keep the largest step off the 0.25 ps grid of the sources.
 .options minbreak=1e-15
 
-* slicer q delay after the bench clock edge
-.param tq=60p
+* 10 Gohm from every node to ground. Nodes between two off devices carry almost no
+* leakage at -40 C, and the operating point fails to converge without it.
+.options rshunt=1e10
+
+* slicer q delay after the bench clock edge: clock buffer and a 10 mV decision
+.param tq=80p
 
 * one supply for each block, for its power
 Vdd vdd 0 {vdd}
@@ -37,7 +42,8 @@ Cwck_s ck_s 0 {9f*wire*cscale}
 * five flip-flop clock pins
 Cwck_l ck_l 0 {15f*wire*cscale}
 
-* slicer latch stand-ins with PRBS7 segments, data from all ones, error from 0x35
+* slicer latch stand-ins with PRBS7 segments, data from all ones, error from 0x35,
+* driven as in the slicer's latch, 3 fins up and 2 down
 Vsd sd_in 0 PWL(0 0
 + {tq+975p} 0 {tq+985p} {vdd} {tq+1725p} {vdd} {tq+1735p} 0 {tq+1850p} 0 {tq+1860p} {vdd}
 + {tq+2475p} {vdd} {tq+2485p} 0 {tq+2725p} 0 {tq+2735p} {vdd} {tq+3225p} {vdd} {tq+3235p} 0
@@ -56,9 +62,9 @@ Vse se_in 0 PWL(0 {vdd}
 + {tq+4850p} 0 {tq+4860p} {vdd} {tq+5100p} {vdd} {tq+5110p} 0 {tq+5225p} 0 {tq+5235p} {vdd}
 + {tq+5350p} {vdd} {tq+5360p} 0 {tq+5475p} 0 {tq+5485p} {vdd})
 Nsdn sd sd_in 0 0 nmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
-Nsdp sd sd_in vdd vdd pmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+Nsdp sd sd_in vdd vdd pmos_lvt l=20n nfin=3 adeo={3*1.2e-15} aseo={3*1.2e-15} pdeo={3*88n} pseo={3*88n}
 Nsen se se_in 0 0 nmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
-Nsep se se_in vdd vdd pmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+Nsep se se_in vdd vdd pmos_lvt l=20n nfin=3 adeo={3*1.2e-15} aseo={3*1.2e-15} pdeo={3*88n} pseo={3*88n}
 Cwsd sd 0 {2f*wire*cscale}
 Cwse se 0 {2f*wire*cscale}
 
@@ -86,7 +92,7 @@ Ceq1 eq1 0 {(1f+1f*wire)*cscale}
 Ceq2 eq2 0 {(1f+1f*wire)*cscale}
 Ceq3 eq3 0 {(1f+1f*wire)*cscale}
 
-.tran 0.5p 5.8n
+.tran 0.5p 5.8n 0 0.493p
 
 .control
 set wr_singlescale

@@ -10,12 +10,17 @@ dfe_sel: selecting flip-flop with disagreeing slicers (DR-6)
 .param wire=1
 .temp 25
 
-* Merge breakpoints closer than 1 fs. Steps of exactly 0.5 ps otherwise land a
-* rounding error short of a source corner, and the run stops with a timestep too small.
+* Steps of exactly 0.5 ps can land a rounding error short of a source corner or
+* of the stop time, and the run then ends on a timestep too small. We merge close
+* breakpoints and keep the largest step off the 0.25 ps grid of the sources.
 .options minbreak=1e-15
 
-* slicer q delay after the bench clock edge, sized for a 10 mV decision
-.param tq=60p
+* 10 Gohm from every node to ground. Nodes between two off devices carry almost no
+* leakage at -40 C, and the operating point fails to converge without it.
+.options rshunt=1e10
+
+* slicer q delay after the bench clock edge: clock buffer and a 10 mV decision
+.param tq=80p
 
 Vdd vdd 0 {vdd}
 
@@ -54,13 +59,26 @@ Vqm qm_in 0 PWL(0 0
 + {tq+2475p} 0 {tq+2485p} {vdd}
 + {tq+2600p} {vdd} {tq+2610p} 0
 + {tq+2725p} 0 {tq+2735p} {vdd})
+* output drivers as in the slicer's latch, 3 fins up and 2 down, one pair for each flip-flop
 Nqpn qp qp_in 0 0 nmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
-Nqpp qp qp_in vdd vdd pmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+Nqpp qp qp_in vdd vdd pmos_lvt l=20n nfin=3 adeo={3*1.2e-15} aseo={3*1.2e-15} pdeo={3*88n} pseo={3*88n}
 Nqmn qm qm_in 0 0 nmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
-Nqmp qm qm_in vdd vdd pmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
-* DFE feedback wires, three selecting flip-flops on each
-Cwqp qp 0 {6f*wire*cscale}
-Cwqm qm 0 {6f*wire*cscale}
+Nqmp qm qm_in vdd vdd pmos_lvt l=20n nfin=3 adeo={3*1.2e-15} aseo={3*1.2e-15} pdeo={3*88n} pseo={3*88n}
+Nqp_fpn qp_fp qp_in 0 0 nmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+Nqp_fpp qp_fp qp_in vdd vdd pmos_lvt l=20n nfin=3 adeo={3*1.2e-15} aseo={3*1.2e-15} pdeo={3*88n} pseo={3*88n}
+Nqm_fpn qm_fp qm_in 0 0 nmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+Nqm_fpp qm_fp qm_in vdd vdd pmos_lvt l=20n nfin=3 adeo={3*1.2e-15} aseo={3*1.2e-15} pdeo={3*88n} pseo={3*88n}
+Nqp_fmn qp_fm qp_in 0 0 nmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+Nqp_fmp qp_fm qp_in vdd vdd pmos_lvt l=20n nfin=3 adeo={3*1.2e-15} aseo={3*1.2e-15} pdeo={3*88n} pseo={3*88n}
+Nqm_fmn qm_fm qm_in 0 0 nmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+Nqm_fmp qm_fm qm_in vdd vdd pmos_lvt l=20n nfin=3 adeo={3*1.2e-15} aseo={3*1.2e-15} pdeo={3*88n} pseo={3*88n}
+* DFE feedback wires
+Cwqp qp 0 {2f*wire*cscale}
+Cwqm qm 0 {2f*wire*cscale}
+Cwqp_fp qp_fp 0 {2f*wire*cscale}
+Cwqm_fp qm_fp 0 {2f*wire*cscale}
+Cwqp_fm qp_fm 0 {2f*wire*cscale}
+Cwqm_fm qm_fm 0 {2f*wire*cscale}
 
 * mode codes
 Vlo lo 0 0
@@ -69,8 +87,8 @@ Vhi hi 0 {vdd}
 * device under test, normal select
 Xdut qp qm ck_l lo lo d vdd 0 dfe_sel
 * the same cell forced to qp (01) and to qm (10)
-Xforcep qp qm ck_l hi lo dp vdd 0 dfe_sel
-Xforcem qp qm ck_l lo hi dm vdd 0 dfe_sel
+Xforcep qp_fp qm_fp ck_l hi lo dp vdd 0 dfe_sel
+Xforcem qp_fm qm_fm ck_l lo hi dm vdd 0 dfe_sel
 
 * the rest of the flip-flop clock load
 Xdiv ck_l ck4g ck2g vdd 0 clk_div
@@ -91,7 +109,7 @@ Cq5 eq1 0 1f
 Cq6 eq2 0 1f
 Cq7 eq3 0 1f
 
-.tran 0.5p 3.2n
+.tran 0.5p 3.2n 0 0.493p
 
 .control
 set wr_singlescale

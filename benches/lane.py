@@ -21,6 +21,7 @@ COMPARED_BITS = 136     # at least one whole PRBS7 period
 LATENCY_BITS = 16       # slicer, selecting flip-flop and deserialiser
 T_FIRST = 0.2e-9        # idle before bit 0
 LINE_DELAY = 0.5e-9     # T line in place of the bulk delay
+MAX_STEP = 2e-12
 
 
 def log(text):
@@ -69,7 +70,7 @@ wrdata clock.txt v(xlane.ck_s)
 
 # Transient
 
-def transient(corner, codes, delay, clock_delay):
+def transient(corner, codes, delay, clock_delay, max_step=MAX_STEP):
     n_bits = LEAD_BITS + COMPARED_BITS + LATENCY_BITS
     bits = driver.prbs7(n_bits)
     t_stop = T_FIRST + delay + n_bits * UI + 0.3e-9
@@ -78,7 +79,7 @@ def transient(corner, codes, delay, clock_delay):
     deck = lanedeck.bench_parts(corner, codes, channel_text(corner, delay)) + f"""
 {driver.pwl_text(bits, ui=UI, t0=T_FIRST, name="vdrv", node="drv")}
 {lanedeck.clock_source(clock_delay)}
-.tran 0.5p {t_stop:.4e} 0 1p
+.tran 0.5p {t_stop:.4e} 0 {max_step:.3e}
 .control
 run
 set wr_singlescale
@@ -150,9 +151,9 @@ def error_stream_offset(expected, clear, received, centre, span=4):
     return best
 
 
-def measure_lane(corner, codes, bits, data, model, with_energy=True):
+def measure_lane(corner, codes, bits, data, model, delay, with_energy=True):
     vdd = corner.vdd
-    t_from = T_FIRST + LINE_DELAY + LEAD_BITS * UI
+    t_from = T_FIRST + delay + LEAD_BITS * UI
     received = nibble_bits(data, vdd, t_from)
     errors, compared, offset_d = measure.compare_bits(bits, received["dout"], bits.size - 1, min_bits=127)
 
@@ -192,14 +193,14 @@ def measure_lane(corner, codes, bits, data, model, with_energy=True):
     }, y_by_bit
 
 
-def plot_eye(path, data, codes, corner):
+def plot_eye(path, data, codes, corner, delay):
     """Slicer input folded over two UI around the sampling instants of the compared bits."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     t = data["time"]
     y = data["v(xlane.outp)"] - data["v(xlane.outn)"]
-    t_from = T_FIRST + LINE_DELAY + LEAD_BITS * UI
+    t_from = T_FIRST + delay + LEAD_BITS * UI
     edges = measure.rising_edges(t, data["v(xlane.ck_s)"], corner.vdd / 2) + codes["aperture_ps"] * 1e-12
     edges = edges[(edges > t_from) & (edges < t[-1] - UI)]
     fig, ax = plt.subplots(figsize=(4.5, 3.2), dpi=110)
@@ -220,18 +221,21 @@ def main(argv=None):
     parser.add_argument("--behavioural", action="store_true", help="behavioural stand-ins in place of the cells")
     parser.add_argument("--bulk", action="store_true", help="whole bulk delay of the line in place of 0.5 ns")
     parser.add_argument("--codes", default=str(CODES))
-    parser.add_argument("--plot", help="write a PNG of the slicer samples")
+    parser.add_argument("--plot", help="write a PNG of the slicer input around the sampling instants")
+    parser.add_argument("--max-step", type=float, help="largest transient step, s")
     args = parser.parse_args(argv)
 
+    # the behavioural flip-flops are ideal switches and need the finer step
+    if args.max_step is None:
+        args.max_step = 1e-12 if args.behavioural else MAX_STEP
     corner = lanedeck.corner_from_signoff()
     if corner is None:
-        tag = args.corner + ("_behavioural" if args.behavioural else "") + ("_bulk" if args.bulk else "")
+        tag = (args.corner + ("_behavioural" if args.behavioural else "") + ("_bulk" if args.bulk else "")
+               + ("" if args.max_step in (MAX_STEP, 1e-12) else f"_step{args.max_step * 1e12:g}"))
         corner = lanedeck.corner_standalone(args.corner, ROOT / "build" / "lane" / tag, args.behavioural)
     elif args.behavioural:
         raise LaneError("behavioural stand-ins never run under signoff")
-    global LINE_DELAY
     delay = channel.bulk_delay_s(corner.temp) if args.bulk else LINE_DELAY
-    LINE_DELAY = delay
 
     codes = load_codes(args.codes)
     model = lanedeck.pattern_eye(corner, codes, channel_text(corner, delay))
@@ -240,11 +244,11 @@ def main(argv=None):
     log(f"model eye centre {model['centre'] * 1e12:.1f} ps, clock path {path_delay * 1e12:.1f} ps, "
         f"clock source delay {clock_delay * 1e12:.1f} ps")
 
-    bits, data = transient(corner, codes, delay, clock_delay)
+    bits, data = transient(corner, codes, delay, clock_delay, args.max_step)
     # behavioural stand-ins draw no supply current
-    figures, y_by_bit = measure_lane(corner, codes, bits, data, model, with_energy=not args.behavioural)
+    figures, y_by_bit = measure_lane(corner, codes, bits, data, model, delay, with_energy=not args.behavioural)
     if args.plot:
-        plot_eye(args.plot, data, codes, corner)
+        plot_eye(args.plot, data, codes, corner, delay)
     figures["clock_delay_ps"] = clock_delay * 1e12
     for name, value in figures.items():
         if value is None:

@@ -4,11 +4,11 @@
 
 * shared input stages
 * 3 fins: small load behind the bench's 100 ohm
-Nan n1 ck_in vss vss nmos_lvt l=20n nfin=3 adeo={3*1.2e-15} aseo={3*1.2e-15} pdeo={3*88n} pseo={3*88n}
-Nap n1 ck_in vdd vdd pmos_lvt l=20n nfin=3 adeo={3*1.2e-15} aseo={3*1.2e-15} pdeo={3*88n} pseo={3*88n}
+Nin1n n1 ck_in vss vss nmos_lvt l=20n nfin=3 adeo={3*1.2e-15} aseo={3*1.2e-15} pdeo={3*88n} pseo={3*88n}
+Nin1p n1 ck_in vdd vdd pmos_lvt l=20n nfin=3 adeo={3*1.2e-15} aseo={3*1.2e-15} pdeo={3*88n} pseo={3*88n}
 * 8 fins: fan-out near 3 into both branches
-Nbn n2 n1 vss vss nmos_lvt l=20n nfin=8 adeo={8*1.2e-15} aseo={8*1.2e-15} pdeo={8*88n} pseo={8*88n}
-Nbp n2 n1 vdd vdd pmos_lvt l=20n nfin=8 adeo={8*1.2e-15} aseo={8*1.2e-15} pdeo={8*88n} pseo={8*88n}
+Nin2n n2 n1 vss vss nmos_lvt l=20n nfin=8 adeo={8*1.2e-15} aseo={8*1.2e-15} pdeo={8*88n} pseo={8*88n}
+Nin2p n2 n1 vdd vdd pmos_lvt l=20n nfin=8 adeo={8*1.2e-15} aseo={8*1.2e-15} pdeo={8*88n} pseo={8*88n}
 
 * slicer branch, about 27 fF of tails, resets, DACs and wire
 Ncsn n3s n2 vss vss nmos_lvt l=20n nfin=12 adeo={12*1.2e-15} aseo={12*1.2e-15} pdeo={12*88n} pseo={12*88n}
@@ -17,10 +17,11 @@ Ndsn ck_s n3s vss vss nmos_lvt l=20n nfin=40 adeo={40*1.2e-15} aseo={40*1.2e-15}
 Ndsp ck_s n3s vdd vdd pmos_lvt l=20n nfin=40 adeo={40*1.2e-15} aseo={40*1.2e-15} pdeo={40*88n} pseo={40*88n}
 
 * flip-flop branch, about 17 fF of clock pins and wire
-Ncln n3l n2 vss vss nmos_lvt l=20n nfin=8 adeo={8*1.2e-15} aseo={8*1.2e-15} pdeo={8*88n} pseo={8*88n}
-Nclp n3l n2 vdd vdd pmos_lvt l=20n nfin=8 adeo={8*1.2e-15} aseo={8*1.2e-15} pdeo={8*88n} pseo={8*88n}
-Ndln ck_l n3l vss vss nmos_lvt l=20n nfin=24 adeo={24*1.2e-15} aseo={24*1.2e-15} pdeo={24*88n} pseo={24*88n}
-Ndlp ck_l n3l vdd vdd pmos_lvt l=20n nfin=24 adeo={24*1.2e-15} aseo={24*1.2e-15} pdeo={24*88n} pseo={24*88n}
+* 5 and 20 fins, lighter than the slicer branch, so ck_l follows ck_s by 1.5 to 3 ps
+Ncln n3l n2 vss vss nmos_lvt l=20n nfin=5 adeo={5*1.2e-15} aseo={5*1.2e-15} pdeo={5*88n} pseo={5*88n}
+Nclp n3l n2 vdd vdd pmos_lvt l=20n nfin=5 adeo={5*1.2e-15} aseo={5*1.2e-15} pdeo={5*88n} pseo={5*88n}
+Ndln ck_l n3l vss vss nmos_lvt l=20n nfin=20 adeo={20*1.2e-15} aseo={20*1.2e-15} pdeo={20*88n} pseo={20*88n}
+Ndlp ck_l n3l vdd vdd pmos_lvt l=20n nfin=20 adeo={20*1.2e-15} aseo={20*1.2e-15} pdeo={20*88n} pseo={20*88n}
 
 Cw1 n1 vss {0.15f*wire*cscale}
 Cw2 n2 vss {0.15f*wire*cscale}

@@ -4,12 +4,12 @@
 * The master has no keeper: it holds only while the clock is high, which is
 * 62.5 ps at a time and never at the operating point, since the bench clock starts low.
 .subckt deser_1to4_msff x ckb ckd q vdd vss
-* master, transparent while the clock is low; 1 fin, 125 ps to settle
+* master, transparent while the clock is low; 1 fin, a whole cycle to settle
 Nmtn x ckb m1 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nmtp x ckd m1 vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nm2n m2 m1 vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nm2p m2 m1 vdd vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-* slave, transparent while the clock is high
+* slave, transparent while the clock is high; 1 fin
 Nstn m2 ckd s1 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nstp m2 ckb s1 vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 * 2 fins: next stage, mux and about 2 fF of output load
@@ -50,8 +50,8 @@ Xsr0 din ckb ckd r0 vdd vss deser_1to4_msff
 Xsr1 r0 ckb ckd r1 vdd vss deser_1to4_msff
 Xsr2 r1 ckb ckd r2 vdd vss deser_1to4_msff
 
-* parallel load: each output reloads itself until en, then takes the oldest four bits
-* 1-fin pass gates, 125 ps to settle
+* parallel load: each output reloads itself until en, then takes din, r0, r1, r2
+* 1-fin pass gates, a whole cycle to settle
 Nl3nn x3 en din vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nl3np x3 enb din vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nl3hn x3 enb q3 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}

@@ -127,6 +127,14 @@ def dfe_sel_figures(data, vdd):
     figures["clk_to_d_ps"] = float(np.max(clk_to_d)) * 1e12
     figures["clk_to_d_min_ps"] = float(np.min(clk_to_d)) * 1e12
 
+    # how long each slicer decision stood before the edge that captured it
+    decisions = np.concatenate([crossings(t, column(data, name), level, "both")
+                                for name in ("qp", "qm")])
+    ahead = [edges[edges > time][0] - time for time in decisions if np.any(edges > time)]
+    if not ahead:
+        raise ValueError("qp and qm never switched before a clock edge")
+    figures["q_setup_ps"] = float(np.min(ahead)) * 1e12
+
     # loop: the select flips the mux while qp and qm still hold, and the next
     # decision leaves the mux where the select put it
     mux = column(data, "xdut.mb")
@@ -140,12 +148,14 @@ def dfe_sel_figures(data, vdd):
         if selected_next != (held_p if d[k] else held_m):
             continue
         after = mux_flips[(mux_flips > edges[k]) & (mux_flips < edges[k] + UI)]
-        if after.size == 0:
+        if after.size:
+            loop.append(after[0] - edges[k])
+        elif errors == 0:
             raise ValueError(f"no mux transition after the select flip at {edges[k]:.4g} s")
-        loop.append(after[0] - edges[k])
-    if not loop:
+    if loop:
+        figures["loop_ps"] = float(np.max(loop)) * 1e12
+    elif errors == 0:
         raise ValueError("pattern has no UI where the select alone flips the mux")
-    figures["loop_ps"] = float(np.max(loop)) * 1e12
     return figures
 
 
@@ -192,8 +202,9 @@ def deser_figures(data, vdd, supplies):
     figures["ck_l_after_ck_s_ps"] = figures["ck_l_delay_ps"] - figures["ck_s_delay_ps"]
 
     # divider: ck4g toggles on every edge, ck2g on every other, from the third edge on
-    ck4g = bits_at(t, column(data, "ck4g"), ck_l + UI / 2, level)
-    ck2g = bits_at(t, column(data, "ck2g"), ck_l + UI / 2, level)
+    settled = ck_l[ck_l + UI / 2 < t[-1]] + UI / 2
+    ck4g = bits_at(t, column(data, "ck4g"), settled, level)
+    ck2g = bits_at(t, column(data, "ck2g"), settled, level)
     divider_errors = int(np.sum(ck4g[3:] == ck4g[2:-1]))
     divider_errors += int(np.sum(ck2g[3:] != np.where(ck4g[2:-1] == 1, 1 - ck2g[2:-1], ck2g[2:-1])))
     figures["divider_errors"] = divider_errors

@@ -1,0 +1,140 @@
+Design review
+=============
+
+The plan was reviewed three times by reviewers who had no part in it, working concrete cases by hand. The first review (DR-1 to DR-10) was of the first plan, before any design work. The second (SR-1 to SR-4) read the plan and the specification again. The third (CR-1 to CR-5) reviewed the plan as changed by the fixes of the second. Every finding is listed here with its failing case, its severity, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its case stands in ``signoff/pending``.
+
+Severity is *binding* when a row of the specification fails and *risk* when margin or CI time is lost.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - DR-1
+     - With the replica holding inn at vcm, stage 1 takes the pad's whole single-ended swing and cuts off on runs of zeros at ss_cold.
+     - binding
+     - Termination split into 2 × 25 Ω with the coupling capacitor on the tap, so inp swings about ±120 mV. vcm tracks the input device threshold. Stage 1 loads drop only 0.16 V.
+     - ``benches/ctle_dc.sp`` (DC sweep of stage 1 over vcm ± 300 mV). Range where the gain stays within 10 %: ss_cold −121/+131 mV, ff_cold −173/+168 mV (schematic). The ±150 mV budget is missed at ss_cold and stands in pending. The front end plus CTLE PRBS7 transient at ss_cold against the model is not built yet.
+   * - DR-2
+     - The error slicer's code runs past its DAC, and the loop then winds h1 to its rail.
+     - binding
+     - Separate ±93 mV trim DAC in each slicer. rx_adapt holds an update that would push a railed code and sets a status bit. The DAC unit bias from a replica of the StrongARM pair is not in this first lane (a plain mirror is).
+     - Logic bench case and slicer full-scale figure at every corner: not built yet (pending).
+   * - DR-3
+     - Scaling the channel's R and C with the corner moves its loss out of the specification.
+     - binding
+     - Driver and channel are bench parts with no rscale or cscale.
+     - ``tests/test_channel.py`` runs the channel deck at rscale = cscale = 0.85 and 1.15 and gets the same loss within 0.05 dB. The channel bench runs at all four corners in ``signoff run``.
+   * - DR-4
+     - A threshold-free eye does not move when tracking is broken.
+     - binding
+     - Tracking figure is the margin to the thresholds that the codes set, with blocks simulated at both temperatures.
+     - Model and logic: not built yet (pending).
+   * - DR-5
+     - dlev and h1 stepping on the same sign never move dlev − h1.
+     - binding
+     - Δdlev = sgn(e), Δh1 = sgn(e)·d[k−1].
+     - Logic bench case: not built yet (pending).
+   * - DR-6
+     - A transparent selecting latch rings when the slicers disagree.
+     - binding
+     - dfe_sel is a mux into a master-slave flip-flop whose output is the select.
+     - ``benches/dfe_sel.sp`` at ss_cold and ff_cold with qp ≠ qm for one UI after d[k−1] = 1 and after 0 (results in the table of runs below). The tt lane counts errors on every pattern, 10 and 01 included.
+   * - DR-7
+     - Baseline wander about three times the budget and outside the model.
+     - risk
+     - 1.6 pF coupling, 240 kΩ bias and a 1 MΩ, 2 pF replica. The model's pattern response covers the whole 127-bit period.
+     - ``benches/frontend.sp`` prints the high-pass corner: 539 kHz at tt, 410 kHz at ss_hot, 412 kHz at ss_cold, 743 kHz at ff_cold (schematic). ``benches/frontend_wander.sp`` at ff_cold: 1.34 mV of wander on inp − inn.
+   * - DR-8
+     - CTLE boost at code 15 falls under 11 dB at ff_cold.
+     - binding
+     - Code 15 sized for more than 13 dB at every corner, zero near 0.7 GHz at tt, switch resistance counted.
+     - ``benches/ctle.sp`` at code 15: 17.3 dB at tt, 16.3 dB at ss_hot, 19.4 dB at ss_cold, 17.0 dB at ff_cold. At tt with rscale = cscale = 0.85 it gives 15.0 dB and with 1.15 it gives 19.1 dB (schematic).
+   * - DR-9
+     - Stale error bits after each threshold switch push h1 up.
+     - risk
+     - Error bits ignored for L + 1 words after each switch.
+     - Logic bench case: not built yet (pending).
+   * - DR-10
+     - The line's bulk delay costs the lane 400 UI of simulation.
+     - risk
+     - The lane deck's T line carries 0.5 ns.
+     - ``make lane-bulk`` runs the tt lane with the whole 50.1 ns delay for comparison with 0.5 ns (result in the table of runs below).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - SR-1
+     - Error bits reached their deserialiser one bit ahead of the data bits, so each nibble slot paired d[k] with e[k+1], and h1 and dlev would adapt on the wrong samples.
+     - binding
+     - A second dfe_sel, with both inputs on the error slicer, retimes e on the same ck_l edge as d.
+     - The lane bench compares eout with the error bits expected for the same d[k] and prints ``error_offset_bits`` (must be 0).
+   * - SR-2
+     - Binary codes that change during data can pass through 0 or full scale for a moment.
+     - binding
+     - Codes retimed beside each DAC in the slicer reset phase, loaded by a toggle from the logic after two words of hold. Thermometer-coded Cs bank, decoded in the logic. See CR-2.
+     - Not built yet: codes are static in every transistor run. The run that steps h1 15 → 16 and the CTLE 7 → 8 under data is pending.
+   * - SR-3
+     - Shorting inp to inn for mute leaves most of a live line's high frequencies across the CTLE input, so offset calibration would run on data.
+     - binding
+     - Series transmission gates between the coupled node and inp and between the replica and inn. In mute they open and inp and inn are tied to vcm.
+     - ``benches/frontend_mute.sp`` at tt with PRBS7 on the pad: 0.007 mV residual on inp − inn (schematic). Over four corners and vcm of 0.35 to 0.55 V the worst residual was 0.63 mV, with 1.3 mV left for about 0.3 µs after release.
+   * - SR-4
+     - The nibble interface had no bit order or timing.
+     - binding
+     - q[0] is the oldest bit and q changes on the falling edge of ck2g. The flow's input delays will come from the deserialiser's simulation.
+     - The lane compares bits built from nibbles with q[0] oldest, so a swapped order shows as errors. ``benches/deser.sp`` checks order and timing. The flow and the replay of the lane's nibbles into rx_ctrl are not built yet (pending).
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - CR-1
+     - At power-up the coupling capacitor is empty and its 200 kΩ bias takes about 300 µs to settle, far past the 10 µs wait. On release of mute stage 1 would be off for up to 1.8 ms.
+     - binding
+     - A 30 kΩ switch from the coupled node and the replica to vcm, closed for 1 µs before the wait.
+     - Not built yet. Front-end transient from an empty capacitor at ss_cold and ff_cold, passing at \|inp − vcm\| < 5 mV at release (pending).
+   * - CR-2
+     - Code registers clocked at 8 GHz sample a code bus that arrives skewed from the logic, so a 15 → 16 step can be caught half done.
+     - binding
+     - The logic holds a new code for two words and then toggles a load bit, which the analog side synchronises before loading all registers in the reset phase.
+     - Not built yet (pending), with SR-2.
+   * - CR-3
+     - With thr_e at dlev + h1, half of the (1, 1) samples sit near the threshold, so a one-bit lag of the error stream cannot be told from none.
+     - risk
+     - The lane bench finds the error-stream offset only on samples more than 14 mV from the threshold and prints how many it used.
+     - ``error_offset_bits`` and ``error_bits_compared`` of the lane bench.
+   * - CR-4
+     - The series gate's resistance changes by about 2.6 times over the swing at ss_cold, a level-dependent loss that no bench measured.
+     - risk
+     - Gates sized to 32 fins, at most 468 Ω over 0.2 to 0.75 V at every corner (limit from the review: 2.2 kΩ).
+     - Front-end switch sweep at four corners: loss at 4.1 GHz at most 0.7 % (schematic, bench scripts of the block).
+   * - CR-5
+     - With a fixed DAC current the step falls to about 1.6 mV at ff_cold, so the 11 level no longer fits in ±254 mV.
+     - risk
+     - Keep the replica bias for vbdac, or add 25 % to the unit current.
+     - Slicer bench full scale at every corner: not built yet (pending).

@@ -1,0 +1,39 @@
+# Design notes
+
+Each design failure met on the way, with its cause and its fix. Figures are from the schematic unless a note says otherwise.
+
+## Channel
+
+**Fit residual stuck near 0.03 at high frequency.** The first vector fits had a constant term and a DC constraint, and the fitter moved the DC correction into the constant. We now fit strictly proper (no constant) and put the DC condition on the residues.
+
+**Fit errors of 0.01 to 0.1 that moved from run to run.** The dielectric model keeps shortening the delay up to 1 THz, so taking out the lossless delay or the 20 GHz phase delay left 20 to 50 ps for the fit. We take out the phase delay at 100 GHz, which brings the worst error to about 1e-3.
+
+**Skin loss hard to fit at low frequency.** R = Rdc + Rs·sqrt(f) has an infinite slope at DC. We use the causal form Rdc·sqrt(1 + jf/f_skin), which grows as sqrt(f) above f_skin.
+
+**Delay estimate with the wrong sign.** Unwrapping the phase of a 50 ns line on a 10 MHz grid aliases, since each step is exactly π. The delay now comes from the propagation constant.
+
+## Front end
+
+**High-pass corner close to its budget.** With 1.5 pF and 200 kΩ the corner was 905 kHz at ff_cold, only 10 % under 1 MHz, because the replica's 1 MΩ also loads the coupled node. 1.6 pF and 240 kΩ give 743 kHz.
+
+**Mute switch leakage at ss_hot.** The coupled node swings above vdd on high bits, and an slvt pmos switch that was off leaked 36 nA a fin, so the muted node drifted by 1.8 mV in 24 ns and kept going. The pmos switches are rvt now, at about 1 nA a fin.
+
+**Series switches too small for the real CTLE.** Sized against a 4 fF stand-in, 16-fin gates lost 3 % at 4 GHz and 16 % at 8 GHz at ss_hot once the real stage (7 to 11 fF a side at code 15) was connected. 32 fins lose 0.7 % and 6.3 %.
+
+**Wander measurement picked up ISI.** With the real CTLE load, the bit-centre level held about 2 mV of short-memory interference on isolated ones. The wander figure now fits a first-order droop plus one level per 3-bit pattern.
+
+## CTLE
+
+**Boost short at ss_hot.** The first sizing (1 kΩ loads, 200 µA a side, 64 input fins) gave 12.5 dB at ss_hot, because gm/ID falls from 18 to 14 when hot and the Cs pole sat near 4 GHz. 192 input fins, 1.5 times the current and 1.1 times gm·Rs, with Rs·Cs kept, give 16.3 dB.
+
+**Stage 1 linear range short at ss_cold.** At 0.665 V the single-ended 300 mV span, the tail and the input device leave about 0.1 V for the load. A 0.16 V load drop and a vcm that tracks the threshold give −121/+131 mV against the ±150 mV budget. The remaining gap is structural for this topology and stands in the pending list.
+
+## Lane
+
+**Bit comparison chose a short overlap.** The first comparison tried only non-negative latencies, so with the received window starting after the pipeline fill it preferred an offset with a few error-free bits. It now tries every offset of the received stream into the sent one and requires 127 bits of overlap.
+
+**Behavioural divider stuck at mid-rail.** A held node of the behavioural flip-flops sat between roff and gmin at the operating point, which put ck2g at vdd/2. A 1 GΩ leak on the held node sets it low.
+
+**CTLE code from the widest raw eye was over-equalised.** The widest conditional eye in the small-signal model came at code 15, with h1 = −67 mV and h2 = −28 mV, because the eye grows with high-frequency gain. The code is now the one where h2 crosses zero, which is where the logic's CTLE loop on e[k]·d[k−2] settles.
+
+**Lane run far over its CPU budget.** The first tt lane took 24 minutes, against 6. Of its 960 BSIM-CMG devices, 530 were in the six DACs, whose static code decoding used about ten gates a bit. The operating point alone took 30 s.
