@@ -8,7 +8,6 @@ deser: clock buffer, divider, selecting flip-flops and deserialisers
 
 .param vdd=0.70 rscale=1 cscale=1
 .param wire=1
-.temp 25
 
 * Steps of exactly 0.5 ps can land a rounding error short of a source corner or
 * of the stop time, and the run then ends on a timestep too small. We merge close

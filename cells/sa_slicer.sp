@@ -2,19 +2,20 @@
 .subckt sa_slicer inp inn ck q qb ip in vdd vss
 
 * clocked tail
-* 14 fins set the integration time, so the thr DAC step lands near 2 mV per 5 uA with the decision still inside 40 ps at ss_cold
+* 14 fins set the integration time, which puts the thr DAC step near 1.8 mV per 5 uA and the
+* decision at 34 ps (tt) and 45 ps (ss_cold)
 Ntail cs ck vss vss nmos_lvt l=20n nfin=14 adeo={14*1.2e-15} aseo={14*1.2e-15} pdeo={14*88n} pseo={14*88n}
 
 * input pair, drains are the integration nodes ip and in
-* 24 fins give 8 mV of threshold sigma each, about 12 mV for the pair; lvt as the DAC sinks
+* 24 fins give 8 mV of threshold sigma each, 11.5 mV for the pair, lvt like the DAC sinks
 Nin1 ip inp cs vss nmos_lvt l=20n nfin=24 adeo={24*1.2e-15} aseo={24*1.2e-15} pdeo={24*88n} pseo={24*88n}
 Nin2 in inn cs vss nmos_lvt l=20n nfin=24 adeo={24*1.2e-15} aseo={24*1.2e-15} pdeo={24*88n} pseo={24*88n}
 
 * regenerative pair
-* nmos referred at about 0.38 of its own offset, so 10 fins keep it under 7 mV; slvt for an early start
+* the nmos offset reaches the input at about 0.32, so 10 fins add 4 mV of sigma, slvt for an early start
 Nlat1 sp sn ip vss nmos_slvt l=20n nfin=10 adeo={10*1.2e-15} aseo={10*1.2e-15} pdeo={10*88n} pseo={10*88n}
 Nlat2 sn sp in vss nmos_slvt l=20n nfin=10 adeo={10*1.2e-15} aseo={10*1.2e-15} pdeo={10*88n} pseo={10*88n}
-* pmos referred at about 0.1, 4 fins are enough
+* the pmos offset reaches the input at under 0.1, so 4 fins are enough
 Nlat3 sp sn vdd vdd pmos_slvt l=20n nfin=4 adeo={4*1.2e-15} aseo={4*1.2e-15} pdeo={4*88n} pseo={4*88n}
 Nlat4 sn sp vdd vdd pmos_slvt l=20n nfin=4 adeo={4*1.2e-15} aseo={4*1.2e-15} pdeo={4*88n} pseo={4*88n}
 
@@ -22,7 +23,8 @@ Nlat4 sn sp vdd vdd pmos_slvt l=20n nfin=4 adeo={4*1.2e-15} aseo={4*1.2e-15} pde
 * 3 fins bring sp and sn back within the low phase
 Nrst1 sp ck vdd vdd pmos_lvt l=20n nfin=3 adeo={3*1.2e-15} aseo={3*1.2e-15} pdeo={3*88n} pseo={3*88n}
 Nrst2 sn ck vdd vdd pmos_lvt l=20n nfin=3 adeo={3*1.2e-15} aseo={3*1.2e-15} pdeo={3*88n} pseo={3*88n}
-* ip and in also carry the DAC switch drains; 6 fins and the equaliser remove the last decision before the next one starts, 3 fins left a 2 mV memory
+* ip and in also carry the DAC switch drains. 3 fins left 2 mV of the last decision at the next one,
+* so 6 fins and an equaliser
 Nrst3 ip ck vdd vdd pmos_lvt l=20n nfin=6 adeo={6*1.2e-15} aseo={6*1.2e-15} pdeo={6*88n} pseo={6*88n}
 Nrst4 in ck vdd vdd pmos_lvt l=20n nfin=6 adeo={6*1.2e-15} aseo={6*1.2e-15} pdeo={6*88n} pseo={6*88n}
 * 2 fins short the residue between the two sides
@@ -30,7 +32,8 @@ Neq1 ip ck in vdd pmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={
 Neq2 sp ck sn vdd pmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
 
 * output inverters
-* sp and sn see only these inputs, whose state is the same after every reset; a latch gate on sp directly gave a hysteresis larger than 10 mV
+* sp and sn see only these inputs, whose state is the same after every reset. A latch gate right on sp
+* gave more than 10 mV of hysteresis
 * 2p/1n trip high to catch the falling output early
 Nbp1 spb sp vdd vdd pmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
 Nbn1 spb sp vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
@@ -43,7 +46,7 @@ Nbp4 snd snb vdd vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pde
 Nbn4 snd snb vss vss nmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
 
 * set and reset drivers
-* both outputs are driven at once; 3p/2n drive about 3 fF of dfe_sel input and wire each
+* both outputs are driven at once, 3p/2n for about 3 fF of dfe_sel input and wire each
 Nsu1 q spd vdd vdd pmos_lvt l=20n nfin=3 adeo={3*1.2e-15} aseo={3*1.2e-15} pdeo={3*88n} pseo={3*88n}
 Nsd1 q snb vss vss nmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
 Nsu2 qb snd vdd vdd pmos_lvt l=20n nfin=3 adeo={3*1.2e-15} aseo={3*1.2e-15} pdeo={3*88n} pseo={3*88n}

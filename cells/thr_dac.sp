@@ -7,7 +7,7 @@ Nsgp signb code7 vdd vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15}
 Nsgn signb code7 vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 
 * steering enables, enp = code and not sign, enn = code and sign
-* pass gates and pull-downs at minimum size, so every enable is always driven; stacked gates left nodes floating that stopped the operating point at ss_cold
+* pass gates and pull-downs at minimum size keep every enable driven. Stacked gates left floating nodes that stopped the operating point at ss_cold.
 Ncb0p cb0 code0 vdd vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Ncb0n cb0 code0 vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nep0n enp0 signb code0 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
@@ -76,7 +76,7 @@ Nsk5 d5 vbdac vss vss nmos_lvt l=20n nfin=32 adeo={32*1.2e-15} aseo={32*1.2e-15}
 Nsk6 d6 vbdac vss vss nmos_lvt l=20n nfin=64 adeo={64*1.2e-15} aseo={64*1.2e-15} pdeo={64*88n} pseo={64*88n}
 
 * evaluation gates
-* 1 fin per 10 uA of sink (LSBs at 1 fin per 5 uA, the least a bit can have); they set the current while ck is still rising, so thr and trim keep the same ratio
+* 1 fin per 10 uA of sink, and 1 fin per 5 uA in the two LSBs, which can have no less. These set the current while ck is still rising, so trim_dac keeps the same ratio
 Nck0 x0 ck d0 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nck1 x1 ck d1 vss nmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
 Nck2 x2 ck d2 vss nmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
@@ -96,7 +96,7 @@ Nid5 x5 cb5 vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo
 Nid6 x6 cb6 vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 
 * sign steering
-* gates held at vdd by the code, so 1 fin per 20 uA keeps the drop small; ip and in see only these drains
+* 1 fin per 20 uA is enough with the gate at vdd. Their drains are all that ip and in see of an idle bit
 Nsp0 ip enp0 x0 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nsn0 in enn0 x0 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nsp1 ip enp1 x1 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}

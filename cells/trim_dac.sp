@@ -7,7 +7,7 @@ Nsgp signb code5 vdd vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15}
 Nsgn signb code5 vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 
 * steering enables, enp = code and not sign, enn = code and sign
-* pass gates and pull-downs at minimum size, so every enable is always driven; stacked gates left nodes floating that stopped the operating point at ss_cold
+* pass gates and pull-downs at minimum size keep every enable driven. Stacked gates left floating nodes that stopped the operating point at ss_cold.
 Ncb0p cb0 code0 vdd vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Ncb0n cb0 code0 vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nep0n enp0 signb code0 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}

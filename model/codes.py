@@ -10,7 +10,7 @@ from model import channel, lanedeck, pulse
 from model.lanedeck import ROOT, UI
 
 # DAC step and aperture of the slicer at tt, from benches/slicer_step.sp
-THR_STEP_MV = 2.0
+THR_STEP_MV = 1.82
 APERTURE_PS = 0.0
 LINE_DELAY = 0.5e-9
 

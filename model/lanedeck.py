@@ -132,6 +132,8 @@ def bench_parts(corner, codes, channel_text):
 .include {corner.netlist}
 .include {LANE}
 .param wire=1
+* nodes between two off devices carry almost no leakage when cold, so the operating point needs a shunt
+.options rshunt=1e10 minbreak=1e-15
 {channel_text}
 vsup vdd 0 {{vdd}}
 vcode vcodes 0 {{vdd}}
