@@ -9,9 +9,9 @@ import numpy as np
 from model import channel, lanedeck, pulse
 from model.lanedeck import ROOT, UI
 
-# DAC step and aperture of the slicer at tt, from benches/slicer_step.sp
+# DAC step (codes 0 to 16) and sampling instant after ck rises, at tt, from benches/slicer_step.sp
 THR_STEP_MV = 1.82
-APERTURE_PS = 0.0
+APERTURE_PS = 4.0
 LINE_DELAY = 0.5e-9
 
 

@@ -28,6 +28,34 @@ Each design failure met on the way, with its cause and its fix. Figures are from
 
 **Stage 1 linear range short at ss_cold.** At 0.665 V the single-ended 300 mV span, the tail and the input device leave about 0.1 V for the load. A 0.16 V load drop and a vcm that tracks the threshold give −121/+131 mV against the ±150 mV budget. The remaining gap is structural for this topology and stands in the pending list.
 
+## Slicer and DACs
+
+**Hysteresis after a run of zeros.** The slicer never flipped at +10 mV after a long run of zeros, because a NAND latch straight on the StrongARM outputs loaded them differently in each state. Inverters on the outputs, then set/reset drivers with a keeper, fixed it.
+
+**Memory of 2 mV between decisions.** With the DAC drains on ip and in, a 3-fin reset did not finish in the low phase, so decisions near the threshold alternated. 6-fin resets and equalisers across ip–in and sp–sn fixed it.
+
+**Shared DAC clock switch.** Its source node floated at a level set by the last decision, which gave memory and a slow DAC. Each bit now has its own clock gate, below the sign switch. A second attempt at a lean DAC with one shared evaluation gate and one steering pair, to cut the lane's device count, failed in the same way: 7 mV of offset at code 0 and the wrong sign at code 16, from charge sharing through the large shared node and the one-sided load of the steering pair.
+
+**Undersized DAC clock gates.** At 1 fin per 4 sink fins they limited the current while ck was rising, so the trim to threshold step ratio came out at 2.6 instead of 1.5 and the LSBs were not binary. The gates are now sized to the current (1 fin per 10 µA, the two LSBs 1 fin per 5 µA).
+
+**Operating point failed at ss_cold.** Inner nodes of stacked NOR enables and idle bit nodes floated. Pass-gate enables with pull-downs and 1-fin clamps on idle bit nodes fixed it.
+
+**Threshold DAC saturates.** Codes above about 48 (118 mV at tt) are no longer monotonic, and no threshold is found at code 127. The DAC current starts with ck, while the input pair waits for the tail to pull its common source down from max(inp, inn) − Vt, so a large DAC current wins the race outright. Bit 6 is also weaker per unit than bits 4 and 5. Not fixed yet: the next tries are a degenerated input pair or a common source precharged apart from the input, and a wider bit-6 sign switch. Until then the logic must keep |thr| at or below 48.
+
+## Clocked digital blocks
+
+**Slow first mux.** An AOI22 mux with a 2-stack pmos pull-up, the late input at the top, gave about 40 ps of mux plus setup at ss_cold. Tri-state mux branches with the select devices at the rails and 4-fin pmos gained 5 ps.
+
+**DFE loop too long.** Two clock inverters and an extra inverter before the qm select gave 50 ps at ss_cold and 56 ps at ss_hot. ck now drives the pass gates directly and the qm select comes from the slave's storage node, giving 38 and 43 ps.
+
+**Keeperless flip-flops.** With no keepers the operating point failed at every corner from floating slave nodes. The slaves have keepers again; the masters stay keeperless, so the bench clock must start low.
+
+**Operating point NaN when cold.** Nodes between two off devices carry almost no leakage at −40 °C, so the whole deck failed although every block converged alone. The decks set `rshunt=1e10`.
+
+**Timestep too small at a breakpoint.** Fixed 0.5 ps steps ended a rounding error short of a source corner. The decks set `minbreak=1e-15`.
+
+**ck_l ahead of ck_s.** ck_l came out 0.45 ps before ck_s at tt. The ck_l branch was cut to 5 and 20 fins, giving +1.6 to +4.9 ps.
+
 ## Lane
 
 **Bit comparison chose a short overlap.** The first comparison tried only non-negative latencies, so with the received window starting after the pipeline fill it preferred an offset with a few error-free bits. It now tries every offset of the received stream into the sent one and requires 127 bits of overlap.
