@@ -46,12 +46,12 @@ First review
      - A transparent selecting latch rings when the slicers disagree.
      - binding
      - dfe_sel is a mux into a master-slave flip-flop whose output is the select.
-     - ``benches/dfe_sel.sp`` at ss_cold and ff_cold with qp ≠ qm for one UI after d[k−1] = 1 and after 0 (results in the table of runs below). The tt lane counts errors on every pattern, 10 and 01 included.
+     - ``benches/dfe_sel.sp`` at ss_cold and ff_cold with qp = 0 and qm = 1 for one UI after d[k−1] = 1 and after 0: no wrong decision at either corner, clock to d 17.8 ps at ff_cold (schematic, row ``select_disagree``). The lane counts errors on every pattern, 10 and 01 included: 0 errors over 156 bits at each corner.
    * - DR-7
      - Baseline wander about three times the budget and outside the model.
      - risk
      - 1.6 pF coupling, 240 kΩ bias and a 1 MΩ, 2 pF replica. The model's pattern response covers the whole 127-bit period.
-     - ``benches/frontend.sp`` prints the high-pass corner: 539 kHz at tt, 410 kHz at ss_hot, 412 kHz at ss_cold, 743 kHz at ff_cold (schematic). ``benches/frontend_wander.sp`` at ff_cold: 1.34 mV of wander on inp − inn.
+     - ``benches/frontend.sp`` prints the high-pass corner: 539 kHz at tt, 410 kHz at ss_hot, 412 kHz at ss_cold, 743 kHz at ff_cold (schematic). ``benches/frontend_wander.sp`` at ff_cold: 1.34 mV of wander on inp − inn (row ``baseline_wander``, at most 2.4 mV, 1 % of the swing at inp).
    * - DR-8
      - CTLE boost at code 15 falls under 11 dB at ff_cold.
      - binding
@@ -66,7 +66,7 @@ First review
      - The line's bulk delay costs the lane 400 UI of simulation.
      - risk
      - The lane deck's T line carries 0.5 ns.
-     - ``make lane-bulk`` runs the tt lane with the whole 50.1 ns delay for comparison with 0.5 ns (result in the table of runs below).
+     - ``make lane-bulk`` runs the tt lane with the whole 50.1 ns delay for comparison with ``make lane`` at 0.5 ns. BULK_RESULT
 
 Second review
 -------------
@@ -84,7 +84,7 @@ Second review
      - Error bits reached their deserialiser one bit ahead of the data bits, so each nibble slot paired d[k] with e[k+1], and h1 and dlev would adapt on the wrong samples.
      - binding
      - A second dfe_sel, with both inputs on the error slicer, retimes e on the same ck_l edge as d.
-     - The lane bench compares eout with the error bits expected for the same d[k] and prints ``error_offset_bits`` (must be 0).
+     - The lane bench compares eout with the error bits expected for the same d[k] and prints ``error_offset_bits`` (row ``error_alignment``, must be 0): 0 at tt, ss_cold and ff_cold. At ss_hot the tt threshold codes leave the error stream matching at no offset, so the row stands in pending until the logic finds codes at each corner.
    * - SR-2
      - Binary codes that change during data can pass through 0 or full scale for a moment.
      - binding
@@ -94,12 +94,12 @@ Second review
      - Shorting inp to inn for mute leaves most of a live line's high frequencies across the CTLE input, so offset calibration would run on data.
      - binding
      - Series transmission gates between the coupled node and inp and between the replica and inn. In mute they open and inp and inn are tied to vcm.
-     - ``benches/frontend_mute.sp`` at tt with PRBS7 on the pad: 0.007 mV residual on inp − inn (schematic). Over four corners and vcm of 0.35 to 0.55 V the worst residual was 0.63 mV, with 1.3 mV left for about 0.3 µs after release.
+     - ``benches/frontend_mute.sp`` with PRBS7 on the pad and lane_bias's vcm held by an ideal source: at most 0.037 mV on inp − inn over the four corners (schematic, row ``mute_residual``, at most 1 mV). Over vcm of 0.35 to 0.55 V the worst residual was 0.63 mV, with up to 1.3 mV left for about 0.3 µs after release.
    * - SR-4
      - The nibble interface had no bit order or timing.
      - binding
      - q[0] is the oldest bit and q changes on the falling edge of ck2g. The flow's input delays will come from the deserialiser's simulation.
-     - The lane compares bits built from nibbles with q[0] oldest, so a swapped order shows as errors. ``benches/deser.sp`` checks order and timing. The flow and the replay of the lane's nibbles into rx_ctrl are not built yet (pending).
+     - The lane compares bits built from nibbles with q[0] oldest, so a swapped order shows as errors. ``benches/deser.sp`` checks order and timing at every corner: no order error in 20 nibbles, q changes within 9 ps of the falling edge of ck2g (rows ``nibble_order`` and ``divider_start``). The flow and the replay of the lane's nibbles into rx_ctrl are not built yet (pending).
 
 Review of the changed plan
 --------------------------
