@@ -9,9 +9,10 @@ import numpy as np
 from model import channel, lanedeck, pulse
 from model.lanedeck import ROOT, UI
 
-# DAC step (codes 0 to 16) and sampling instant after ck rises, at tt, from benches/slicer_step.sp
+# DAC step (codes 0 to 16) at tt, from benches/slicer_step.sp. The slicer decides about 4 ps after
+# ck rises, but by then its kickback is on the CTLE output, so we read the eye and set the phase at the edge.
 THR_STEP_MV = 1.82
-APERTURE_PS = 4.0
+APERTURE_PS = 0.0
 LINE_DELAY = 0.5e-9
 
 

@@ -65,3 +65,5 @@ Each design failure met on the way, with its cause and its fix. Figures are from
 **CTLE code from the widest raw eye was over-equalised.** The widest conditional eye in the small-signal model came at code 15, with h1 = −67 mV and h2 = −28 mV, because the eye grows with high-frequency gain. The code is now the one where h2 crosses zero, which is where the logic's CTLE loop on e[k]·d[k−2] settles.
 
 **Lane run far over its CPU budget.** The first tt lane took 24 minutes, against 6. Of its 960 BSIM-CMG devices, 530 were in the six DACs, whose static code decoding used about ten gates a bit. The operating point alone took 30 s.
+
+**Eye read inside the kickback.** With the sampling instant taken 4 ps after the ck_s edge, where the slicer bench places its decision, the tt conditional eyes read 169 and 179 mV against 200 and 210 mV at the edge itself (lane bench, tt), and the model disagreed by 44 %. By then the three StrongARMs' kickback is already on the CTLE output they share. We set the clock phase and read the eye at the ck_s 50 % crossing.
