@@ -1,13 +1,12 @@
 """Mute residual and recovery after release from the frontend_mute deck."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model.frontend_wave import PERIOD_BITS, check_pattern, peak_abs_mv, recovery_ps  # noqa: E402
-from model.measure import MeasureError, read_wrdata, rising_edges, vector  # noqa: E402
+from model.measure import MeasureError, run_post, read_wrdata, rising_edges, vector  # noqa: E402
 
 T_START = 0.5e-9
 BITS = 3 * PERIOD_BITS
@@ -39,15 +38,7 @@ def figures(path):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("frontend_mute_post: SIGNOFF_DIR is not set")
-    try:
-        results = figures(Path(folder) / "frontend_mute_tran.txt")
-    except MeasureError as err:
-        sys.exit(f"frontend_mute_post: {err}")
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+    run_post("frontend_mute_post", "frontend_mute_tran.txt", figures)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 """Return loss and high-pass corner from the frontend AC deck."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -8,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.measure import MeasureError, highpass_corner_hz, read_wrdata, s11_worst_db, vector  # noqa: E402
+from model.measure import MeasureError, run_post, highpass_corner_hz, read_wrdata, s11_worst_db, vector  # noqa: E402
 
 S11_LOW_HZ = 10e6
 S11_HIGH_HZ = 4e9
@@ -31,15 +30,7 @@ def figures(path):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("frontend_post: SIGNOFF_DIR is not set")
-    try:
-        results = figures(Path(folder) / "frontend_ac.txt")
-    except MeasureError as err:
-        sys.exit(f"frontend_post: {err}")
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+    run_post("frontend_post", "frontend_ac.txt", figures)
 
 
 if __name__ == "__main__":

@@ -1,14 +1,13 @@
 """Baseline wander and high-pass corner from the frontend_wander deck."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model.frontend_wave import PERIOD_BITS, baseline_at_centres, check_pattern, midband_gain, prbs7, wander_mv  # noqa: E402
-from model.measure import MeasureError, highpass_corner_hz, read_wrdata, vector  # noqa: E402
+from model.measure import MeasureError, run_post, highpass_corner_hz, read_wrdata, vector  # noqa: E402
 
 T_START = 0.5e-9
 BITS = 3 * PERIOD_BITS
@@ -36,15 +35,7 @@ def figures(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("frontend_wander_post: SIGNOFF_DIR is not set")
-    try:
-        results = figures(Path(folder))
-    except MeasureError as err:
-        sys.exit(f"frontend_wander_post: {err}")
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+    run_post("frontend_wander_post", None, figures)
 
 
 if __name__ == "__main__":

@@ -238,3 +238,25 @@ def energy_per_bit_pj(t, supply_current, vdd, t_start, t_stop, bits):
     if energy <= 0:
         raise MeasureError("supply energy is not positive; check the sign of the current")
     return energy / bits * 1e12
+
+
+# Post scripts of the decks
+
+def run_post(tag, filename, figures, digits=6):
+    """Compute figures(path) for filename in the run folder (the folder itself when filename
+    is None) and print them as name = value.
+
+    Exits non-zero with a message when the folder, the file or a vector is missing.
+    """
+    import os
+    import sys
+
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit(f"{tag}: SIGNOFF_DIR is not set")
+    try:
+        results = figures(Path(folder) / filename if filename else Path(folder))
+    except (MeasureError, OSError) as err:
+        sys.exit(f"{tag}: {err}")
+    for name, value in results.items():
+        print(f"{name} = {value:.{digits}g}")

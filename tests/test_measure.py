@@ -220,3 +220,22 @@ def test_energy_refuses_swapped_sign_and_bad_window():
         measure.energy_per_bit_pj(t, current, 0.7, 1e-9, 10e-9, 10)
     with pytest.raises(MeasureError, match="outside"):
         measure.energy_per_bit_pj(t, -current, 0.7, 1e-9, 30e-9, 10)
+
+
+# Post scripts
+
+def test_run_post_prints_figures_and_fails_clearly(tmp_path, monkeypatch, capsys):
+    (tmp_path / "data.txt").write_text(" frequency v(a)\n 1e6 0.5\n 2e6 0.25\n")
+
+    def figures(path):
+        data = measure.read_wrdata(path)
+        return {"ratio": float(data["v(a)"][0] / data["v(a)"][1])}
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    measure.run_post("probe", "data.txt", figures)
+    assert capsys.readouterr().out.strip() == "ratio = 2"
+    with pytest.raises(SystemExit, match="no such file"):
+        measure.run_post("probe", "other.txt", figures)
+    monkeypatch.delenv("SIGNOFF_DIR")
+    with pytest.raises(SystemExit, match="SIGNOFF_DIR"):
+        measure.run_post("probe", "data.txt", figures)
