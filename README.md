@@ -26,14 +26,14 @@ All figures come from the schematic (pre-layout netlists with wire loads and jun
 | CTLE boost at code 15 (dB) | at least 11 | 17.3 | 16.3 | 19.4 | 17.0 | ctle |
 | S11 at the pad, worst 10 MHz to 4 GHz (dB) | at most −12 | −17.7 | −15.2 | −15.2 | −17.7 | frontend |
 | High-pass corner of the front end (kHz) | at most 1000 | 539 | 410 | 412 | 743 | frontend |
-| Baseline wander on inp − inn (mV) | at most 2.4 | | | | 1.34 | frontend_wander, `signoff sim` at ff_cold |
+| Baseline wander on inp − inn (mV) | at most 2.4 | 1.10 | 0.91 | 0.88 | 1.34 | frontend_wander |
 | Residual at the CTLE input in mute, live PRBS7 (mV) | at most 1 | 0.007 | 0.037 | 0.016 | 0.0001 | frontend_mute |
 | CTLE stage 1 range with gain within 10 % (mV) | at least 300 | | | 252 | 341 | ctle_dc |
 | Channel loss at 4 GHz, SPICE view (dB) | 13.0 to 13.5 cold, 16.0 to 16.5 hot | 14.58 | 16.24 | 13.22 | 13.22 | channel bench (refused by signoff, see pending) |
 | dfe_sel wrong decisions, qp ≠ qm | 0 | | | 0 | 0 | dfe_sel |
 | Nibble order errors, divider errors | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | deser |
 
-Rows that are not met, and every part not built yet (the logic, the statistical model, the slicer mismatch bench, the faults, the flow), stand in `signoff/pending` with their figures and reasons. The lane meets its error, eye and energy rows at every corner. It misses the model agreement, because the model is still the small-signal pattern response, and its tt run costs about 20 CPU minutes against a budget of 6. The whole `signoff run` takes about 14 minutes on 8 cores.
+Rows that are not met, and every part not built yet (the logic, the statistical model, the slicer mismatch bench, the faults, the flow), stand in `signoff/pending` with their figures and reasons. The lane meets its error, eye and energy rows at every corner. It misses the model agreement, because the model is still the small-signal pattern response, and its tt run takes about 20 minutes of one core (wall time of `make lane` on a shared 8-core machine) against a budget of 6. In CI the whole `signoff run` took 16 minutes and all of `.ci/run` about 18 minutes on 8 cores.
 
 ## How the lane bench works
 
