@@ -67,3 +67,5 @@ Each design failure met on the way, with its cause and its fix. Figures are from
 **Lane run far over its CPU budget.** The first tt lane took 24 minutes, against 6. Of its 960 BSIM-CMG devices, 530 were in the six DACs, whose static code decoding used about ten gates a bit. The operating point alone took 30 s.
 
 **Eye read inside the kickback.** With the sampling instant taken 4 ps after the ck_s edge, where the slicer bench places its decision, the tt conditional eyes read 169 and 179 mV against 200 and 210 mV at the edge itself (lane bench, tt), and the model disagreed by 44 %. By then the three StrongARMs' kickback is already on the CTLE output they share. We set the clock phase and read the eye at the ck_s 50 % crossing.
+
+**Model centre later than the transistor eye.** In the tt eye plot (`make lane`) the transistor eye's zero crossings sit about 20 ps earlier than the small-signal model's conditional-eye centre, where the clock is placed. The lane is still error-free with 200 mV of eye there, but the gap is part of the model's disagreement and should close once the model carries the CTLE's large-signal transfer.
