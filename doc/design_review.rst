@@ -66,7 +66,7 @@ First review
      - The line's bulk delay costs the lane 400 UI of simulation.
      - risk
      - The lane deck's T line carries 0.5 ns.
-     - ``make lane-bulk`` runs the tt lane with the whole 50.1 ns delay for comparison with ``make lane`` at 0.5 ns. BULK_RESULT
+     - ``make lane-bulk`` runs the tt lane with the whole 50.1 ns delay for comparison with ``make lane`` at 0.5 ns. Both runs used codes with the sampling instant 4 ps after the clock edge (an earlier revision of the codes file). With the whole delay: 0 errors over 156 bits, eyes 168.8 and 178.9 mV. With 0.5 ns: 0 errors over 156 bits, eyes 168.9 and 179.2 mV. Same bits and errors, eyes within 0.4 mV (schematic, tt). The whole-delay run took about 40 minutes of wall time on a shared machine.
 
 Second review
 -------------
