@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed three times by reviewers who had no part in it, working concrete cases by hand. The first review (DR-1 to DR-10) was of the first plan, before any design work. The second (SR-1 to SR-4) read the plan and the specification again. The third (CR-1 to CR-5) reviewed the plan as changed by the fixes of the second. Every finding is listed here with its failing case, its severity, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its case stands in ``signoff/pending``.
+Three reviews worked concrete failing cases through the plan by hand, each from the specification and the plan alone, with no part in the design. The first (DR-1 to DR-10) took the first plan, before any design work. The second (SR-1 to SR-4) read the plan and the specification again. The third (CR-1 to CR-5) took the plan as changed by the fixes of the second. Every finding is listed here with its failing case, its severity, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its case stands in ``signoff/pending``.
 
 Severity is *binding* when a row of the specification fails and *risk* when margin or CI time is lost.
 
