@@ -94,7 +94,7 @@ Second review
      - Shorting inp to inn for mute leaves most of a live line's high frequencies across the CTLE input, so offset calibration would run on data.
      - binding
      - Series transmission gates between the coupled node and inp and between the replica and inn. In mute they open and inp and inn are tied to vcm.
-     - ``benches/frontend_mute.sp`` with PRBS7 on the pad and lane_bias's vcm held by an ideal source: at most 0.037 mV on inp − inn over the four corners (schematic, row ``mute_residual``, at most 1 mV). Over vcm of 0.35 to 0.55 V the worst residual was 0.63 mV, with up to 1.3 mV left for about 0.3 µs after release.
+     - ``benches/frontend_mute.sp`` with PRBS7 on the pad and lane_bias's vcm held by an ideal source: at most 0.037 mV on inp − inn over the four corners (schematic, row ``mute_residual``, at most 1 mV). With vcm changed by hand from 0.35 to 0.55 V in the same deck, the worst residual was 0.63 mV, with up to 1.3 mV left for about 0.3 µs after release.
    * - SR-4
      - The nibble interface had no bit order or timing.
      - binding
@@ -132,7 +132,7 @@ Review of the changed plan
      - The series gate's resistance changes by about 2.6 times over the swing at ss_cold, a level-dependent loss that no bench measured.
      - risk
      - Gates sized to 32 fins, at most 468 Ω over 0.2 to 0.75 V at every corner (limit from the review: 2.2 kΩ).
-     - Front-end switch sweep at four corners: loss at 4.1 GHz at most 0.7 % (schematic, bench scripts of the block).
+     - Front-end AC runs at four corners with vcm at 0.40 and 0.55 V: loss at 4.1 GHz at most 0.7 % (schematic). The sweep scripts were not committed, and no row holds this figure yet.
    * - CR-5
      - With a fixed DAC current the step falls to about 1.6 mV at ff_cold, so the 11 level no longer fits in ±254 mV.
      - risk

@@ -1,6 +1,6 @@
 # Design notes
 
-Each design failure met on the way, with its cause and its fix. Figures are from the schematic unless a note says otherwise.
+Each design failure met on the way, with its cause and its fix. Every figure is from the schematic, made by the section's own bench at the corner given: the channel by `benches/channel.py` and the fit script of `model/channel.py`, the front end by `frontend.sp`, `frontend_mute.sp` and `frontend_wander.sp`, the CTLE by `ctle.sp` and `ctle_dc.sp`, the slicer by `slicer_step.sp`, the clocked blocks by `dfe_sel.sp` and `deser.sp`, and the lane by `benches/lane.py` at tt over 156 compared bits.
 
 ## Channel
 
