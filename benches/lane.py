@@ -226,12 +226,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     # the behavioural flip-flops are ideal switches and need the finer step
+    default_step = 1e-12 if args.behavioural else MAX_STEP
     if args.max_step is None:
-        args.max_step = 1e-12 if args.behavioural else MAX_STEP
+        args.max_step = default_step
     corner = lanedeck.corner_from_signoff()
     if corner is None:
         tag = (args.corner + ("_behavioural" if args.behavioural else "") + ("_bulk" if args.bulk else "")
-               + ("" if args.max_step in (MAX_STEP, 1e-12) else f"_step{args.max_step * 1e12:g}"))
+               + ("" if args.max_step == default_step else f"_step{args.max_step * 1e12:g}"))
         corner = lanedeck.corner_standalone(args.corner, ROOT / "build" / "lane" / tag, args.behavioural)
     elif args.behavioural:
         raise LaneError("behavioural stand-ins never run under signoff")
