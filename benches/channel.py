@@ -16,11 +16,18 @@ from model import channel  # noqa: E402
 def main():
     temp = os.environ.get("SIGNOFF_TEMP")
     folder = os.environ.get("SIGNOFF_DIR")
-    if temp is None or folder is None:
-        print("channel bench: SIGNOFF_TEMP and SIGNOFF_DIR must be set", file=sys.stderr)
+    header = os.environ.get("SIGNOFF_HEADER")
+    if temp is None or folder is None or header is None:
+        print("channel bench: SIGNOFF_TEMP, SIGNOFF_DIR and SIGNOFF_HEADER must be set", file=sys.stderr)
         return 2
+    if not Path(header).is_file():
+        print(f"channel bench: corner header {header} missing", file=sys.stderr)
+        return 2
+
+    # The header puts the deck at the corner's temperature. The line's RLGC follows the same
+    # temperature through the fit; the channel is a bench part and ignores rscale and cscale.
     try:
-        loss = channel.spice_loss_db(float(temp), folder)
+        loss = channel.spice_loss_db(float(temp), folder, extra=f".include {header}")
     except (RuntimeError, ValueError, OSError) as error:
         print(f"channel bench: {error}", file=sys.stderr)
         return 1

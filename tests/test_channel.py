@@ -212,8 +212,11 @@ def test_ngspice_without_ac_data_fails(tmp_path):
 
 
 def test_bench_prints_one_figure_or_fails(tmp_path):
-    def bench(temp):
-        env = dict(os.environ, SIGNOFF_TEMP=temp, SIGNOFF_DIR=str(tmp_path))
+    header = tmp_path / "header.spice"
+    header.write_text(".temp -40\n")
+
+    def bench(temp, header=header):
+        env = dict(os.environ, SIGNOFF_TEMP=temp, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(header))
         return subprocess.run([sys.executable, "benches/channel.py"], cwd=ROOT, env=env,
                               capture_output=True, text=True)
 
@@ -222,6 +225,9 @@ def test_bench_prints_one_figure_or_fails(tmp_path):
     figures = [line for line in good.stdout.splitlines() if " = " in line]
     assert len(figures) == 1 and figures[0].startswith("loss_db = ")
     assert 13.0 <= float(figures[0].split("=")[1]) <= 13.5
+    assert ".include" in (tmp_path / "channel.sp").read_text()
 
     bad = bench("hot")
     assert bad.returncode != 0 and "channel bench" in bad.stderr and bad.stdout == ""
+    missing = bench("-40", header=tmp_path / "absent.spice")
+    assert missing.returncode != 0 and "header" in missing.stderr and missing.stdout == ""
