@@ -3,7 +3,7 @@ PYTHON := .venv/bin/python
 STAMP := .venv/.installed
 CORNER ?= tt
 
-.PHONY: venv lane lane-behavioural lane-bulk codes plots unit signoff test clean
+.PHONY: venv lane model train lane-behavioural lane-bulk crossings plots unit signoff test clean
 
 $(STAMP): requirements.txt
 	python3 -m venv .venv
@@ -12,9 +12,17 @@ $(STAMP): requirements.txt
 
 venv: $(STAMP)
 
-# the transistor lane at one corner, with a small picture of its samples
+# block runs, the model and rx_ctrl trained on it, then the transistor lane on its codes
 lane: venv
 	$(PYTHON) benches/lane.py --corner $(CORNER) --plot doc/plots/eye_$(CORNER).png
+
+# the same without the transistor lane
+model: venv
+	$(PYTHON) benches/lane.py --corner $(CORNER) --model-only
+
+# rx_ctrl trained on the committed parameter file of a corner, with its trace
+train: venv
+	$(PYTHON) -m model.train --corner $(CORNER) --plot doc/plots/training_$(CORNER).png
 
 # the same bench on behavioural stand-ins (never a signoff bench)
 lane-behavioural: venv
@@ -24,15 +32,16 @@ lane-behavioural: venv
 lane-bulk: venv
 	$(PYTHON) benches/lane.py --corner tt --bulk
 
-# codes and sampling phase of the first lane, from the tt pulse response
-codes: venv
-	$(PYTHON) -m model.codes --corner tt --out model/codes_tt.toml
+# block benches at the crossings of doc/crossings.md (about 11 minutes on two cores)
+crossings: venv
+	signoff sim benches/crossings.toml frontend frontend_mute frontend_wander ctle ctle_dc dfe_sel deser \
+	    --corner ff_hot_low,ff_hot_low_highrc,ss_hot_lowrc,ss_cold_lowrc,ff_cold_highrc -j 2
 
 plots: venv
 	$(PYTHON) -m model.channel --plot doc/plots/channel_loss.png
 
 unit: venv
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rx tests
 
 signoff: venv
 	signoff run signoff/cieq.toml
@@ -41,7 +50,7 @@ signoff: venv
 test: venv
 	command -v ngspice >/dev/null || { echo "ngspice is not installed" >&2; exit 1; }
 	command -v signoff >/dev/null || { echo "signoff is not installed" >&2; exit 1; }
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rx tests
 	status=0; signoff run signoff/cieq.toml || status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Lane bench: PRBS7 through driver, channel, pad and the whole lane on transistors."""
+"""Model and lane benches: block runs, the model, rx_ctrl trained on it, then the transistor lane on its codes."""
 
 import argparse
+import resource
 import sys
 import tomllib
 from pathlib import Path
@@ -11,26 +12,37 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import channel, driver, lanedeck, measure, pulse  # noqa: E402
+from model import channel, driver, lanedeck, measure  # noqa: E402
 from model.lanedeck import UI, LaneError  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 
-CODES = ROOT / "model" / "codes_tt.toml"
+BEHAVIOURAL_CODES = ROOT / "tests" / "cases" / "codes_behavioural.toml"
+CODE_KEYS = ("ctle", "thr_p", "thr_m", "thr_e", "trim_p", "trim_m", "trim_e")
 LEAD_BITS = 24          # pattern history before the first compared bit
 COMPARED_BITS = 136     # at least one whole PRBS7 period
 LATENCY_BITS = 16       # slicer, selecting flip-flop and deserialiser
 T_FIRST = 0.2e-9        # idle before bit 0
 LINE_DELAY = 0.5e-9     # T line in place of the bulk delay
 MAX_STEP = 2e-12
+COLD, HOT = -40.0, 105.0
+DRIFT_WORDS = 12000
+PRBS_WORDS = 2000
 
 
 def log(text):
     print(text, file=sys.stderr)
 
 
-def load_codes(path=CODES):
+def cpu_seconds():
+    """CPU time of this process and of every simulator it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def load_codes(path):
     codes = tomllib.loads(Path(path).read_text())
-    for key in ("ctle", "thr_p", "thr_m", "thr_e", "trim_p", "trim_m", "trim_e", "thr_step_mv", "aperture_ps"):
+    for key in CODE_KEYS:
         if key not in codes:
             raise LaneError(f"{path}: code {key} missing")
     return codes
@@ -40,32 +52,88 @@ def channel_text(corner, delay):
     return channel.spice_channel(corner.temp, delay=delay)
 
 
-# Clock path
+# Model: block runs, rx_ctrl trained on the bit model, statistical eye
 
-def clock_path_delay(corner, codes, delay):
-    """From the bench clock source's 50% point to the +h1 slicer's ck_s 50% point."""
-    source_delay = 100e-12
-    deck = lanedeck.bench_parts(corner, codes, channel_text(corner, delay)) + f"""
-vdrv drv 0 dc 0.6
-{lanedeck.clock_source(source_delay)}
-.tran 0.5p 1n 0 1p
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata clock.txt v(xlane.ck_s)
-.endc
-.end
-"""
-    data = measure.read_wrdata(lanedeck.run_ngspice(deck, "clock", corner.run_dir, "clock.txt"))
-    t = measure.vector(data, "time", "clock")
-    edges = measure.rising_edges(t, measure.vector(data, "v(xlane.ck_s)", "clock"), corner.vdd / 2)
-    source_mid = source_delay + (lanedeck.CLOCK_EDGE_1090 / 0.8) / 2
-    # an edge after the buffers have settled; only the phase within the UI matters
-    later = edges[edges > 0.5e-9]
-    if later.size == 0:
-        raise LaneError("no rising edge of ck_s in the clock run")
-    return float((later[-1] - source_mid) % UI)
+def model_stage(corner, run_dir):
+    """Every figure of the model bench, and the codes and eye centre for the lane at this corner.
+
+    The blocks are simulated at the corner's own process and supply, at -40 C, at 105 C and at
+    the corner's temperature, in this run. rx_ctrl is then trained on the bit model in Icarus.
+    """
+    from model import blocks, params, stateye, train
+
+    run_dir = Path(run_dir)
+    temps = sorted({COLD, HOT, float(corner.temp)})
+    runs = params.extract_all(corner, run_dir, temps)
+    by_temp = {run.temp_c: run for run in runs}
+    lane_ui = params.LANE_UI
+    set_main = params.assemble(corner.name, runs, lane_ui, source_note="model bench")
+    main_path = run_dir / "params.json"
+    params.write(main_path, set_main)
+    logic_dir = run_dir / "logic"
+
+    # tracking: trained at -40 C, drifted to 105 C in track, against a fresh training at 105 C
+    drift = train.run(train.drift_spec(main_path, words=DRIFT_WORDS), logic_dir)
+    tracking = train.drift_figures(main_path, drift)
+    trained_cold = drift["steps"][0]
+    fresh_hot = drift["steps"][2]
+    for name, step in (("training at -40 C", trained_cold), ("fresh training at 105 C", fresh_hot)):
+        if train.reg(step["registers"], train.STATUS) & 15 != train.TRACK:
+            raise LaneError(f"{name} ended in {train.registers_text(step['registers'])}")
+    tracked = all(state == train.TRACK for _, state in tracking["states"])
+    tracking_pct = tracking["pct"] if tracked and tracking["errors"] == 0 else 0.0
+
+    # codes at the corner's own temperature
+    if float(corner.temp) == COLD:
+        own_step = trained_cold
+    elif float(corner.temp) == HOT:
+        own_step = fresh_hot
+    else:
+        own = train.train(main_path, temp=float(corner.temp), writes=train.SHORT_SETTLE, prbs_words=PRBS_WORDS,
+                          build_dir=logic_dir)
+        own_step = own["steps"][0]
+        if train.reg(own_step["registers"], train.STATUS) & 15 != train.TRACK:
+            raise LaneError(f"training at {corner.temp} C ended in {train.registers_text(own_step['registers'])}")
+    codes = train.lane_codes(own_step)
+    report = stateye.eye_report(set_main, codes, float(corner.temp))
+
+    # vertical margin at 105 C on the codes of the fresh training there
+    hot_codes = train.lane_codes(fresh_hot)
+    hot_report = stateye.eye_report(set_main, hot_codes, HOT)
+
+    # 19 dB channel at 105 C, trained by the logic, errors counted by its PRBS7 checker
+    hot_run = by_temp[HOT]
+    set_long = params.assemble(corner.name, [hot_run], lane_ui,
+                               line_for=lambda freq, temp: stateye.long_channel(freq, temp),
+                               source_note="model bench, 19 dB channel")
+    long_path = run_dir / "params_19db.json"
+    params.write(long_path, set_long)
+    long = train.train(long_path, temp=HOT, writes=train.SHORT_SETTLE, prbs_words=PRBS_WORDS, build_dir=logic_dir)
+    long_state = train.reg(long["steps"][0]["registers"], train.STATUS) & 15
+    long_errors, long_words = train.prbs_counts(long["steps"][1]["registers"])
+    if long_state != train.TRACK or long_words == 0:
+        # no lock or no training counts every bit of the window as wrong
+        long_errors, long_words = 16 * PRBS_WORDS, PRBS_WORDS
+
+    path_delay = float(np.interp(float(corner.temp), temps, [by_temp[t].clock_delay_s for t in temps]))
+    state = stateye.at_temperature(set_main, float(corner.temp))
+    theta = stateye.thresholds(state, codes)
+    figures = {
+        "tracking_pct": tracking_pct,
+        "tracking_margin_mv": tracking["margin_mv"], "fresh_margin_mv": tracking["fresh_mv"],
+        "drift_prbs_errors": tracking["errors"], "drift_prbs_words": tracking["checked"],
+        "vmargin_mv": hot_report["stat_margin"]["worst"] * 1e3,
+        "errors_19db": long_errors, "bits_19db": 16 * long_words,
+        "loss_19db_db": stateye.scaled_loss_db(stateye.long_cable_scale(19.0), HOT),
+        "model_eye_plus_mv": report["eye_plus_v"] * 1e3, "model_eye_minus_mv": report["eye_minus_v"] * 1e3,
+        "model_centre_ps": report["centre_s"] * 1e12, "clock_path_ps": path_delay * 1e12,
+        "latency_words": set_main["latency_words"],
+    }
+    figures.update({f"code_{key}": codes[key] for key in CODE_KEYS})
+    log(stateye.margin_text(hot_report))
+    return {"figures": figures, "codes": codes, "centre": report["centre_s"], "path_delay": path_delay,
+            "eye_plus": report["eye_plus_v"], "eye_minus": report["eye_minus_v"], "theta_e": theta["error"],
+            "params": main_path}
 
 
 # Transient
@@ -74,10 +142,12 @@ def transient(corner, codes, delay, clock_delay, max_step=MAX_STEP):
     n_bits = LEAD_BITS + COMPARED_BITS + LATENCY_BITS
     bits = driver.prbs7(n_bits)
     t_stop = T_FIRST + delay + n_bits * UI + 0.3e-9
+    # idle at the period's mean, where the coupling capacitor sits once the pattern has run for long
+    idle = driver.idle_level(driver.prbs7(driver.PRBS7_PERIOD))
     probes = (["v(xlane.ck_s)", "v(xlane.outp)", "v(xlane.outn)", "v(ck2g)"]
               + [f"v(dout{i})" for i in range(4)] + [f"v(eout{i})" for i in range(4)] + ["i(vsup)"])
     deck = lanedeck.bench_parts(corner, codes, channel_text(corner, delay)) + f"""
-{driver.pwl_text(bits, ui=UI, t0=T_FIRST, name="vdrv", node="drv")}
+{driver.pwl_text(bits, ui=UI, t0=T_FIRST, name="vdrv", node="drv", idle=idle)}
 {lanedeck.clock_source(clock_delay)}
 .tran 0.5p {t_stop:.4e} 0 {max_step:.3e}
 .control
@@ -95,7 +165,8 @@ wrdata lane.txt {" ".join(probes)}
     return bits, data
 
 
-def nibble_bits(data, vdd, t_from):
+def nibble_values(data, vdd, t_from):
+    """Data and error nibbles at the rising edges of ck2g, q0 the oldest bit."""
     t = data["time"]
     edges = measure.rising_edges(t, measure.vector(data, "v(ck2g)", "lane"), vdd / 2)
     edges = edges[edges > t_from]
@@ -105,13 +176,25 @@ def nibble_bits(data, vdd, t_from):
     for stream in ("dout", "eout"):
         columns = [measure.logic_levels(measure.sample(t, measure.vector(data, f"v({stream}{i})", "lane"), edges), vdd)
                    for i in range(4)]
-        out[stream] = measure.nibbles_to_bits(np.stack(columns, axis=1))
+        out[stream] = np.stack(columns, axis=1)
     return out
 
 
-def slicer_samples(data, vdd, aperture, t_from):
+def nibble_bits(data, vdd, t_from):
+    return {stream: measure.nibbles_to_bits(levels) for stream, levels in nibble_values(data, vdd, t_from).items()}
+
+
+def nibbles_as_codes(levels):
+    """4-bit values of nibble rows, bit i from column i; a row with an unknown level fails."""
+    levels = np.asarray(levels)
+    if levels.ndim != 2 or levels.shape[1] != 4 or np.any((levels != 0) & (levels != 1)):
+        raise MeasureError("nibbles must be rows of four levels, each 0 or 1")
+    return (levels * (1 << np.arange(4))).sum(axis=1).astype(int)
+
+
+def slicer_samples(data, vdd, t_from):
     t = data["time"]
-    edges = measure.rising_edges(t, measure.vector(data, "v(xlane.ck_s)", "lane"), vdd / 2) + aperture
+    edges = measure.rising_edges(t, measure.vector(data, "v(xlane.ck_s)", "lane"), vdd / 2)
     edges = edges[(edges > t_from) & (edges < t[-1])]
     y = measure.sample(t, data["v(xlane.outp)"] - data["v(xlane.outn)"], edges)
     return edges, y
@@ -151,14 +234,48 @@ def error_stream_offset(expected, clear, received, centre, span=4):
     return best
 
 
-def measure_lane(corner, codes, bits, data, model, delay, with_energy=True):
+def agreement_pct(model_plus, model_minus, lane_plus, lane_minus):
+    """Worse of the two relative differences of the conditional eyes, in percent."""
+    if lane_plus <= 0 or lane_minus <= 0:
+        raise MeasureError("a transistor eye is closed, so no agreement can be given")
+    return 100 * max(abs(model_plus - lane_plus) / lane_plus, abs(model_minus - lane_minus) / lane_minus)
+
+
+def eye_centre_scan(t, y, edges, bits, first, steps=64, flat=0.02):
+    """Sampling instant, from the launch of a bit at the driver, with the widest worse conditional eye.
+
+    The scan runs one UI either side of the ck_s edges; the middle of the phases within flat of the
+    best is taken, as the model does.
+    """
+    n = min(edges.size, bits.size - first)
+    sent = bits[first - 1:first + n]
+    offsets = np.arange(-steps, steps + 1) * UI / steps
+    worse = []
+    for offset in offsets:
+        values = np.concatenate(([np.nan], measure.sample(t, y, edges[:n] + offset)))
+        worse.append(min(measure.conditional_eye(values, sent, 1), measure.conditional_eye(values, sent, 0)))
+    worse = np.array(worse)
+    best = int(np.argmax(worse))
+    limit = worse[best] - flat * abs(worse[best])
+    low = high = best
+    while low > 0 and worse[low - 1] >= limit:
+        low -= 1
+    while high + 1 < worse.size and worse[high + 1] >= limit:
+        high += 1
+    launch = T_FIRST + (first + np.arange(n)) * UI
+    edge = float(np.median(edges[:n] - launch))
+    return edge + float(offsets[(low + high) // 2]), edge
+
+
+def measure_lane(corner, bits, data, model, delay, with_energy=True):
     vdd = corner.vdd
     t_from = T_FIRST + delay + LEAD_BITS * UI
-    received = nibble_bits(data, vdd, t_from)
+    nibbles = nibble_values(data, vdd, t_from)
+    received = {stream: measure.nibbles_to_bits(levels) for stream, levels in nibbles.items()}
     errors, compared, offset_d = measure.compare_bits(bits, received["dout"], bits.size - 1, min_bits=127)
 
-    # slicer input at each sampling instant, by sent bit
-    times, y = slicer_samples(data, vdd, codes["aperture_ps"] * 1e-12, t_from)
+    # slicer input at each ck_s edge, by sent bit
+    times, y = slicer_samples(data, vdd, t_from)
     first = align_samples(y, bits)
     n = min(y.size, bits.size - first)
     y_by_bit = np.full(bits.size, np.nan)
@@ -166,9 +283,10 @@ def measure_lane(corner, codes, bits, data, model, delay, with_energy=True):
     sampled = ~np.isnan(y_by_bit)
     eye_plus = measure.conditional_eye(y_by_bit[sampled], bits[sampled], 1)
     eye_minus = measure.conditional_eye(y_by_bit[sampled], bits[sampled], 0)
+    centre, edge = eye_centre_scan(data["time"], data["v(xlane.outp)"] - data["v(xlane.outn)"], times, bits, first)
 
     # error slicer: e[k] must leave in the same nibble slot as d[k]
-    theta = codes["thr_e"] * codes["thr_step_mv"] * 1e-3
+    theta = model["theta_e"]
     expected_e = (np.nan_to_num(y_by_bit, nan=theta) > theta).astype(int)
     clear = sampled & (np.abs(np.nan_to_num(y_by_bit, nan=theta) - theta) > 14e-3)
     offset_e, e_mismatch, e_compared = error_stream_offset(expected_e, clear, received["eout"], offset_d)
@@ -181,19 +299,34 @@ def measure_lane(corner, codes, bits, data, model, delay, with_energy=True):
         energy = measure.energy_per_bit_pj(data["time"], current, vdd, window_start,
                                            min(window_stop, data["time"][-1]), compared)
 
-    agreement = max(abs(model["eye_plus"] - eye_plus) / abs(eye_plus),
-                    abs(model["eye_minus"] - eye_minus) / abs(eye_minus)) * 100
-    return {
+    # centres are compared within one UI; whole UIs are latency
+    model_centre = model["centre"] + np.round((centre - model["centre"]) / UI) * UI
+    figures = {
         "errors": errors, "bits": compared,
         "eye_plus_mv": eye_plus * 1e3, "eye_minus_mv": eye_minus * 1e3,
-        "energy_pj": energy, "agreement_pct": agreement,
+        "energy_pj": energy,
+        "agreement_pct": agreement_pct(model["eye_plus"], model["eye_minus"], eye_plus, eye_minus),
         "error_offset_bits": offset_e - offset_d, "error_mismatches": e_mismatch,
         "error_bits_compared": e_compared,
-        "model_eye_plus_mv": model["eye_plus"] * 1e3, "model_eye_minus_mv": model["eye_minus"] * 1e3,
-    }, y_by_bit
+        "lane_centre_ps": centre * 1e12, "lane_edge_ps": edge * 1e12,
+        "centre_difference_ps": (model_centre - centre) * 1e12,
+    }
+    return figures, nibbles
 
 
-def plot_eye(path, data, codes, corner, delay):
+def replay_figures(nibbles, bench_errors, build_dir):
+    """The lane's nibbles through rx_ctrl's PRBS7 checker in Icarus (SR-4)."""
+    from model import train
+    result = train.replay(nibbles_as_codes(nibbles["dout"]), nibbles_as_codes(nibbles["eout"]), build_dir)
+    lock, errors, words = result["lock"], result["errors"], result["words"]
+    if not lock or words == 0:
+        raise LaneError("rx_ctrl's PRBS7 checker did not lock on the lane's nibbles")
+    # the checker sees only whole words after its lock, so it can agree with an error-free bench only
+    return {"replay_errors": errors, "replay_bits": 16 * words,
+            "replay_disagrees": int((errors == 0) != (bench_errors == 0))}
+
+
+def plot_eye(path, data, corner, delay):
     """Slicer input folded over two UI around the sampling instants of the compared bits."""
     import matplotlib
     matplotlib.use("Agg")
@@ -201,7 +334,7 @@ def plot_eye(path, data, codes, corner, delay):
     t = data["time"]
     y = data["v(xlane.outp)"] - data["v(xlane.outn)"]
     t_from = T_FIRST + delay + LEAD_BITS * UI
-    edges = measure.rising_edges(t, data["v(xlane.ck_s)"], corner.vdd / 2) + codes["aperture_ps"] * 1e-12
+    edges = measure.rising_edges(t, data["v(xlane.ck_s)"], corner.vdd / 2)
     edges = edges[(edges > t_from) & (edges < t[-1] - UI)]
     fig, ax = plt.subplots(figsize=(4.5, 3.2), dpi=110)
     grid = np.linspace(-UI, UI, 161)
@@ -215,12 +348,28 @@ def plot_eye(path, data, codes, corner, delay):
     fig.savefig(path)
 
 
+def behavioural_model(corner, codes, delay):
+    """Clock phase of the behavioural stand-ins from their small-signal pattern response."""
+    model = lanedeck.pattern_eye(corner, codes, channel_text(corner, delay))
+    theta = codes["thr_e"] * codes["thr_step_mv"] * 1e-3
+    return {"centre": model["centre"], "path_delay": 0.0, "eye_plus": model["eye_plus"],
+            "eye_minus": model["eye_minus"], "theta_e": theta}
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        if value is None:
+            continue
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", help="corner when run outside signoff")
-    parser.add_argument("--behavioural", action="store_true", help="behavioural stand-ins in place of the cells")
+    parser.add_argument("--model-only", action="store_true", help="the model bench: stop before the transistor lane")
+    parser.add_argument("--behavioural", action="store_true",
+                        help="behavioural stand-ins in place of the cells, on the codes of tests/cases")
     parser.add_argument("--bulk", action="store_true", help="whole bulk delay of the line in place of 0.5 ns")
-    parser.add_argument("--codes", default=str(CODES))
     parser.add_argument("--plot", help="write a PNG of the slicer input around the sampling instants")
     parser.add_argument("--max-step", type=float, help="largest transient step, s")
     args = parser.parse_args(argv)
@@ -231,36 +380,50 @@ def main(argv=None):
         args.max_step = default_step
     corner = lanedeck.corner_from_signoff()
     if corner is None:
-        tag = (args.corner + ("_behavioural" if args.behavioural else "") + ("_bulk" if args.bulk else "")
+        tag = (args.corner + ("_model" if args.model_only else "") + ("_behavioural" if args.behavioural else "")
+               + ("_bulk" if args.bulk else "")
                + ("" if args.max_step == default_step else f"_step{args.max_step * 1e12:g}"))
         corner = lanedeck.corner_standalone(args.corner, ROOT / "build" / "lane" / tag, args.behavioural)
     elif args.behavioural:
         raise LaneError("behavioural stand-ins never run under signoff")
     delay = channel.bulk_delay_s(corner.temp) if args.bulk else LINE_DELAY
 
-    codes = load_codes(args.codes)
-    model = lanedeck.pattern_eye(corner, codes, channel_text(corner, delay))
-    path_delay = clock_path_delay(corner, codes, delay) + codes["aperture_ps"] * 1e-12
-    clock_delay = (T_FIRST + model["centre"] - path_delay) % UI
-    log(f"model eye centre {model['centre'] * 1e12:.1f} ps, clock path {path_delay * 1e12:.1f} ps, "
-        f"clock source delay {clock_delay * 1e12:.1f} ps")
+    start = cpu_seconds()
+    if args.behavioural:
+        codes = load_codes(BEHAVIOURAL_CODES)
+        model = behavioural_model(corner, codes, delay)
+        figures = {}
+    else:
+        model = model_stage(corner, corner.run_dir)
+        codes = model["codes"]
+        figures = dict(model["figures"])
+    figures["model_cpu_s"] = cpu_seconds() - start
+    if args.model_only:
+        print_figures(figures)
+        return 0
 
+    from model import blocks
+    clock_delay = blocks.clock_source_delay(model["centre"], model["path_delay"], T_FIRST)
+    log(f"model eye centre {model['centre'] * 1e12:.1f} ps, clock path {model['path_delay'] * 1e12:.1f} ps, "
+        f"clock source delay {clock_delay * 1e12:.1f} ps, codes {codes}")
+    lane_start = cpu_seconds()
     bits, data = transient(corner, codes, delay, clock_delay, args.max_step)
+    figures["lane_cpu_s"] = cpu_seconds() - lane_start
     # behavioural stand-ins draw no supply current
-    figures, y_by_bit = measure_lane(corner, codes, bits, data, model, delay, with_energy=not args.behavioural)
+    lane_figures, nibbles = measure_lane(corner, bits, data, model, delay, with_energy=not args.behavioural)
+    figures.update(lane_figures)
+    if not args.behavioural:
+        figures.update(replay_figures(nibbles, figures["errors"], corner.run_dir / "replay"))
     if args.plot:
-        plot_eye(args.plot, data, codes, corner, delay)
+        plot_eye(args.plot, data, corner, delay)
     figures["clock_delay_ps"] = clock_delay * 1e12
-    for name, value in figures.items():
-        if value is None:
-            continue
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (LaneError, MeasureError, OSError) as err:
+    except (RuntimeError, ValueError, OSError) as err:
         log(f"lane: {err}")
         sys.exit(1)

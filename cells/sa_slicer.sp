@@ -1,15 +1,22 @@
 * sa_slicer: StrongARM slicer with a static output latch
 .subckt sa_slicer inp inn ck q qb ip in vdd vss
 
-* clocked tail
-* 14 fins set the integration time, which puts the thr DAC step near 1.8 mV per 5 uA and the
-* decision at 34 ps (tt) and 45 ps (ss_cold)
-Ntail cs ck vss vss nmos_lvt l=20n nfin=14 adeo={14*1.2e-15} aseo={14*1.2e-15} pdeo={14*88n} pseo={14*88n}
+* clocked tails, one a side
+* 14 fins each: at full scale the DAC sinks its whole current from one side, which the input device
+* of the other side must match alone. With 7 fins a side no threshold was found at code 127
+Ntail1 cs1 ck vss vss nmos_lvt l=20n nfin=14 adeo={14*1.2e-15} aseo={14*1.2e-15} pdeo={14*88n} pseo={14*88n}
+Ntail2 cs2 ck vss vss nmos_lvt l=20n nfin=14 adeo={14*1.2e-15} aseo={14*1.2e-15} pdeo={14*88n} pseo={14*88n}
+
+* degeneration
+* Without it the transfer folded back above code 48 (118 mV), where the DAC already needs most of
+* the pair's current. 4 kohm between the split sources lowers the gain, so that +-254 mV of threshold
+* stays inside the pair's range
+Rdeg cs1 cs2 {4k*rscale}
 
 * input pair, drains are the integration nodes ip and in
-* 24 fins give 8 mV of threshold sigma each, 11.5 mV for the pair, lvt like the DAC sinks
-Nin1 ip inp cs vss nmos_lvt l=20n nfin=24 adeo={24*1.2e-15} aseo={24*1.2e-15} pdeo={24*88n} pseo={24*88n}
-Nin2 in inn cs vss nmos_lvt l=20n nfin=24 adeo={24*1.2e-15} aseo={24*1.2e-15} pdeo={24*88n} pseo={24*88n}
+* 24 fins give 8 mV of threshold sigma each, 11.5 mV for the pair; lane_bias holds their replica
+Nin1 ip inp cs1 vss nmos_lvt l=20n nfin=24 adeo={24*1.2e-15} aseo={24*1.2e-15} pdeo={24*88n} pseo={24*88n}
+Nin2 in inn cs2 vss nmos_lvt l=20n nfin=24 adeo={24*1.2e-15} aseo={24*1.2e-15} pdeo={24*88n} pseo={24*88n}
 
 * regenerative pair
 * the nmos offset reaches the input at about 0.32, so 10 fins add 4 mV of sigma, slvt for an early start
@@ -23,13 +30,21 @@ Nlat4 sn sp vdd vdd pmos_slvt l=20n nfin=4 adeo={4*1.2e-15} aseo={4*1.2e-15} pde
 * 3 fins bring sp and sn back within the low phase
 Nrst1 sp ck vdd vdd pmos_lvt l=20n nfin=3 adeo={3*1.2e-15} aseo={3*1.2e-15} pdeo={3*88n} pseo={3*88n}
 Nrst2 sn ck vdd vdd pmos_lvt l=20n nfin=3 adeo={3*1.2e-15} aseo={3*1.2e-15} pdeo={3*88n} pseo={3*88n}
-* ip and in also carry the DAC switch drains. 3 fins left 2 mV of the last decision at the next one,
-* so 6 fins and an equaliser
-Nrst3 ip ck vdd vdd pmos_lvt l=20n nfin=6 adeo={6*1.2e-15} aseo={6*1.2e-15} pdeo={6*88n} pseo={6*88n}
-Nrst4 in ck vdd vdd pmos_lvt l=20n nfin=6 adeo={6*1.2e-15} aseo={6*1.2e-15} pdeo={6*88n} pseo={6*88n}
+* ip and in also carry the DAC switch drains and the integration capacitors. 3 fins left 2 mV of the
+* last decision at the next one. With 4 fF on each node 6 fins still left 1.2 mV at ss_hot, and 10 fins
+* with the equaliser leave under 0.1 mV
+Nrst3 ip ck vdd vdd pmos_lvt l=20n nfin=10 adeo={10*1.2e-15} aseo={10*1.2e-15} pdeo={10*88n} pseo={10*88n}
+Nrst4 in ck vdd vdd pmos_lvt l=20n nfin=10 adeo={10*1.2e-15} aseo={10*1.2e-15} pdeo={10*88n} pseo={10*88n}
 * 2 fins short the residue between the two sides
 Neq1 ip ck in vdd pmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
 Neq2 sp ck sn vdd pmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+
+* integration capacitors
+* 4 fF slow the integration, so that the DAC switch nodes settle early in it. Without them a
+* switched bit lost about a unit and bit 0 changed sign at ss_hot. 8 fF with 6-fin ip and in resets
+* left the last decision in the reset at ss_hot (14 mV at code 0)
+Cint1 ip vss {4f*cscale}
+Cint2 in vss {4f*cscale}
 
 * output inverters
 * sp and sn see only these inputs, whose state is the same after every reset. A latch gate right on sp
@@ -67,7 +82,8 @@ Cw4 q vss {0.15f*wire*cscale}
 Cw5 qb vss {0.15f*wire*cscale}
 Cw6 ip vss {0.15f*wire*cscale}
 Cw7 in vss {0.15f*wire*cscale}
-Cw8 cs vss {0.15f*wire*cscale}
+Cw8 cs1 vss {0.15f*wire*cscale}
+Cw15 cs2 vss {0.15f*wire*cscale}
 Cw9 sp vss {0.15f*wire*cscale}
 Cw10 sn vss {0.15f*wire*cscale}
 Cw11 spb vss {0.15f*wire*cscale}

@@ -8,40 +8,30 @@ Nsgn signb code5 vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15}
 
 * steering enables, enp = code and not sign, enn = code and sign
 * pass gates and pull-downs at minimum size keep every enable driven. Stacked gates left floating nodes that stopped the operating point at ss_cold.
-Ncb0p cb0 code0 vdd vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Ncb0n cb0 code0 vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nep0n enp0 signb code0 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nep0p enp0 code5 code0 vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nep0z enp0 code5 vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nen0n enn0 code5 code0 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nen0p enn0 signb code0 vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nen0z enn0 signb vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Ncb1p cb1 code1 vdd vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Ncb1n cb1 code1 vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nep1n enp1 signb code1 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nep1p enp1 code5 code1 vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nep1z enp1 code5 vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nen1n enn1 code5 code1 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nen1p enn1 signb code1 vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nen1z enn1 signb vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Ncb2p cb2 code2 vdd vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Ncb2n cb2 code2 vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nep2n enp2 signb code2 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nep2p enp2 code5 code2 vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nep2z enp2 code5 vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nen2n enn2 code5 code2 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nen2p enn2 signb code2 vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nen2z enn2 signb vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Ncb3p cb3 code3 vdd vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Ncb3n cb3 code3 vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nep3n enp3 signb code3 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nep3p enp3 code5 code3 vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nep3z enp3 code5 vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nen3n enn3 code5 code3 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nen3p enn3 signb code3 vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nen3z enn3 signb vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Ncb4p cb4 code4 vdd vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Ncb4n cb4 code4 vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nep4n enp4 signb code4 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nep4p enp4 code5 code4 vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nep4z enp4 code5 vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
@@ -50,7 +40,7 @@ Nen4p enn4 signb code4 vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-1
 Nen4z enn4 signb vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 
 * weighted sinks
-* two 3-fin devices in series carry 7.5 uA, 1.5 thr LSBs, for a step near 3 mV
+* two 3-fin devices in series carry 1.5 thr LSBs, for a step near 3 mV
 Nsk0a d0 vbdac m0 vss nmos_lvt l=20n nfin=3 adeo={3*1.2e-15} aseo={3*1.2e-15} pdeo={3*88n} pseo={3*88n}
 Nsk0b m0 vbdac vss vss nmos_lvt l=20n nfin=3 adeo={3*1.2e-15} aseo={3*1.2e-15} pdeo={3*88n} pseo={3*88n}
 Nsk1a d1 vbdac m1 vss nmos_lvt l=20n nfin=6 adeo={6*1.2e-15} aseo={6*1.2e-15} pdeo={6*88n} pseo={6*88n}
@@ -70,16 +60,8 @@ Nck2 x2 ck d2 vss nmos_lvt l=20n nfin=3 adeo={3*1.2e-15} aseo={3*1.2e-15} pdeo={
 Nck3 x3 ck d3 vss nmos_lvt l=20n nfin=6 adeo={6*1.2e-15} aseo={6*1.2e-15} pdeo={6*88n} pseo={6*88n}
 Nck4 x4 ck d4 vss nmos_lvt l=20n nfin=12 adeo={12*1.2e-15} aseo={12*1.2e-15} pdeo={12*88n} pseo={12*88n}
 
-* idle clamps
-* 1 fin holds the node of a bit that is off at vss, which it reaches in every evaluation anyway, so no node floats at the operating point
-Nid0 x0 cb0 vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nid1 x1 cb1 vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nid2 x2 cb2 vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nid3 x3 cb3 vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nid4 x4 cb4 vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-
 * sign steering
-* near 1 fin per 20 uA, as in thr_dac
+* as in thr_dac, and idle bit nodes go without a clamp there too
 Nsp0 ip enp0 x0 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nsn0 in enn0 x0 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nsp1 ip enp1 x1 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
@@ -103,34 +85,29 @@ Cw8 in vss {0.15f*wire*cscale}
 Cw9 ck vss {0.15f*wire*cscale}
 Cw10 vbdac vss {0.15f*wire*cscale}
 Cw11 signb vss {0.15f*wire*cscale}
-Cw12 cb0 vss {0.15f*wire*cscale}
-Cw13 enp0 vss {0.15f*wire*cscale}
-Cw14 enn0 vss {0.15f*wire*cscale}
-Cw15 cb1 vss {0.15f*wire*cscale}
-Cw16 enp1 vss {0.15f*wire*cscale}
-Cw17 enn1 vss {0.15f*wire*cscale}
-Cw18 cb2 vss {0.15f*wire*cscale}
-Cw19 enp2 vss {0.15f*wire*cscale}
-Cw20 enn2 vss {0.15f*wire*cscale}
-Cw21 cb3 vss {0.15f*wire*cscale}
-Cw22 enp3 vss {0.15f*wire*cscale}
-Cw23 enn3 vss {0.15f*wire*cscale}
-Cw24 cb4 vss {0.15f*wire*cscale}
-Cw25 enp4 vss {0.15f*wire*cscale}
-Cw26 enn4 vss {0.15f*wire*cscale}
-Cw27 m0 vss {0.15f*wire*cscale}
-Cw28 d0 vss {0.15f*wire*cscale}
-Cw29 m1 vss {0.15f*wire*cscale}
-Cw30 d1 vss {0.15f*wire*cscale}
-Cw31 m2 vss {0.15f*wire*cscale}
-Cw32 d2 vss {0.15f*wire*cscale}
-Cw33 m3 vss {0.15f*wire*cscale}
-Cw34 d3 vss {0.15f*wire*cscale}
-Cw35 m4 vss {0.15f*wire*cscale}
-Cw36 d4 vss {0.15f*wire*cscale}
-Cw37 x0 vss {0.15f*wire*cscale}
-Cw38 x1 vss {0.15f*wire*cscale}
-Cw39 x2 vss {0.15f*wire*cscale}
-Cw40 x3 vss {0.15f*wire*cscale}
-Cw41 x4 vss {0.15f*wire*cscale}
+Cw12 enp0 vss {0.15f*wire*cscale}
+Cw13 enn0 vss {0.15f*wire*cscale}
+Cw14 enp1 vss {0.15f*wire*cscale}
+Cw15 enn1 vss {0.15f*wire*cscale}
+Cw16 enp2 vss {0.15f*wire*cscale}
+Cw17 enn2 vss {0.15f*wire*cscale}
+Cw18 enp3 vss {0.15f*wire*cscale}
+Cw19 enn3 vss {0.15f*wire*cscale}
+Cw20 enp4 vss {0.15f*wire*cscale}
+Cw21 enn4 vss {0.15f*wire*cscale}
+Cw22 m0 vss {0.15f*wire*cscale}
+Cw23 d0 vss {0.15f*wire*cscale}
+Cw24 m1 vss {0.15f*wire*cscale}
+Cw25 d1 vss {0.15f*wire*cscale}
+Cw26 m2 vss {0.15f*wire*cscale}
+Cw27 d2 vss {0.15f*wire*cscale}
+Cw28 m3 vss {0.15f*wire*cscale}
+Cw29 d3 vss {0.15f*wire*cscale}
+Cw30 m4 vss {0.15f*wire*cscale}
+Cw31 d4 vss {0.15f*wire*cscale}
+Cw32 x0 vss {0.15f*wire*cscale}
+Cw33 x1 vss {0.15f*wire*cscale}
+Cw34 x2 vss {0.15f*wire*cscale}
+Cw35 x3 vss {0.15f*wire*cscale}
+Cw36 x4 vss {0.15f*wire*cscale}
 .ends trim_dac

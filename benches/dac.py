@@ -1,0 +1,385 @@
+#!/usr/bin/env python3
+"""DAC bench: threshold and trim DAC transfer of one slicer, found on the transistors' decisions."""
+
+import argparse
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import lanedeck  # noqa: E402
+from model import measure as waves  # noqa: E402
+from model.lanedeck import UI, LaneError  # noqa: E402
+from model.measure import MeasureError  # noqa: E402
+
+THR_BITS = 7
+TRIM_BITS = 5
+THR_FULL = 2 ** THR_BITS - 1
+TRIM_FULL = 2 ** TRIM_BITS - 1
+
+# both sides of every major carry, and the codes that the lane's thresholds have used
+THR_CODES = sorted({0, 48, -48} | {s * c for s in (1, -1) for k in range(THR_BITS)
+                                    for c in (2 ** k - 1, 2 ** k)} | {THR_FULL, -THR_FULL})
+TRIM_CODES = [-TRIM_FULL, 0, TRIM_FULL]
+MODEL_CODES = [-THR_FULL, -64, -63, 0, 63, 64, THR_FULL]
+REPORTED = (-127, -64, -48, 0, 48, 64, 127)
+
+RESOLUTION = 0.1e-3     # bisection stops at this bracket, 0.05 LSB
+INPUT_LIMIT = 0.45      # widest differential input searched, V
+CYCLES = 2              # clock cycles a level; the first follows the operating point and is not read
+CLOCK_DELAY = 40e-12
+SAMPLE_AFTER = 100e-12  # q is read this long after each ck_s rise, before the next one
+CTLE_DROP = 0.16        # load drop of the CTLE that sets the slicer input common mode
+MAX_STEP = 2e-12
+SWITCH_AT = CLOCK_DELAY + 70e-12    # input step after the first decision, before the second
+PRIOR = 0.1             # first-cycle input of the memory test, V
+
+
+class DacError(RuntimeError):
+    pass
+
+
+# Search
+
+def find_threshold(decide, guess, step, resolution=RESOLUTION, limit=INPUT_LIMIT):
+    """Input where decide() turns from 0 to 1, by a widening bracket around guess and bisection.
+
+    decide(v) returns 1 when the slicer calls v high, 0 when low and None when
+    the decisions at v disagree, which places the threshold at v. A bracket
+    that reaches +-limit without a change of decision raises DacError.
+    """
+    if step <= 0 or resolution <= 0:
+        raise DacError("step and resolution must be positive")
+    lo, hi = guess - step, guess + step
+    d_lo, d_hi = decide(lo), decide(hi)
+    if d_lo is None:
+        return lo
+    if d_hi is None:
+        return hi
+    width = step
+    while d_lo == 1:
+        if lo <= -limit:
+            raise DacError(f"decision high down to {lo * 1e3:.1f} mV")
+        width *= 2
+        hi, lo = lo, max(lo - width, -limit)
+        d_lo = decide(lo)
+        if d_lo is None:
+            return lo
+    while d_hi == 0:
+        if hi >= limit:
+            raise DacError(f"decision low up to {hi * 1e3:.1f} mV")
+        width *= 2
+        lo, hi = hi, min(hi + width, limit)
+        d_hi = decide(hi)
+        if d_hi is None:
+            return hi
+    while hi - lo > resolution:
+        mid = 0.5 * (lo + hi)
+        d = decide(mid)
+        if d is None:
+            return mid
+        if d:
+            hi = mid
+        else:
+            lo = mid
+    return 0.5 * (lo + hi)
+
+
+# Figures from thresholds
+
+def transfer_figures(codes, thresholds, full=THR_FULL):
+    """Step from the full-scale span, worst DNL over adjacent measured codes, and monotonicity."""
+    codes = np.asarray(codes, dtype=int)
+    thresholds = np.asarray(thresholds, dtype=float)
+    if codes.size != thresholds.size or codes.size < 2:
+        raise DacError("codes and thresholds must pair up, two or more")
+    if np.unique(codes).size != codes.size:
+        raise DacError("a code is measured twice")
+    if not np.all(np.isfinite(thresholds)):
+        raise DacError("a threshold is missing")
+    order = np.argsort(codes)
+    codes, thresholds = codes[order], thresholds[order]
+    if codes[0] != -full or codes[-1] != full:
+        raise DacError(f"the span needs codes -{full} and {full}")
+    step = (thresholds[-1] - thresholds[0]) / (2 * full)
+    if step <= 0:
+        raise DacError("full-scale span is not positive")
+    adjacent = np.diff(codes) == 1
+    if not np.any(adjacent):
+        raise DacError("no adjacent codes for the DNL")
+    dnl = np.diff(thresholds)[adjacent] / step - 1
+    monotonic = int(np.all(np.diff(thresholds) > 0))
+    return {"step": float(step), "dnl_lsb": float(np.max(np.abs(dnl))), "monotonic": monotonic}
+
+
+# Deck
+
+def code_sources(prefix, value, magnitude_bits):
+    pins = lanedeck.signed_code_pins(prefix, value, magnitude_bits)
+    return {f"v{pin}": level for pin, level in pins.items()}
+
+
+def deck_text(corner, temp=None):
+    """One slicer with its DACs and the lane bias, a CTLE-like source, a real clock and lane loads."""
+    temp_line = f".temp {temp}" if temp is not None else ""
+    thr = " ".join(f"t{i}" for i in range(THR_BITS + 1))
+    trim = " ".join(f"r{i}" for i in range(TRIM_BITS + 1))
+    code_lines = "\n".join(f"vt{i} t{i} 0 dc 0" for i in range(THR_BITS + 1))
+    code_lines += "\n" + "\n".join(f"vr{i} r{i} 0 dc 0" for i in range(TRIM_BITS + 1))
+    period = UI
+    return f"""cieq dac bench, corner {corner.name}
+.include {corner.header}
+{temp_line}
+.include {corner.netlist}
+.param wire=1
+.options rshunt=1e10 minbreak=1e-15
+
+vsup vdd 0 {{vdd}}
+vrefsup vrefsup 0 {{vdd}}
+iref vrefsup iref 10u
+
+* bias, as in the lane
+xbias iref vcm vbn vbdac vdd 0 lane_bias
+cvcm vcm 0 {{1f*wire*cscale}}
+cvbn vbn 0 {{1f*wire*cscale}}
+cvbdac vbdac 0 {{1f*wire*cscale}}
+
+* clock, 8 GHz through 100 ohm with 15 ps edges, into one slicer's share of the clock buffer
+{lanedeck.clock_source(CLOCK_DELAY)}
+rck ckgen ck_in 100
+Nc1p ck_mid ck_in vdd vdd pmos_lvt l=20n nfin=4 adeo={{4*1.2e-15}} aseo={{4*1.2e-15}} pdeo={{4*88n}} pseo={{4*88n}}
+Nc1n ck_mid ck_in 0 0 nmos_lvt l=20n nfin=4 adeo={{4*1.2e-15}} aseo={{4*1.2e-15}} pdeo={{4*88n}} pseo={{4*88n}}
+Nc2p ck ck_mid vdd vdd pmos_lvt l=20n nfin=14 adeo={{14*1.2e-15}} aseo={{14*1.2e-15}} pdeo={{14*88n}} pseo={{14*88n}}
+Nc2n ck ck_mid 0 0 nmos_lvt l=20n nfin=14 adeo={{14*1.2e-15}} aseo={{14*1.2e-15}} pdeo={{14*88n}} pseo={{14*88n}}
+cck ck 0 {{3f*wire*cscale}}
+
+* input, a CTLE output: its 530 ohm load and its common mode one load drop under vdd
+* the level steps once, after the first decision, for the memory test
+vinp srcp 0 pulse({{vdd-{CTLE_DROP}}} {{vdd-{CTLE_DROP}}} {SWITCH_AT:.4e} 2p 2p 1 2)
+vinn srcn 0 pulse({{vdd-{CTLE_DROP}}} {{vdd-{CTLE_DROP}}} {SWITCH_AT:.4e} 2p 2p 1 2)
+rinp srcp inp {{530*rscale}}
+rinn srcn inn {{530*rscale}}
+cinp inp 0 {{2f*wire*cscale}}
+cinn inn 0 {{2f*wire*cscale}}
+
+* codes
+{code_lines}
+
+* slicer with its DACs
+xsl inp inn ck q qb ip in vdd 0 sa_slicer
+xthr {thr} ip in ck vbdac vdd 0 thr_dac
+xtrim {trim} ip in ck vbdac vdd 0 trim_dac
+
+* dfe_sel input and the feedback wire
+cq q 0 {{1f*cscale}}
+cqw q 0 {{2f*wire*cscale}}
+cqb qb 0 {{1f*wire*cscale}}
+.end
+"""
+
+
+def decision(t, q, ck, vdd):
+    """Slicer decision: 1, 0, or None when the cycles disagree or q is not settled."""
+    edges = waves.rising_edges(t, ck, vdd / 2)
+    if edges.size < CYCLES:
+        raise DacError(f"{edges.size} rising clock edges of {CYCLES}")
+    times = edges[1:CYCLES] + SAMPLE_AFTER
+    if times[-1] > t[-1]:
+        raise DacError("transient ends before the last decision")
+    levels = waves.sample(t, q, times) / vdd
+    if np.any((levels > 0.3) & (levels < 0.7)):
+        return None
+    bits = (levels > 0.5).astype(int)
+    if np.any(bits != bits[0]):
+        return None
+    return int(bits[0])
+
+
+class Bench:
+    """One interactive ngspice process that holds the deck, changed by alter between transients."""
+
+    def __init__(self, corner, run_dir, temp=None):
+        self.corner = corner
+        self.run_dir = Path(run_dir)
+        self.run_dir.mkdir(parents=True, exist_ok=True)
+        lanedeck.write_spiceinit(self.run_dir)
+        (self.run_dir / "dac.sp").write_text(deck_text(corner, temp))
+        self.log = open(self.run_dir / "dac.log", "w")
+        self.proc = subprocess.Popen(["ngspice", "-i", "dac.sp"], cwd=self.run_dir, text=True,
+                                     stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                     stderr=subprocess.STDOUT, bufsize=1)
+        self.count = 0
+        self.transients = 0
+        self.vdd = corner.vdd
+        self.stop = CLOCK_DELAY + (CYCLES - 1) * UI + SAMPLE_AFTER + 40e-12
+        self.command("echo ready")
+
+    def command(self, *lines):
+        """Send lines, read to a marker, and fail on any error in between."""
+        self.count += 1
+        marker = f"@@done {self.count}"
+        for line in lines + (f"echo {marker}",):
+            self.proc.stdin.write(line + "\n")
+        self.proc.stdin.flush()
+        out = []
+        while True:
+            line = self.proc.stdout.readline()
+            if not line:
+                raise DacError(f"ngspice ended before {marker} (log in {self.log.name})")
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            out.append(line)
+        bad = [x for x in out if any(word in x.lower() for word in lanedeck.FATAL)
+               and "warning" not in x.lower() and not x.lstrip().startswith("ngspice")]
+        if bad:
+            raise DacError(f"ngspice: {bad[0].strip()} (log in {self.log.name})")
+        return out
+
+    def set_codes(self, thr, trim):
+        sources = code_sources("t", thr, THR_BITS) | code_sources("r", trim, TRIM_BITS)
+        self.command(*[f"alter {name} dc = {level * self.vdd:.6g}" for name, level in sources.items()])
+
+    def decide(self, v, prior=None):
+        """Decision at input v, read in the second cycle; the first sees prior (default v)."""
+        common = self.vdd - CTLE_DROP
+        first = v if prior is None else prior
+        data = self.run_dir / "step.txt"
+        if data.exists():
+            data.unlink()
+        levels = {"vinp": (common + first / 2, common + v / 2), "vinn": (common - first / 2, common - v / 2)}
+        self.command(*[f"alter @{name}[pulse] = [ {a:.9g} {b:.9g} {SWITCH_AT:.4e} 2p 2p 1 2 ]"
+                       for name, (a, b) in levels.items()],
+                     f"tran 0.5p {self.stop:.4e} 0 {MAX_STEP:.3e}", "set wr_singlescale", "set wr_vecnames",
+                     "wrdata step.txt v(q) v(ck)", "destroy all")
+        self.transients += 1
+        vectors = waves.read_wrdata(data)
+        t = waves.vector(vectors, "time", "dac step")
+        if t.size < 100 or t[-1] < self.stop * 0.999:
+            raise DacError(f"transient at {v * 1e3:.3f} mV stopped at {t[-1]:.3e} s with {t.size} points")
+        return decision(t, waves.vector(vectors, "v(q)", "dac step"),
+                        waves.vector(vectors, "v(ck)", "dac step"), self.vdd)
+
+    def close(self):
+        if self.proc.poll() is None:
+            try:
+                self.proc.stdin.write("quit\n")
+                self.proc.stdin.flush()
+            except BrokenPipeError:
+                pass
+            self.proc.wait()
+        self.log.close()
+
+
+def search_window(found, code, nominal_step):
+    """Guess and half-width for code, from the measured code nearest below it in magnitude."""
+    below = [c for c in found if abs(c) < abs(code) and (c == 0 or (c > 0) == (code > 0))]
+    if not below:
+        return 0.0, 2 * nominal_step
+    nearest = max(below, key=abs)
+    step = nominal_step
+    widest = max(found, key=abs)
+    if abs(widest) >= 8 and 0 in found:
+        step = (found[widest] - found[0]) / widest
+    distance = abs(code - nearest)
+    return found[nearest] + (code - nearest) * step, step * (1 + 0.05 * distance)
+
+
+def sweep(bench, codes, which, nominal_step, record=None):
+    """Thresholds of codes, found outward from code 0 so that each search starts near its answer."""
+    found = {}
+    for code in sorted(codes, key=lambda c: (abs(c), c)):
+        if which == "thr":
+            bench.set_codes(code, 0)
+        else:
+            bench.set_codes(0, code)
+        guess, width = search_window(found, code, nominal_step)
+        try:
+            found[code] = find_threshold(bench.decide, guess, max(width, 1e-3))
+        except DacError as err:
+            raise DacError(f"{which} code {code}: {err}") from None
+        if record is not None:
+            record.write(f"{which} {code} {found[code]:.6e}\n")
+            record.flush()
+    return [found[c] for c in codes]
+
+
+def measure_dac(corner, run_dir, temp=None, thr_codes=THR_CODES, trim_codes=TRIM_CODES):
+    if 0 not in thr_codes:
+        raise DacError("code 0 is needed for the memory test")
+    bench = Bench(corner, run_dir, temp)
+    try:
+        with open(Path(run_dir) / "thresholds.txt", "w") as record:
+            thr_v = sweep(bench, thr_codes, "thr", 2e-3, record)
+            trim_v = sweep(bench, trim_codes, "trim", 3e-3, record)
+        # memory: the code-0 threshold after a high and after a low first decision
+        bench.set_codes(0, 0)
+        after = [find_threshold(lambda v, p=prior: bench.decide(v, p), thr_v[list(thr_codes).index(0)], 1e-3)
+                 for prior in (PRIOR, -PRIOR)]
+    finally:
+        bench.close()
+    figures = transfer_figures(thr_codes, thr_v)
+    trim_codes_arr = np.asarray(trim_codes)
+    trim_arr = np.asarray(trim_v)
+    low, high = trim_codes_arr.argmin(), trim_codes_arr.argmax()
+    if trim_codes_arr[low] != -TRIM_FULL or trim_codes_arr[high] != TRIM_FULL:
+        raise DacError(f"the trim span needs codes -{TRIM_FULL} and {TRIM_FULL}")
+    trim_step = float(trim_arr[high] - trim_arr[low]) / (2 * TRIM_FULL)
+    return {"thr_codes": list(thr_codes), "thr_v": thr_v, "trim_codes": list(trim_codes), "trim_v": trim_v,
+            "step_mv": figures["step"] * 1e3, "trim_step_mv": trim_step * 1e3,
+            "dnl_lsb": figures["dnl_lsb"], "monotonic": figures["monotonic"],
+            "memory_mv": abs(after[0] - after[1]) * 1e3, "transients": bench.transients}
+
+
+def measure(corner, run_dir, temp=None, thr_codes=THR_CODES):
+    """Figures of the DAC bench at corner, optionally at another temperature.
+
+    thr_codes may be cut to MODEL_CODES where only the step and the largest carry are needed.
+    """
+    return measure_dac(corner, run_dir, temp, thr_codes=thr_codes)
+
+
+def report(result):
+    lines = [f"step_mv = {result['step_mv']:.6g}", f"dnl_lsb = {result['dnl_lsb']:.6g}",
+             f"monotonic = {result['monotonic']}", f"trim_step_mv = {result['trim_step_mv']:.6g}",
+             f"memory_mv = {result['memory_mv']:.6g}"]
+    by_code = dict(zip(result["thr_codes"], result["thr_v"]))
+    missing = [code for code in REPORTED if code not in by_code]
+    if missing:
+        raise DacError(f"no threshold at codes {missing}")
+    for code in REPORTED:
+        name = f"thr_m{-code}_mv" if code < 0 else f"thr_{code}_mv"
+        lines.append(f"{name} = {by_code[code] * 1e3:.6g}")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt", help="corner when run outside signoff")
+    parser.add_argument("--temp", type=float, help="temperature in place of the corner's")
+    args = parser.parse_args(argv)
+    corner = lanedeck.corner_from_signoff()
+    if corner is None:
+        tag = args.corner + ("" if args.temp is None else f"_t{args.temp:g}")
+        corner = lanedeck.corner_standalone(args.corner, ROOT / "build" / "dac" / tag)
+    result = measure(corner, corner.run_dir, args.temp)
+    for code, v in zip(result["thr_codes"], result["thr_v"]):
+        print(f"# thr {code:4d}  {v * 1e3:9.3f} mV", file=sys.stderr)
+    for code, v in zip(result["trim_codes"], result["trim_v"]):
+        print(f"# trim {code:3d}  {v * 1e3:9.3f} mV", file=sys.stderr)
+    print(f"# {result['transients']} transients", file=sys.stderr)
+    for line in report(result):
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (DacError, LaneError, MeasureError, OSError) as err:
+        print(f"dac: {err}", file=sys.stderr)
+        sys.exit(1)

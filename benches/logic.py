@@ -1,0 +1,391 @@
+"""Logic bench: rx_ctrl in Icarus, its loops closed around the bit model, one line a case."""
+
+import argparse
+import resource
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import bitmodel as bm  # noqa: E402
+from model import train as tr  # noqa: E402
+
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+
+# how close training must land to the model's own optimum, in codes
+CTLE_TOLERANCE = 1.0
+LEVEL_TOLERANCE = 3.0
+PRBS_WORDS = 1000
+
+# settling of the replica is not in the model, so cases that are not about the
+# sequence shorten it
+SHORT_SETTLE = tr.SHORT_SETTLE
+TRACK_PCT_MIN = 80.0
+FREEZE_GAP_PCT = 5.0
+DRIFT_WORDS = 12000
+DR2_TRACK_WORDS = 2000
+DR9_ADAPT_WORDS = 6000
+DR9_TAIL_WORDS = 1000
+
+
+class Case:
+    def __init__(self, name):
+        self.name = name
+        self.checks = []
+        self.figures = []
+
+    def check(self, ok, text):
+        self.checks.append((bool(ok), text))
+
+    def figure(self, text):
+        self.figures.append(text)
+
+    @property
+    def passed(self):
+        return bool(self.checks) and all(ok for ok, _ in self.checks)
+
+    def line(self):
+        verdict = "pass" if self.passed else "MISS"
+        failed = [text for ok, text in self.checks if not ok]
+        parts = self.figures + ([f"failed: {'; '.join(failed)}"] if failed else [])
+        return f"{self.name}: {verdict}  " + ", ".join(parts)
+
+
+def parameter_files():
+    """(label, path, temperature) of the committed corner files; the synthetic set when there is none."""
+    temps = tr.corner_temps()
+    found = [(c, tr.PARAMS / f"{c}.json", temps[c]) for c in CORNERS if (tr.PARAMS / f"{c}.json").is_file()]
+    if found:
+        return found, [c for c in CORNERS if not (tr.PARAMS / f"{c}.json").is_file()]
+    return [("synthetic", tr.PARAMS / "synthetic.json", 25.0)], []
+
+
+def reference_file(files):
+    """The tt file where it exists, else the first one found."""
+    for label, path, _ in files:
+        if label == "tt":
+            return label, path
+    return files[0][0], files[0][1]
+
+
+# Cases
+# Each case yields the scenarios that it needs once and gets their results back, so that the
+# whole bench runs in one simulation and pays for one start of Icarus and Python.
+
+def check_result(result):
+    if "error" in result:
+        raise tr.TrainError(result["error"])
+    return result
+
+
+def case_training(label, path, temp, seed):
+    """Training from reset lands near the model's optimum, then PRBS7 runs clean."""
+    case = Case(f"train_{label}")
+    bm.load_params(path)
+    writes = () if label in ("tt", "synthetic") else SHORT_SETTLE
+    (result,) = yield [tr.training_spec(path, temp=temp, seed=seed, prbs_words=PRBS_WORDS,
+                                        record_every=64, writes=writes)]
+    train_step, prbs_step = check_result(result)["steps"]
+    status = tr.reg(train_step["registers"], tr.STATUS)
+    codes = tr.final_codes(prbs_step)
+    s = tr.slice_for(path, temp)
+    best = bm.best_codes(s, ctle=codes["ctle"],
+                         trims={"p": codes["trim_p"], "m": codes["trim_m"], "e": codes["trim_e"]})
+    errors, words = tr.prbs_counts(prbs_step["registers"])
+    case.figure(f"{temp:g} C, T_SETTLE {'default' if not writes else writes[0][1]}, "
+                f"track after {train_step['words']} words")
+    case.figure(f"ctle {codes['ctle']} (model {best['ctle']:.2f})")
+    case.figure(f"h1 {codes['h1']} (model {best['h1']:.2f})")
+    case.figure(f"dlev {codes['dlev']} (model {best['dlev']:.2f})")
+    case.figure(f"PRBS7 {errors} errors over {words} words")
+    case.check(status & 15 == tr.TRACK, f"state {status & 15}, not track")
+    case.check(abs(codes["ctle"] - best["ctle"]) <= CTLE_TOLERANCE, f"ctle more than {CTLE_TOLERANCE:g} off")
+    case.check(abs(codes["h1"] - best["h1"]) <= LEVEL_TOLERANCE, f"h1 more than {LEVEL_TOLERANCE:g} codes off")
+    case.check(abs(codes["dlev"] - best["dlev"]) <= LEVEL_TOLERANCE, f"dlev more than {LEVEL_TOLERANCE:g} codes off")
+    case.check(errors == 0 and words >= PRBS_WORDS - 10, "PRBS7 errors or too few words checked")
+    case.check(prbs_step["bit_errors"] == 0, f"{prbs_step['bit_errors']} model bit errors")
+    case.check(result["unknown_words"] == 0, f"{result['unknown_words']} words with unknown outputs")
+    return case
+
+
+def case_cal_fail(path, seed):
+    """One slicer's offset past the trim range: fail state with its flag and the time-out, the others trimmed."""
+    case = Case("cal_fail")
+    params = bm.load_params(path)
+    trim_top = float(params.trim_v[0][-1] - params.trim_v[0][bm.TRIM_LIMIT])
+    offsets = {"p": trim_top + 0.030, "m": 0.020, "e": -0.015}
+    spec = {"params": str(path), "temp": 25.0, "seed": seed, "overrides": {"offsets": offsets},
+            "record_every": 16,
+            "steps": [{"name": "train", "words": 20000, "until_state": [tr.TRACK, tr.FAIL], "then_words": 0},
+                      {"name": "hold", "words": 500}]}
+    (result,) = yield [spec]
+    train_step, hold = check_result(result)["steps"]
+    status = tr.reg(hold["registers"], tr.STATUS)
+    codes = tr.final_codes(hold)
+    best = bm.best_trims(bm.at_temperature(params, 25.0, {"offsets": offsets}))
+    held = tr.trace_slice(result, 1)
+    case.figure(f"offset p {offsets['p'] * 1e3:.0f} mV against a trim range of {trim_top * 1e3:.0f} mV")
+    case.figure(f"fail after {train_step['words']} words, status 0x{status:04x}")
+    case.figure(f"trims p {codes['trim_p']} m {codes['trim_m']} (best {best['m']}) "
+                f"e {codes['trim_e']} (best {best['e']})")
+    case.check(status & 15 == tr.FAIL, f"state {status & 15}, not fail")
+    case.check(status & tr.CAL_FAIL_P and not status & (tr.CAL_FAIL_M | tr.CAL_FAIL_E),
+               "cal_fail bits are not p alone")
+    case.check(status & tr.TIMEOUT, "timeout not set")
+    case.check(codes["trim_p"] == bm.TRIM_LIMIT, "trim_p not left at its rail")
+    case.check(abs(codes["trim_m"] - best["m"]) <= 1, "trim_m more than 1 code off")
+    case.check(abs(codes["trim_e"] - best["e"]) <= 1, "trim_e more than 1 code off")
+    case.check(hold["states"] == [[hold["start_word"], tr.FAIL]], "left the fail state")
+    case.check(all(held["mute"]), "mute released in fail")
+    case.check(result["unknown_words"] == 0, f"{result['unknown_words']} words with unknown outputs")
+    return case
+
+
+def case_dr2(path, seed):
+    """The 11 level at 230 mV and an error-slicer offset of +-60 mV: h1 as with no offset, railed codes held."""
+    case = Case("dr2_rail")
+    best = bm.best_codes(tr.slice_for(path, 25.0))
+    gain = 0.230 / best["level_11_v"]
+    scaled = tr.slice_for(path, 25.0, {"y_gain": gain})
+    wanted = bm.best_codes(scaled)
+    full_scale = float(scaled.thr_v[-1])
+    case.figure(f"y scaled by {gain:.2f}: 11 level {wanted['level_11_v'] * 1e3:.0f} mV, "
+                f"10 level {wanted['level_10_v'] * 1e3:.0f} mV, DAC full scale {full_scale * 1e3:.0f} mV")
+    offsets = (0.0, 0.060, -0.060)
+    specs = [{"params": str(path), "temp": 25.0, "seed": seed, "record_every": 16,
+              "overrides": {"y_gain": gain, "offsets": {"e": offset}},
+              "steps": [{"name": "train", "writes": SHORT_SETTLE, "words": 30000,
+                         "until_state": [tr.TRACK, tr.FAIL], "then_words": 0},
+                        {"name": "track", "words": DR2_TRACK_WORDS}]} for offset in offsets]
+    results = yield specs
+    runs = {}
+    for offset, result in zip(offsets, results):
+        train_step, track = check_result(result)["steps"]
+        runs[offset] = {"status": tr.reg(track["registers"], tr.STATUS), "codes": tr.final_codes(track),
+                        "end_h1": tr.final_codes(train_step)["h1"], "tail": tr.trace_slice(result, 1),
+                        "unknown": result["unknown_words"], "state": tr.reg(train_step["registers"], tr.STATUS) & 15}
+    base = runs[0.0]["codes"]["h1"]
+    h1_max = 100
+    for offset in offsets[1:]:
+        run = runs[offset]
+        codes, tail = run["codes"], run["tail"]
+        label = f"{offset * 1e3:+.0f} mV"
+        e_rail = sum(abs(v) >= bm.THR_LIMIT for v in tail["thr_e"]) / max(len(tail["thr_e"]), 1)
+        case.figure(f"{label}: h1 {codes['h1']} (no offset {base}), dlev {codes['dlev']}, "
+                    f"trim_e {codes['trim_e']}, h1 {min(tail['h1'])} to {max(tail['h1'])} over "
+                    f"{DR2_TRACK_WORDS} track words, thr_e at a rail in {100 * e_rail:.0f} % of them")
+        case.check(run["state"] == tr.TRACK, f"{label}: training did not reach track")
+        case.check(abs(codes["h1"] - base) <= 2, f"{label}: h1 more than 2 codes from the offset-free case")
+        case.check(run["status"] & tr.RAIL_DLEV, f"{label}: rail_dlev not asserted")
+        case.check(abs(codes["h1"]) < h1_max and abs(codes["dlev"]) < bm.THR_LIMIT and 0 < codes["ctle"] < 15,
+                   f"{label}: h1, dlev or ctle resting at a rail")
+        case.check(max(abs(v - run["end_h1"]) for v in tail["h1"]) <= 2, f"{label}: h1 winds up in track")
+        case.check(run["unknown"] == 0, f"{label}: unknown outputs")
+    return case
+
+
+def case_dr5(path, seed):
+    """dlev and h1 from a start where dlev - h1 is wrong converge on a fixed pulse's h0 and h1."""
+    case = Case("dr5_signs")
+    h0, h1 = 0.130, -0.028
+    s = tr.slice_for(path, 25.0, {"cursors": [h0, h1]})
+    h0_code = bm.volts_to_code(s, h0)
+    h1_code = bm.volts_to_code(s, h1)
+    start_h1, start_dlev = 20, 30
+    ctrl = tr.TRACK_EN | tr.BLANK_EN
+    spec = {"params": str(path), "temp": 25.0, "seed": seed, "record_every": 16,
+            "overrides": {"cursors": [h0, h1]},
+            "steps": [{"name": "seed", "ctrl": ctrl, "words": 8,
+                       "writes": SHORT_SETTLE + [(tr.T_ADAPT, 12000), (tr.H1, start_h1), (tr.DLEV, start_dlev)]},
+                      {"name": "train", "writes": [(tr.CTRL, ctrl | tr.START)], "words": 14000,
+                       "until_state": [tr.TRACK, tr.FAIL], "then_words": 0}]}
+    (result,) = yield [spec]
+    step = check_result(result)["steps"][1]
+    codes = tr.final_codes(step)
+    status = tr.reg(step["registers"], tr.STATUS)
+
+    # the error slicer's trim leaves up to a step of offset, which moves both levels alike
+    best = bm.best_codes(s, ctle=codes["ctle"],
+                         trims={"p": codes["trim_p"], "m": codes["trim_m"], "e": codes["trim_e"]})
+    case.figure(f"start h1 {start_h1} dlev {start_dlev}, pulse h0 {h0_code:.1f} h1 {h1_code:.1f} codes, "
+                f"{best['dlev']:.1f} and {best['h1']:.1f} with trim_e {codes['trim_e']}")
+    case.figure(f"h1 {codes['h1']}, dlev {codes['dlev']}, state {status & 15} after {step['words']} words")
+    case.check(status & 15 == tr.TRACK, f"state {status & 15}, not track")
+    case.check(abs(codes["h1"] - best["h1"]) <= 2, "h1 more than 2 steps from the pulse's h1")
+    case.check(abs(codes["dlev"] - best["dlev"]) <= 2, "dlev more than 2 steps from the pulse's h0")
+    case.check(result["unknown_words"] == 0, f"{result['unknown_words']} words with unknown outputs")
+    return case
+
+
+def dr9_spec(path, latency, blank, seed, block_words):
+    """Blanking covers the latency; runs without it stop after DR9_ADAPT_WORDS, converged or not."""
+    ctrl = tr.CTRL_DEFAULT if blank else tr.CTRL_DEFAULT & ~tr.BLANK_EN
+    blank_words = max(latency, tr.HARNESS_WORDS) + 1
+    return {"params": str(path), "temp": 25.0, "seed": seed, "record_every": 16, "latency_words": latency,
+            "steps": [{"name": "train", "ctrl": ctrl,
+                       "writes": SHORT_SETTLE + [(tr.BLOCK, blank_words << 8 | block_words)],
+                       "words": 15000 if blank else DR9_ADAPT_WORDS,
+                       "until_state": [tr.TRACK, tr.FAIL], "then_words": 0},
+                      {"name": "after", "words": DR9_TAIL_WORDS}]}
+
+
+def case_dr9(path, seed, block_words):
+    """Blanking after each thr_e switch keeps stale error bits out of h1.
+
+    Runs at the file's latency L and at L + 4, with blanking on and off, against the least
+    latency with blanking. Without blanking the training need not converge, so each run is
+    judged on its mean h1 over the words after training. Blanking off must move h1 by more
+    than a code at L + 4, else the case could not see stale error bits at all."""
+    case = Case("dr9_blanking")
+    latency = bm.load_params(path).latency
+    best = bm.best_codes(tr.slice_for(path, 25.0))
+    least = tr.HARNESS_WORDS
+    runs = [(least, True), (max(latency, least), False), (max(latency, least), True),
+            (latency + 4, False), (latency + 4, True)]
+    unique = list(dict.fromkeys(runs))
+    results = yield [dr9_spec(path, lat, blank, seed, block_words) for lat, blank in unique]
+    figures = {}
+    for key, result in zip(unique, results):
+        tail = tr.trace_slice(check_result(result), 1)
+        figures[key] = (sum(tail["h1"]) / len(tail["h1"]), tr.reg(result["steps"][0]["registers"], tr.STATUS) & 15)
+    means = [figures[key][0] for key in runs]
+    states = [figures[key][1] for key in runs]
+    reference = means[0]
+    case.figure(f"{block_words}-word blocks, model h1 {best['h1']:.2f}, reference (L = {least}, "
+                f"the harness's least) {reference:.2f}")
+    for (lat, blank), mean, state in list(zip(runs, means, states))[1:]:
+        case.figure(f"L = {lat} blanking {'on' if blank else 'off'}: {mean:.2f} ({mean - reference:+.2f}, state {state})")
+    case.check(all(state == tr.TRACK for (_, blank), state in zip(runs, states) if blank),
+               "a training with blanking did not reach track")
+    for (lat, blank), mean in list(zip(runs, means))[1:]:
+        if blank:
+            case.check(abs(mean - reference) <= 1.0, f"L = {lat}: h1 with blanking more than 1 step from the reference")
+    case.check(abs(means[3] - reference) > 1.0, f"L = {latency + 4}: h1 without blanking within 1 step of the reference")
+    return case
+
+
+def case_drift(path, seed):
+    """Tracking while the lane drifts from -40 to 105 C, against a fresh training at 105 C."""
+    case = Case("drift_tracking")
+    bm.load_params(path)
+    dac_scale = (1.0, 1.2)
+    results = yield [tr.drift_spec(path, seed, words=DRIFT_WORDS),
+                     tr.drift_spec(path, seed, freeze=True, fresh=False, words=DRIFT_WORDS),
+                     tr.drift_spec(path, seed, dac_scale=dac_scale, words=DRIFT_WORDS)]
+    tracking = tr.drift_figures(path, check_result(results[0]))
+    runs = {"tracking": tracking,
+            "h1_freeze": tr.drift_figures(path, check_result(results[1]), fresh=results[0]),
+            "dac_step_+20%": tr.drift_figures(path, check_result(results[2]), dac_scale=dac_scale)}
+    for name, run in runs.items():
+        d, t = run["drifted"], run["trained"]
+        case.figure(f"{name}: {run['pct']:.1f} % ({run['margin_mv']:.1f} of {run['fresh_mv']:.1f} mV), "
+                    f"drifted ctle {d['ctle']} h1 {d['h1']} dlev {d['dlev']}, fresh ctle {t['ctle']} "
+                    f"h1 {t['h1']} dlev {t['dlev']}, PRBS7 {run['errors']} errors over {run['checked']} words")
+        case.check(run["trained_state"] == tr.TRACK and run["fresh_state"] == tr.TRACK,
+                   f"{name}: a training did not reach track")
+        case.check(run["states"] == [[run["start"], tr.TRACK]], f"{name}: the sequencer left track")
+        case.check(run["unknown"] == 0, f"{name}: unknown outputs")
+        if name == "h1_freeze":
+            continue
+        case.check(run["errors"] == 0 and run["checked"] >= DRIFT_WORDS - 10 and run["bit_errors"] == 0,
+                   f"{name}: PRBS7 errors during the drift")
+        case.check(run["pct"] >= TRACK_PCT_MIN, f"{name}: under {TRACK_PCT_MIN:g} %")
+    case.check(runs["h1_freeze"]["pct"] <= runs["tracking"]["pct"] - FREEZE_GAP_PCT,
+               f"h1_freeze not at least {FREEZE_GAP_PCT:g} points under tracking")
+    return case
+
+
+CASES = ("train", "cal_fail", "dr2", "dr5", "dr9", "drift")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--only", nargs="*", choices=CASES, default=list(CASES))
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--dr9-block", type=int, default=16, help="words per thr_e block in the DR-9 case")
+    parser.add_argument("--fail-on-miss", action="store_true", help="exit 1 when any case misses")
+    args = parser.parse_args(argv)
+
+    cpu_start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own_start = resource.getrusage(resource.RUSAGE_SELF)
+    wall = time.time()
+    try:
+        tr.build()
+    except tr.TrainError as err:
+        print(f"logic bench cannot run: {err}", file=sys.stderr)
+        return 2
+    files, missing = parameter_files()
+    label, reference = reference_file(files)
+    print(f"rx_ctrl in Icarus against the bit model; corner files: "
+          f"{', '.join(l for l, _, _ in files)}; other cases on {label}")
+
+    # every case's scenarios, then one simulation for all of them
+    jobs = []
+    if "train" in args.only:
+        jobs += [(f"train_{l}", case_training(l, p, t, args.seed)) for l, p, t in files]
+    builders = {"cal_fail": lambda: case_cal_fail(reference, args.seed),
+                "dr2": lambda: case_dr2(reference, args.seed),
+                "dr5": lambda: case_dr5(reference, args.seed),
+                "dr9": lambda: case_dr9(reference, args.seed, args.dr9_block),
+                "drift": lambda: case_drift(reference, args.seed)}
+    jobs += [(name, builders[name]()) for name in CASES[1:] if name in args.only]
+
+    cases, crashed, planned = [], 0, []
+    for name, job in jobs:
+        try:
+            planned.append((name, job, next(job)))
+        except (bm.ParamError, tr.TrainError, ValueError) as err:
+            cases.append(crash(name, err))
+            crashed += 1
+    specs = [spec for _, _, wanted in planned for spec in wanted]
+    try:
+        results = tr.run_many(specs) if specs else []
+    except tr.TrainError as err:
+        results = None
+        failure = err
+    first = 0
+    for name, job, wanted in planned:
+        if results is None:
+            cases.append(crash(name, failure))
+            crashed += 1
+            continue
+        mine = results[first:first + len(wanted)]
+        first += len(wanted)
+        try:
+            job.send(mine)
+            cases.append(crash(name, "the case judged nothing"))
+            crashed += 1
+        except StopIteration as done:
+            cases.append(done.value)
+        except (tr.TrainError, bm.ParamError, KeyError, ValueError, TypeError) as err:
+            cases.append(crash(name, err))
+            crashed += 1
+    for corner in missing if "train" in args.only else []:
+        case = Case(f"train_{corner}")
+        case.check(False, f"no parameter file tests/cases/params/{corner}.json")
+        cases.append(case)
+    for case in cases:
+        print(case.line())
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    cpu = (usage.ru_utime + usage.ru_stime - cpu_start.ru_utime - cpu_start.ru_stime
+           + own.ru_utime + own.ru_stime - own_start.ru_utime - own_start.ru_stime)
+    print(f"cpu: {cpu:.1f} s, wall {time.time() - wall:.1f} s, {len(specs)} scenarios in one simulation")
+    print(f"failures = {sum(not c.passed for c in cases)}")
+    print(f"cases = {len(cases)}")
+    if crashed:
+        return 1
+    return 1 if args.fail_on_miss and not all(c.passed for c in cases) else 0
+
+
+def crash(name, err):
+    case = Case(name)
+    case.check(False, f"crashed: {err}")
+    return case
+
+
+if __name__ == "__main__":
+    sys.exit(main())

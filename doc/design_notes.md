@@ -1,6 +1,6 @@
 # Design notes
 
-Each design failure met on the way, with its cause and its fix. Every figure is from the schematic, made by the section's own bench at the corner given: the channel by `benches/channel.py` and the fit script of `model/channel.py`, the front end by `frontend.sp`, `frontend_mute.sp` and `frontend_wander.sp`, the CTLE by `ctle.sp` and `ctle_dc.sp`, the slicer by `slicer_step.sp`, the clocked blocks by `dfe_sel.sp` and `deser.sp`, and the lane by `benches/lane.py` at tt over 156 compared bits.
+Each design failure met on the way, with its cause and its fix. Every figure is from the schematic unless it says model, made by the section's own bench at the corner given: the channel by `benches/channel.py` and the fit script of `model/channel.py`, the front end by `frontend.sp`, `frontend_mute.sp` and `frontend_wander.sp`, the CTLE by `ctle.sp` and `ctle_dc.sp`, the slicer by `slicer_step.sp` and then `benches/dac.py`, the clocked blocks by `dfe_sel.sp` and `deser.sp`, the model by `benches/fe_ctle.py` and `python -m model.agreement`, the logic by `tests/rtl` and `benches/logic.py`, and the lane by `benches/lane.py` over 136 to 156 compared bits.
 
 ## Channel
 
@@ -40,7 +40,17 @@ Each design failure met on the way, with its cause and its fix. Every figure is 
 
 **Operating point failed at ss_cold.** Inner nodes of stacked NOR enables and idle bit nodes floated. Pass-gate enables with pull-downs and 1-fin clamps on idle bit nodes fixed it.
 
-**Threshold DAC saturates.** Codes above about 48 (118 mV at tt) are no longer monotonic, and no threshold is found at code 127. The DAC current starts with ck, while the input pair waits for the tail to pull its common source down from max(inp, inn) − Vt, so a large DAC current wins the race outright. Bit 6 is also weaker per unit than bits 4 and 5. Not fixed yet: the next tries are a degenerated input pair or a common source precharged apart from the input, and a wider bit-6 sign switch. Until then the logic must keep |thr| at or below 48.
+**Threshold DAC saturates.** Codes above about 48 (118 mV at tt) were no longer monotonic, and no threshold was found at code 127. The DAC current starts with ck, while the input pair waits for the tail to pull its common source down from max(inp, inn) − Vt, so a large DAC current won the race outright. The slicer now has two 14-fin tails, one a side, with 4 kΩ between the split sources, so one side can carry the full-scale DAC current. With 7-fin tails or 2 to 3 kΩ no threshold was found at code 127, and 12-fin tails gave a compressive transfer (0.75 to 1.35 mV steps). Every corner now reaches ±127 (±247 mV at tt, dac bench).
+
+**Step moved with the corner.** With vbdac from a plain mirror of iref the step ran from 0.85 to 2.0 mV over the corners. vbdac now comes from a replica of the slicer input device in lane_bias, and the step is 1.95 to 2.00 mV at tt, ss_hot and ff_cold. ss_cold still reads 1.45 mV (−25 %), because the replica's tail switch does not slow down with the StrongARM when cold.
+
+**DAC carries off by 2 to 4 LSB.** The switched nodes of each bit take a charge that does not scale with the bit's weight, so the carries 31 to 32 and 63 to 64 land 2.2 to 4.4 LSB high at tt, ss_hot and ff_cold, and 7 to 8 and 15 to 16 go backwards by up to 1.6 LSB at ss_cold. Three attempts are recorded: 1 kΩ degeneration with 7-fin tails (63 to 64 backwards at tt, no threshold at −127), 4 kΩ with 14-fin tails and 8 fF on ip and in (DNL 1.43 and 0.73 LSB at tt and ff_cold, but 14 mV of reset memory at ss_hot and not monotonic at ss_cold), and 4 fF with the sinks sized from single-bit thresholds at all four corners (the cells now). Sink sizing cannot cancel a charge that moves by about 1 LSB across corners. The rows stand in the pending list.
+
+**Wider pass gates gave an offset.** 4-fin pass gates on bit 6 against 1-fin pull-downs gave 1.5 mV of offset that flipped with the sign bit. Pass gates and pull-downs are kept equal, and bits 5 and 6 have 2-fin enables because with 1 fin their steering gate sagged as the switch node fell (bit 6 about 10 % weak).
+
+**Idle clamps not needed.** Removing the idle clamps moved no threshold (code 0 within 0.05 mV at tt) and cut 108 devices from the lane. They were the fix for an operating-point failure at ss_cold, which has not come back with `rshunt=1e10` in the decks.
+
+**Memory from the integration capacitors.** Without capacitance on ip and in, bit 0 changed sign at ss_hot. 8 fF then gave a 14 mV offset at code 0 at ss_hot with 6-fin resets, and 4 fF gave 1.2 mV of memory. 4 fF with 10-fin resets brings the memory under 0.1 mV (`memory_mv` of the dac bench). The cost is the decision time at ss_cold, 46.3 ps against 36.7 ps before, from a ±10 mV alternating input.
 
 ## Clocked digital blocks
 
@@ -68,4 +78,32 @@ Each design failure met on the way, with its cause and its fix. Every figure is 
 
 **Eye read inside the kickback.** With the sampling instant taken 4 ps after the ck_s edge, where the slicer bench places its decision, the tt conditional eyes read 169 and 179 mV against 200 and 210 mV at the edge itself (lane bench, tt), and the model disagreed by 44 %. By then the three StrongARMs' kickback is already on the CTLE output they share. We set the clock phase and read the eye at the ck_s 50 % crossing.
 
-**Model centre later than the transistor eye.** In the tt eye plot (`make lane`) the transistor eye's zero crossings sit about 20 ps earlier than the small-signal model's conditional-eye centre, where the clock is placed. The lane is still error-free with 200 mV of eye there, but the gap is part of the model's disagreement and should close once the model carries the CTLE's large-signal transfer.
+**Model centre later than the transistor eye.** In the tt eye plot of the first lane the transistor eye's zero crossings sat about 20 ps earlier than the small-signal model's centre, where the clock was placed. Two bench slips made 9.4 ps of it: the clock source was delayed by a path measured from the source's 50 % point as if from the start of its ramp, and the driver idled at the mean of the 176 bits it sends rather than the period's, a 49 mV step that left about 12.7 mV on inp − inn for the whole run. The rest was the model (next section).
+
+## Model
+
+**Wiener stages miss the clipping of stage 2.** With each CTLE stage as its AC transfer followed by its DC transfer, the model's eyes were 18.9, 18.0, 36.5 and 9.0 % off the transistor lane (tt, ss_hot, ss_cold, ff_cold) and its centre up to 15.7 ps off. Stage 1 is driven on one input, so it passes about ±80 mV of common mode to stage 2 at ss_cold. Stage 2's tails then leave saturation while Cs holds its sources, and its output clips at about ±200 mV where its DC curve reaches ±320 mV. A two-input Wiener stage 2 was worse (97 mV rms), because the inverse of its DC map is ill-conditioned in common mode. Each stage is now a four-node circuit model around the kit's own devices, tabulated from DC sweeps, with four capacitances fitted to the AC run. Fed the transistors' own stage-2 input at ss_cold, it misses the output by 6 mV rms, the Wiener stage by 53 mV rms.
+
+**Centres 5.9 ps apart at tt with two fitted capacitances.** The input device's gate-source and gate-drain capacitances couple the input's slope into the sources and drains. With them fitted too, the centres agree within 2.0 ps at every corner (fe_ctle bench).
+
+**Correction filter made agreement worse.** A linear filter that makes each stage exact in small signal raised the ss_cold disagreement from 6.1 to 8.1 %, so it is computed and reported but not applied.
+
+**Whole-chain DC sweeps were slow.** Each DC point solved the whole chain, 33 s of CPU at ss_cold. The sweeps now run in their own small deck, about 6 s.
+
+**DAC search took most of the model's time.** A full dac bench run costs 258 to 315 s of CPU, three times in each model run. The model now asks it for seven codes (±127, ±64, ±63 and 0), which carry the step, the largest carry and full scale, and interpolates the rest.
+
+## Logic
+
+**Word-clock logic never left reset.** With rst_n already low at time 0, the word-clock flip-flops stayed unknown, because wck stands still in reset and no reset edge reached them. The word-clock release chain is now cleared from the synchronised 2 GHz reset.
+
+**h1 and dlev limit cycle.** On a noise-free stand-in lane (h0 90 mV, h1 30 mV) with the default shifts, h1 swung between 12 and 18 and dlev between 41 and 47, because the loop kept voting on words decided before each step reached the slicers. Clearing the integrators at every block switch did not remove the cycle, and in tracking it stopped h1 and dlev from ever stepping (74.3 % in the logic bench's drift case, equal to h1 frozen). Error bits are now blanked after every code load, not only after a block switch, and training converges in 1335 words (tests/rtl, tb_ctrl_sequence).
+
+**CTLE code dithering when the h2 null falls between codes.** With the null at code 8.4 the code changed 64 times in 60000 words and training ran into its adaptation time-out. A three-in-four vote after the first turn fixed that case but not a null at 8.5 with little noise (262 changes). The CTLE train shift now also grows by one at each turn, up to four (tests/rtl, tb_ctle_null).
+
+**Register writes lost after reset.** The first DR-9 run showed blanking off equal to blanking on, because register writes in the first two words after rst_n were lost inside rx_ctrl's reset synchroniser. The logic bench now waits 4 words before its first write.
+
+**Latency counted twice.** Reading rx_ctrl's outputs at the rising edge of wck added 2 to 3 uncounted words. The bench reads them at the falling edge, its own latency is exactly 2 words, and the bit model adds L − 2.
+
+**The CTLE vote in tracking left the drift short.** With the three-in-four CTLE rule kept in tracking, a 40000-word drift from −40 to 105 °C at tt left the code at 6 against a hot optimum of 8.1, and tracking read 79.4 %. The rule now applies in training alone, and the same drift reads 100 % (logic bench on a copy). The two RTL unit cases that allow the CTLE code one change in 4000 tracking words now see two, and stand as listed misses in `tests/rtl`.
+
+**Icarus spent most of its time in per-bit loops.** rx_adapt's vote counts were per-bit loops in always_comb, which Icarus evaluates bit by bit, about 340 µs a word. Whole-word expressions and `$countones` cut the logic bench from 72 to 57 s of CPU.
