@@ -25,7 +25,9 @@ T_FIRST = 0.2e-9        # idle before bit 0
 LINE_DELAY = 0.5e-9     # T line in place of the bulk delay
 MAX_STEP = 2e-12
 COLD, HOT = -40.0, 105.0
-DRIFT_WORDS = 12000
+# The cable warms over minutes; 40000 words (80 us) is still about a million times faster. At
+# 12000 words the CTLE code, stepping at its track shift, lagged one code behind at ss.
+DRIFT_WORDS = 40000
 PRBS_WORDS = 2000
 
 

@@ -80,3 +80,55 @@ def test_error_stream_offset_pairs_e_with_d():
     assert lane.error_stream_offset(expected, clear, ahead, centre=20)[0] == 21
     with pytest.raises(MeasureError, match="clear"):
         lane.error_stream_offset(expected, np.zeros(180, dtype=bool), received, centre=20)
+
+
+# Nibbles, agreement and the transistor eye centre
+
+def test_nibbles_as_codes_puts_q0_in_bit_0():
+    levels = np.array([[1, 0, 0, 0], [0, 0, 0, 1], [1, 1, 0, 1]])
+    assert lane.nibbles_as_codes(levels).tolist() == [1, 8, 11]
+    with pytest.raises(MeasureError):
+        lane.nibbles_as_codes(np.array([[1, 0, -1, 0]]))
+    with pytest.raises(MeasureError):
+        lane.nibbles_as_codes(np.array([1, 0, 0, 0]))
+
+
+def test_agreement_takes_the_worse_eye_in_either_order():
+    assert lane.agreement_pct(0.09, 0.10, 0.10, 0.10) == pytest.approx(10.0)
+    assert lane.agreement_pct(0.10, 0.09, 0.10, 0.10) == pytest.approx(10.0)
+    # relative to the transistor eye, so a model twice as large reads 100 %
+    assert lane.agreement_pct(0.20, 0.10, 0.10, 0.10) == pytest.approx(100.0)
+    with pytest.raises(MeasureError):
+        lane.agreement_pct(0.10, 0.10, 0.10, -0.01)
+
+
+def test_eye_centre_scan_finds_a_known_centre():
+    ui = lane.UI
+    bits = _prbs(160)
+    step = ui / 64
+    t = np.arange(0, lane.T_FIRST + (bits.size + 2) * ui, step)
+    # each bit's response peaks 30 ps after its launch, as a raised cosine one UI wide on each side
+    y = np.zeros_like(t)
+    for k, bit in enumerate(bits):
+        centre = lane.T_FIRST + k * ui + 30e-12
+        shape = np.clip(1 - np.abs(t - centre) / ui, 0, None)
+        y += (2 * bit - 1) * 0.1 * shape
+    first = 10
+    # clock edges 10 ps after each launch, so the centre lies 20 ps after them
+    edges = lane.T_FIRST + (first + np.arange(120)) * ui + 10e-12
+    centre, edge = lane.eye_centre_scan(t, y, edges, bits, first)
+    assert edge == pytest.approx(10e-12, abs=0.5e-12)
+    assert centre == pytest.approx(30e-12, abs=3e-12)
+
+
+def test_replay_figures_compare_with_the_bench(monkeypatch, tmp_path):
+    from model import train
+    nibbles = {"dout": np.array([[1, 0, 0, 0]] * 12), "eout": np.array([[0, 0, 0, 0]] * 12)}
+    monkeypatch.setattr(train, "replay", lambda dout, eout, build_dir: {"lock": True, "errors": 0, "words": 3})
+    assert lane.replay_figures(nibbles, 0, tmp_path) == {"replay_errors": 0, "replay_bits": 48, "replay_disagrees": 0}
+    assert lane.replay_figures(nibbles, 2, tmp_path)["replay_disagrees"] == 1
+    monkeypatch.setattr(train, "replay", lambda dout, eout, build_dir: {"lock": True, "errors": 5, "words": 3})
+    assert lane.replay_figures(nibbles, 0, tmp_path)["replay_disagrees"] == 1
+    monkeypatch.setattr(train, "replay", lambda dout, eout, build_dir: {"lock": False, "errors": 0, "words": 0})
+    with pytest.raises(LaneError):
+        lane.replay_figures(nibbles, 0, tmp_path)
