@@ -168,8 +168,7 @@ def main(argv=None):
         "worst_diff_mv": result["worst_diff"] * 1e3, "rms_diff_mv": result["rms_diff"] * 1e3,
         "eye_plus_mv": result["lane_eyes"][0] * 1e3, "eye_minus_mv": result["lane_eyes"][1] * 1e3,
         "model_eye_plus_mv": result["model_eyes"][0] * 1e3, "model_eye_minus_mv": result["model_eyes"][1] * 1e3,
-        "agreement_pct": 100 * max(abs(result["model_eyes"][i] - result["lane_eyes"][i]) / result["lane_eyes"][i]
-                                   for i in (0, 1)),
+        "agreement_pct": agreement.agreement_pct(*result["model_eyes"], *result["lane_eyes"]),
         "centre_ps": result["centre"] * 1e12, "model_centre_ps": centre * 1e12,
         "centre_offset_ps": abs(centre - result["centre"]) * 1e12,
         "bits": result["bits"], "transient_cpu_s": cpu,

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import channel, driver, lanedeck, measure  # noqa: E402
+from model.agreement import agreement_pct, centre_of_scan  # noqa: E402
 from model.lanedeck import UI, LaneError  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 
@@ -236,13 +237,6 @@ def error_stream_offset(expected, clear, received, centre, span=4):
     return best
 
 
-def agreement_pct(model_plus, model_minus, lane_plus, lane_minus):
-    """Worse of the two relative differences of the conditional eyes, in percent."""
-    if lane_plus <= 0 or lane_minus <= 0:
-        raise MeasureError("a transistor eye is closed, so no agreement can be given")
-    return 100 * max(abs(model_plus - lane_plus) / lane_plus, abs(model_minus - lane_minus) / lane_minus)
-
-
 def eye_centre_scan(t, y, edges, bits, first, steps=64, flat=0.02):
     """Sampling instant, from the launch of a bit at the driver, with the widest worse conditional eye.
 
@@ -256,17 +250,9 @@ def eye_centre_scan(t, y, edges, bits, first, steps=64, flat=0.02):
     for offset in offsets:
         values = np.concatenate(([np.nan], measure.sample(t, y, edges[:n] + offset)))
         worse.append(min(measure.conditional_eye(values, sent, 1), measure.conditional_eye(values, sent, 0)))
-    worse = np.array(worse)
-    best = int(np.argmax(worse))
-    limit = worse[best] - flat * abs(worse[best])
-    low = high = best
-    while low > 0 and worse[low - 1] >= limit:
-        low -= 1
-    while high + 1 < worse.size and worse[high + 1] >= limit:
-        high += 1
     launch = T_FIRST + (first + np.arange(n)) * UI
     edge = float(np.median(edges[:n] - launch))
-    return edge + float(offsets[(low + high) // 2]), edge
+    return edge + centre_of_scan(offsets, worse, flat), edge
 
 
 def measure_lane(corner, bits, data, model, delay, with_energy=True):

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Three reviews worked concrete failing cases through the plan by hand, each from the specification and the plan alone, with no part in the design. The first (DR-1 to DR-10) took the first plan, before any design work. The second (SR-1 to SR-4) read the plan and the specification again. The third (CR-1 to CR-5) took the plan as changed by the fixes of the second. Every finding is listed here with its failing case, its severity, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its case stands in ``signoff/pending``.
+Three reviews worked concrete failing cases through the plan by hand, each from the specification and the plan alone, with no part in the design. The first (DR-1 to DR-10) took the first plan, before any design work. The second (SR-1 to SR-4) read the plan and the specification again. The third (CR-1 to CR-5) took the plan as changed by the fixes of the second. A fourth (LR-1 to LR-7) read the first transistor lane's netlists and its sign-off run at every corner. Every finding is listed here with its failing case, its severity, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its case stands in ``signoff/pending``.
 
 Severity is *binding* when a row of the specification fails and *risk* when margin or CI time is lost.
 
@@ -21,12 +21,12 @@ First review
      - With the replica holding inn at vcm, stage 1 takes the pad's whole single-ended swing and cuts off on runs of zeros at ss_cold.
      - binding
      - Termination split into 2 × 25 Ω with the coupling capacitor on the tap, so inp swings about ±120 mV. vcm tracks the input device threshold. Stage 1 loads drop only 0.16 V.
-     - ``benches/ctle_dc.sp`` (DC sweep of stage 1 over vcm ± 300 mV). Range where the gain stays within 10 %: ss_cold −121/+131 mV, ff_cold −173/+168 mV (schematic). The ±150 mV budget is missed at ss_cold and stands in pending. The front end plus CTLE PRBS7 transient at ss_cold against the model is not built yet.
+     - ``benches/ctle_dc.sp`` (DC sweep of stage 1 over vcm ± 300 mV), now at every corner (LR-7). Range where the gain stays within 10 %: 325 mV at tt, 289 mV at ss_hot (−186/+103), 252 mV at ss_cold (−121/+131), 341 mV at ff_cold (schematic). Missed at ss_hot and ss_cold, in pending. ``benches/fe_ctle.py`` runs the front end and CTLE with PRBS7 through the channel and compares every bit with the model: worst 18.6 mV at ss_cold, eyes within 6.1 % (schematic against model, 136 bits, rows ``fe_ctle_worst_diff`` and ``fe_ctle_agreement``). The model carries each stage's large-signal behaviour as a circuit model (``doc/model.md``).
    * - DR-2
      - The error slicer's code runs past its DAC, and the loop then winds h1 to its rail.
      - binding
-     - Separate ±93 mV trim DAC in each slicer. rx_adapt holds an update that would push a railed code and sets a status bit. The DAC unit bias from a replica of the StrongARM pair is not in this first lane (a plain mirror is).
-     - Logic bench case and slicer full-scale figure at every corner: not built yet (pending).
+     - Separate trim DAC in each slicer. rx_adapt holds an update that would push a railed code, clears its integrator and sets a status bit. vbdac comes from a replica of the slicer input device.
+     - Logic bench case ``dr2_rail`` with the 11 level scaled to 230 mV at tt and ±60 mV on the error slicer: h1 −5 against −6 with no offset, rail_dlev asserted, no code at a rail, h1 within one code over 2000 tracking words (model). The dac bench gives full scale at every corner: ±247 mV at tt, ±254 at ss_hot, ±184 at ss_cold, ±248 at ff_cold (schematic).
    * - DR-3
      - Scaling the channel's R and C with the corner moves its loss out of the specification.
      - binding
@@ -36,12 +36,12 @@ First review
      - A threshold-free eye does not move when tracking is broken.
      - binding
      - Tracking figure is the margin to the thresholds that the codes set, with blocks simulated at both temperatures.
-     - Model and logic: not built yet (pending).
+     - The model bench's ``tracking_pct`` is the margin to the thresholds after training at −40 °C and a drift to 105 °C, over a fresh training at 105 °C, with the blocks simulated at both ends at the corner's process and supply; it has no figure if track is left or a PRBS7 error is counted. Logic bench case ``drift_tracking`` at tt: 92.8 % with tracking, 64.7 % with h1 frozen, 93.5 % with the DAC step 20 % larger at the end (model).
    * - DR-5
      - dlev and h1 stepping on the same sign never move dlev − h1.
      - binding
      - Δdlev = sgn(e), Δh1 = sgn(e)·d[k−1].
-     - Logic bench case: not built yet (pending).
+     - Logic bench case ``dr5_signs``: from h1 = 20, dlev = 30 on a fixed pulse, h1 −13 and dlev 65 against −12.3 and 65.7 (model). The same-sign update is the logic fault ``logic_same_sign``, which must fail this case in the copy that ``signoff run`` patches.
    * - DR-6
      - A transparent selecting latch rings when the slicers disagree.
      - binding
@@ -61,7 +61,7 @@ First review
      - Stale error bits after each threshold switch push h1 up.
      - risk
      - Error bits ignored for L + 1 words after each switch.
-     - Logic bench case: not built yet (pending).
+     - Logic bench case ``dr9_blanking``: with 6 words of latency h1 settles 2.8 codes off without blanking and 0.13 codes off with it (model). rx_ctrl blanks after every code load, not only after a block switch, which also removed a limit cycle of h1 and dlev.
    * - DR-10
      - The line's bulk delay costs the lane 400 UI of simulation.
      - risk
@@ -89,7 +89,7 @@ Second review
      - Binary codes that change during data can pass through 0 or full scale for a moment.
      - binding
      - Codes retimed beside each DAC in the slicer reset phase, loaded by a toggle from the logic after two words of hold. Thermometer-coded Cs bank, decoded in the logic. See CR-2.
-     - Not built yet: codes are static in every transistor run. The run that steps h1 15 → 16 and the CTLE 7 → 8 under data is pending.
+     - The logic side is built: every code bus leaves rx_ctrl through a register that holds a new value for two words and then toggles code_load (``tests/rtl``, tb_code_out). The analog register bank is not built, so codes are static in every transistor run, and the run that steps h1 15 → 16 and the CTLE 7 → 8 under data is pending.
    * - SR-3
      - Shorting inp to inn for mute leaves most of a live line's high frequencies across the CTLE input, so offset calibration would run on data.
      - binding
@@ -99,7 +99,7 @@ Second review
      - The nibble interface had no bit order or timing.
      - binding
      - q[0] is the oldest bit and q changes on the falling edge of ck2g. The flow's input delays will come from the deserialiser's simulation.
-     - The lane compares bits built from nibbles with q[0] oldest, so a swapped order shows as errors. ``benches/deser.sp`` checks order and timing at every corner: no order error in 20 nibbles, q changes within 9 ps of the falling edge of ck2g (rows ``nibble_order`` and ``divider_start``). The flow and the replay of the lane's nibbles into rx_ctrl are not built yet (pending).
+     - The lane compares bits built from nibbles with q[0] oldest, so a swapped order shows as errors. ``benches/deser.sp`` checks order and timing at every corner: no order error in 20 nibbles, q changes within 9 ps of the falling edge of ck2g (rows ``nibble_order`` and ``divider_start``). The lane bench replays its transistor nibbles into rx_ctrl in Icarus, whose PRBS7 checker counts 0 errors over 112 bits at each corner, as the bench's own comparison does (row ``nibble_replay``). The flow's input delays are not built yet (pending).
 
 Review of the changed plan
 --------------------------
@@ -122,7 +122,7 @@ Review of the changed plan
      - Code registers clocked at 8 GHz sample a code bus that arrives skewed from the logic, so a 15 → 16 step can be caught half done.
      - binding
      - The logic holds a new code for two words and then toggles a load bit, which the analog side synchronises before loading all registers in the reset phase.
-     - Not built yet (pending), with SR-2.
+     - The logic's two-word hold and toggle are built (SR-2); the analog synchroniser is pending with the register bank.
    * - CR-3
      - With thr_e at dlev + h1, half of the (1, 1) samples sit near the threshold, so a one-bit lag of the error stream cannot be told from none.
      - risk
@@ -137,4 +137,52 @@ Review of the changed plan
      - With a fixed DAC current the step falls to about 1.6 mV at ff_cold, so the 11 level no longer fits in ±254 mV.
      - risk
      - Keep the replica bias for vbdac, or add 25 % to the unit current.
-     - Slicer bench full scale at every corner: not built yet (pending).
+     - vbdac from a replica of the slicer input device. dac bench: step 1.95 mV at tt, 2.00 at ss_hot, 1.95 at ff_cold and 1.45 at ss_cold, where the replica does not follow (row ``dac_step``, pending).
+
+Review of the first lane
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - LR-1
+     - The channel rows stood on a ``tool:`` reason that did not hold. signoff asks a command bench for a ``cell`` only outside kind models, and the channel command read no corner header, so it printed the same figure at both −40 °C corners.
+     - binding
+     - The channel's ngspice deck includes the corner header, and the bench lists no cell.
+     - ``channel_cold`` 13.22 dB at ss_cold and ff_cold, ``channel_hot`` 16.23 dB at ss_hot, both met in ``signoff run``. A unit test runs the bench with and without a header.
+   * - LR-2
+     - At code 59 the error slicer never fired at ss_hot and fired on every one at ff_cold, and thr_dac was monotonic only to code 48.
+     - binding
+     - Split slicer tails with 4 kΩ between them, 4 fF on the integration nodes, vbdac from a replica of the input device, and bits 5 and 6 re-sized. The logic finds thr_e at each corner.
+     - ``benches/dac.py`` at every corner (rows ``dac_monotonic``, ``dac_dnl``, ``dac_step``, ``slicer_memory``): every corner reaches ±127, monotonic at tt, ss_hot and ff_cold, not at ss_cold, DNL 1.6 to 4.4 LSB against 1 (pending after three attempts). ``error_alignment`` 0 at all four corners on the logic's codes (lane bench, 156 bits).
+   * - LR-3
+     - The model was small-signal: its eye 13 to 58 % off the transistors and its centre about 20 ps late.
+     - binding
+     - A circuit model of each CTLE stage from DC and AC runs of that corner, the clock path from its own run, and two bench slips mended (clock source delay and driver idle level).
+     - ``agreement`` 3.4, 3.8, 6.3 and 1.2 % at tt, ss_hot, ss_cold and ff_cold (lane bench). Centres within 2.0 ps of the front end and CTLE transient with the slicers in reset (row ``fe_ctle_centre``). The clocked lane's scan reads 5.7 to 7.7 ps earlier, which is kickback at the edge; both are printed.
+   * - LR-4
+     - The lane cost 7.7 CPU seconds a bit, 20 CPU minutes at tt.
+     - risk
+     - The DAC rework removed the idle clamps, 102 devices of the lane. Moving the decode into the code register bank comes with that bank.
+     - Transient part of the lane 311 to 342 s of CPU a corner (lane bench), pending against the plan's 5 minutes with the model part before it.
+   * - LR-5
+     - dfe_sel's pass gates leave a master-slave overlap of one inverter, 22 ps of loop delay at ff_cold.
+     - risk
+     - For the wire-load study.
+     - The ``dfe_loop`` bench is not built yet (pending).
+   * - LR-6
+     - The deserialisers stop at ss_hot when wire loads double.
+     - binding
+     - For the wire-load study.
+     - Not built yet (pending).
+   * - LR-7
+     - The stage-1 range row left out ss_hot, which reads 289 mV.
+     - risk
+     - The row holds at every corner, and a second row at ff, 0.665 V and 105 °C.
+     - ``stage1_linear_range`` at four corners and ``stage1_linear_range_ff_hot``: 252 mV worst at ss_cold, 290 mV at the fast hot crossing (pending with the attempts of ``doc/crossings.md``).

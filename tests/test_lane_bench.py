@@ -98,7 +98,7 @@ def test_agreement_takes_the_worse_eye_in_either_order():
     assert lane.agreement_pct(0.10, 0.09, 0.10, 0.10) == pytest.approx(10.0)
     # relative to the transistor eye, so a model twice as large reads 100 %
     assert lane.agreement_pct(0.20, 0.10, 0.10, 0.10) == pytest.approx(100.0)
-    with pytest.raises(MeasureError):
+    with pytest.raises(LaneError):
         lane.agreement_pct(0.10, 0.10, 0.10, -0.01)
 
 

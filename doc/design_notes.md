@@ -52,6 +52,12 @@ Each design failure met on the way, with its cause and its fix. Every figure is 
 
 **Memory from the integration capacitors.** Without capacitance on ip and in, bit 0 changed sign at ss_hot. 8 fF then gave a 14 mV offset at code 0 at ss_hot with 6-fin resets, and 4 fF gave 1.2 mV of memory. 4 fF with 10-fin resets brings the memory under 0.1 mV (`memory_mv` of the dac bench). The cost is the decision time at ss_cold, 46.3 ps against 36.7 ps before, from a ±10 mV alternating input.
 
+## Crossed corners
+
+**Stage 1 range short at every crossing.** ctle_dc reads 210 to 293 mV at the five crossings of `benches/crossings.toml`, worst at ff, 0.665 V, 105 °C with R and C at 1.15 (−113/+97 mV). With the whole input on inp, the driven side's source follows it at about 0.8 V/V, so its tail falls to 0.08 or 0.09 V and loses 12 to 20 % of its current, and on the high side the input device is left with about 0.1 V at ss_hot. Ideal 300 µA tails pass all nine conditions (324 mV at worst). Stacked tails (190 mV), 240-fin tails from a local mirror (181 mV), pmos current into the outputs (250 to 268 mV, gain down 8 to 12 %) and 400 µA tails with pmos current (168 mV) all failed, so the range stays in the pending list. A 15 kΩ Rvsa in lane_bias lifts vcm by 17 mV and passes ss_cold, but leaves ss_hot at 293 mV and puts ss_cold's low side on a cliff, so it is not taken.
+
+**CTLE boost under its design target at ss_hot with low R and C.** At ss, 0.665 V, 105 °C with R and C at 0.85 the boost at code 15 is 12.8 dB, over the 11 dB row but under the 13 dB that code 15 was sized for (DR-8), because low R and C raise the zero while slow hot silicon has the least gm. Every other block row holds at every crossing.
+
 ## Clocked digital blocks
 
 **Slow first mux.** An AOI22 mux with a 2-stack pmos pull-up, the late input at the top, gave about 40 ps of mux plus setup at ss_cold. Tri-state mux branches with the select devices at the rails and 4-fin pmos gained 5 ps.
