@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model import blocks, channel, driver, lanedeck, measure, stateye  # noqa: E402
+from model import blocks, driver, lanedeck, measure, pulse, stateye  # noqa: E402
 from model.lanedeck import UI, LaneError  # noqa: E402
 
 # the lane bench's stimulus and window (benches/lane.py)
@@ -26,17 +26,12 @@ SCAN_STEPS = 64
 
 def centre_of_scan(phases, worse, flat=0.02):
     """Middle of the phases whose worse conditional eye lies within flat of the best."""
-    worse = np.asarray(worse, dtype=float)
-    if worse.size == 0 or worse.size != np.size(phases) or not np.all(np.isfinite(worse)):
-        raise LaneError("eye scan is empty or holds non-finite values")
-    best = int(np.argmax(worse))
-    limit = worse[best] - flat * abs(worse[best])
-    low = high = best
-    while low > 0 and worse[low - 1] >= limit:
-        low -= 1
-    while high + 1 < worse.size and worse[high + 1] >= limit:
-        high += 1
-    return float(np.asarray(phases)[(low + high) // 2])
+    if np.size(worse) != np.size(phases):
+        raise LaneError("eye scan has another length than its phases")
+    try:
+        return float(np.asarray(phases)[pulse.flat_top_index(worse, flat)])
+    except measure.MeasureError as err:
+        raise LaneError(str(err)) from None
 
 
 def waveform_centre(t, y, bits, first, count, t_first, phases):
@@ -118,49 +113,22 @@ def transistor_eyes(data, vdd, bits, t_first=T_FIRST, line_delay=stateye.LANE_DE
 
 def nibble_streams(data, vdd, t_from):
     """d and e bits from the nibbles at each rising edge of ck2g after t_from, oldest first."""
-    t = data["time"]
-    edges = measure.rising_edges(t, measure.vector(data, "v(ck2g)", "lane"), vdd / 2)
-    edges = edges[edges > t_from]
-    if edges.size < 8:
-        raise LaneError("fewer than 8 rising edges of ck2g in the compared window")
-    out = {}
-    for stream in ("dout", "eout"):
-        columns = [measure.logic_levels(measure.sample(t, measure.vector(data, f"v({stream}{i})", "lane"), edges), vdd)
-                   for i in range(4)]
-        out[stream] = measure.nibbles_to_bits(np.stack(columns, axis=1))
-    return out
+    return lane_bench().nibble_bits(data, vdd, t_from)
+
+
+def lane_bench():
+    """benches/lane.py as a module, for its transient and nibble reader."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    try:
+        import lane  # noqa: PLC0415
+    finally:
+        sys.path.pop(0)
+    return lane
 
 
 def lane_transient(corner, codes, clock_delay, max_step=MAX_STEP):
-    """The lane bench's transient with the driver idling at the PRBS7 period's mean.
-
-    benches/lane.py idles at the mean of the bits it sends (176 bits, 0.466 of them
-    ones), 49 mV under the period's mean open circuit, which leaves about 12 mV of
-    offset on inp - inn for the whole run.
-    """
-    delay = LINE_DELAY
-    bits = driver.prbs7(SENT_BITS)
-    t_stop = T_FIRST + delay + bits.size * UI + 0.3e-9
-    idle = driver.idle_level(driver.prbs7(stateye.N_BITS))
-    probes = (["v(xlane.ck_s)", "v(xlane.outp)", "v(xlane.outn)", "v(ck2g)"]
-              + [f"v(dout{i})" for i in range(4)] + [f"v(eout{i})" for i in range(4)] + ["i(vsup)"])
-    deck = lanedeck.bench_parts(corner, codes, channel.spice_channel(corner.temp, delay=delay)) + f"""
-{driver.pwl_text(bits, ui=UI, t0=T_FIRST, name="vdrv", node="drv", idle=idle)}
-{lanedeck.clock_source(clock_delay)}
-.tran 0.5p {t_stop:.4e} 0 {max_step:.3e}
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata lane.txt {" ".join(probes)}
-.endc
-.end
-"""
-    data = measure.read_wrdata(lanedeck.run_ngspice(deck, "lane", corner.run_dir, "lane.txt"))
-    t = measure.vector(data, "time", "lane")
-    if t[-1] < t_stop * 0.999:
-        raise LaneError(f"transient stopped at {t[-1]:.3e} s of {t_stop:.3e} s")
-    return bits, data
+    """The lane bench's transient, which idles the driver at the PRBS7 period's mean."""
+    return lane_bench().transient(corner, codes, LINE_DELAY, clock_delay, max_step)
 
 
 def nibble_latency_ui(data, vdd, bits, t_first=T_FIRST, lead_bits=LEAD_BITS):

@@ -123,7 +123,15 @@ def eye_centre(t, y, bits, ui=UI, steps=64, flat=0.02):
     flat (a fraction) of the best, not the first maximum.
     """
     times, plus, minus = eye_scan(t, y, bits, ui, steps)
-    worse = np.minimum(plus, minus)
+    middle = flat_top_index(np.minimum(plus, minus), flat)
+    return float(times[middle]), float(plus[middle]), float(minus[middle])
+
+
+def flat_top_index(worse, flat=0.02):
+    """Index of the middle of the run of scan points within flat (a fraction) of the best."""
+    worse = np.asarray(worse, dtype=float)
+    if worse.size == 0 or not np.all(np.isfinite(worse)):
+        raise MeasureError("eye scan is empty or holds non-finite values")
     best = int(np.argmax(worse))
     limit = worse[best] - flat * abs(worse[best])
     low = high = best
@@ -131,5 +139,4 @@ def eye_centre(t, y, bits, ui=UI, steps=64, flat=0.02):
         low -= 1
     while high + 1 < worse.size and worse[high + 1] >= limit:
         high += 1
-    middle = (low + high) // 2
-    return float(times[middle]), float(plus[middle]), float(minus[middle])
+    return (low + high) // 2
