@@ -36,12 +36,12 @@ First review
      - A threshold-free eye does not move when tracking is broken.
      - binding
      - Tracking figure is the margin to the thresholds that the codes set, with blocks simulated at both temperatures.
-     - The model bench's ``tracking_pct`` is the margin to the thresholds after training at −40 °C and a drift to 105 °C, over a fresh training at 105 °C, with the blocks simulated at both ends at the corner's process and supply; it has no figure if track is left or a PRBS7 error is counted. Logic bench case ``drift_tracking`` at tt: 92.8 % with tracking, 64.7 % with h1 frozen, 93.5 % with the DAC step 20 % larger at the end (model).
+     - The model bench's ``tracking_pct`` is the margin to the thresholds after training at −40 °C and a drift to 105 °C, over a fresh training at 105 °C, with the blocks simulated at both ends at the corner's process and supply; it has no figure if track is left or a PRBS7 error is counted. Logic bench case ``drift_tracking`` at tt over 12000 words: 92.8 % with tracking, 64.7 % with h1 frozen, 93.5 % with the DAC step 20 % larger at the end (model). The model bench's own drift over 40000 words gives 103.2, 94.1, 94.1 and 104.3 % at tt, ss_hot, ss_cold and ff_cold (row ``tracking``).
    * - DR-5
      - dlev and h1 stepping on the same sign never move dlev − h1.
      - binding
      - Δdlev = sgn(e), Δh1 = sgn(e)·d[k−1].
-     - Logic bench case ``dr5_signs``: from h1 = 20, dlev = 30 on a fixed pulse, h1 −13 and dlev 65 against −12.3 and 65.7 (model). The same-sign update is the logic fault ``logic_same_sign``, which must fail this case in the copy that ``signoff run`` patches.
+     - Logic bench case ``dr5_signs``: from h1 = 20, dlev = 30 on a fixed pulse, h1 −13 and dlev 65 against −12.3 and 65.7 (model). The same-sign update is the logic fault ``logic_same_sign``, which ``signoff run`` plants in a copy, where it fails ``logic_bench``.
    * - DR-6
      - A transparent selecting latch rings when the slicers disagree.
      - binding
@@ -165,12 +165,12 @@ Review of the first lane
      - The model was small-signal: its eye 13 to 58 % off the transistors and its centre about 20 ps late.
      - binding
      - A circuit model of each CTLE stage from DC and AC runs of that corner, the clock path from its own run, and two bench slips mended (clock source delay and driver idle level).
-     - ``agreement`` 3.4, 3.8, 6.3 and 1.2 % at tt, ss_hot, ss_cold and ff_cold (lane bench). Centres within 2.0 ps of the front end and CTLE transient with the slicers in reset (row ``fe_ctle_centre``). The clocked lane's scan reads 5.7 to 7.7 ps earlier, which is kickback at the edge; both are printed.
+     - ``agreement`` 3.4, 3.8, 6.3 and 1.2 % at tt, ss_hot, ss_cold and ff_cold (lane bench in ``signoff run``, 156 bits). Centres within 2.0 ps of the front end and CTLE transient with the slicers in reset (row ``fe_ctle_centre``). The clocked lane's scan reads 5.7 to 7.7 ps earlier, which is kickback at the edge; both are printed.
    * - LR-4
      - The lane cost 7.7 CPU seconds a bit, 20 CPU minutes at tt.
      - risk
      - The DAC rework removed the idle clamps, 102 devices of the lane. Moving the decode into the code register bank comes with that bank.
-     - Transient part of the lane 311 to 342 s of CPU a corner (lane bench), pending against the plan's 5 minutes with the model part before it.
+     - The lane's transient costs 311 to 342 s of CPU a corner run alone and 364 to 397 s in the sign-off run of ``.ci/run`` (lane bench, 156 bits), pending against the plan's 5 minutes with the model part before it.
    * - LR-5
      - dfe_sel's pass gates leave a master-slave overlap of one inverter, 22 ps of loop delay at ff_cold.
      - risk

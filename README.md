@@ -13,26 +13,26 @@ cieq is the coax receiver lane of an automotive camera deserialiser, on the ASAP
 
 ## Results
 
-Transistor figures come from the schematic (pre-layout netlists with wire loads and junction areas), model figures from the statistical model built from that corner's own block runs. Unless the run column says otherwise they come from `signoff run signoff/cieq.toml`; the lane and model figures are the lane bench's (`make lane CORNER=c`, the same script as signoff's `lane` and `model` benches). The lane is a transistor simulation of PRBS7 over 156 compared bits a corner and proves no low error rate. Its codes were found by rx_ctrl, trained in Icarus on the model at that corner and temperature, and its clock sits at the model's eye centre.
+Transistor figures come from the schematic (pre-layout netlists with wire loads and junction areas), model figures from the statistical model built from that corner's own block runs. Every figure comes from `signoff run signoff/cieq.toml` as `.ci/run` ran it on a fresh clone, from the bench in the last column. The lane is a transistor simulation of PRBS7 over 156 compared bits a corner and proves no low error rate. Its codes were found by rx_ctrl, trained in Icarus on the model at that corner and temperature, and its clock sits at the model's eye centre.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source, run |
 |---|---|---|---|---|---|---|
-| Codes found by the logic: ctle, thr_p, thr_m, thr_e | | 7, −2, 2, 56 | 6, 2, −2, 57 | 5, −5, 5, 91 | 9, −5, 5, 53 | model, lane bench |
-| Trims found by the logic: p, m, e | | 1, 1, 1 | 1, 1, −1 | −1, 1, −1 | 1, 1, 1 | model, lane bench |
-| PRBS7 errors, whole lane | 0 | 0 | 0 | 0 | 0 | schematic, lane bench |
-| Bits compared | at least 127 | 156 | 156 | 156 | 156 | schematic, lane bench |
-| Conditional eye, +h1 slicer input (mV) | at least 40 | 185 | 163 | 249 | 197 | schematic, lane bench |
-| Conditional eye, −h1 slicer input (mV) | at least 40 | 194 | 170 | 255 | 204 | schematic, lane bench |
-| Energy (pJ/bit, clock buffers included) | at most 1.5 at tt | 0.178 | 0.161 | 0.155 | 0.200 | schematic, lane bench |
-| Model eyes, +h1 / −h1 (mV) | | 179 / 189 | 157 / 164 | 233 / 246 | 195 / 202 | model, lane bench |
-| Model against transistors, eye (%) | at most 20 | 3.4 | 3.8 | 6.3 | 1.2 | lane bench |
-| Error stream offset against data (bits) | 0 | 0 | 0 | 0 | 0 | schematic, lane bench |
-| rx_ctrl's PRBS7 checker on the lane's nibbles, errors over bits | agrees with the bench | 0 / 112 | 0 / 112 | 0 / 112 | 0 / 112 | schematic into Icarus, lane bench |
-| Tracking, −40 to 105 °C, against a fresh training at 105 °C (%) | at least 80 | 92.8 | see note | see note | 93.5 | model, lane bench |
-| Estimated vertical margin at 1e-12, 105 °C (mV) | at least 10 (stretch) | 120 | 141 | 141 | 98 | model, 0.8 mV rms noise and 1 ps rms jitter |
-| Errors over the 19 dB channel at 105 °C, bits counted | 0 (stretch) | 0 / 31952 | 0 / 31952 | 0 / 31952 | 0 / 31952 | model, rx_ctrl's checker |
-| Model against the front end and CTLE transient, worst bit (mV) | at most 25 | 13.4 | 12.2 | 18.6 | 8.6 | fe_ctle bench |
-| Eye centre, model against that transient (ps) | at most 5 | 0.0 | 2.0 | 2.0 | 2.0 | fe_ctle bench |
+| Codes found by the logic: ctle, thr_p, thr_m, thr_e | | 7, −2, 2, 56 | 6, 1, −1, 57 | 5, −5, 5, 91 | 9, −5, 5, 53 | model, lane |
+| Trims found by the logic: p, m, e | | 1, 1, 1 | 1, 1, −1 | −1, 1, −1 | 1, 1, 1 | model, lane |
+| PRBS7 errors, whole lane | 0 | 0 | 0 | 0 | 0 | schematic, lane |
+| Bits compared | at least 127 | 156 | 156 | 156 | 156 | schematic, lane |
+| Conditional eye, +h1 slicer input (mV) | at least 40 | 185 | 163 | 249 | 197 | schematic, lane |
+| Conditional eye, −h1 slicer input (mV) | at least 40 | 194 | 170 | 255 | 204 | schematic, lane |
+| Energy (pJ/bit, clock buffers included) | at most 1.5 at tt | 0.178 | 0.161 | 0.155 | 0.200 | schematic, lane |
+| Model eyes, +h1 / −h1 (mV) | | 179 / 189 | 157 / 164 | 233 / 246 | 195 / 202 | model, lane |
+| Model against transistors, eye (%) | at most 20 | 3.4 | 3.8 | 6.3 | 1.2 | lane |
+| Error stream offset against data (bits) | 0 | 0 | 0 | 0 | 0 | schematic, lane |
+| rx_ctrl's PRBS7 checker on the lane's nibbles, errors over bits | agrees with the bench | 0 / 112 | 0 / 112 | 0 / 112 | 0 / 112 | schematic into Icarus, lane |
+| Tracking, −40 to 105 °C, against a fresh training at 105 °C (%) | at least 80 | 103.2 | 94.1 | 94.1 | 104.3 | model, model |
+| Estimated vertical margin at 1e-12, 105 °C (mV) | at least 10 (stretch) | 120 | 137 | 137 | 98 | model (estimate, 0.8 mV rms noise, 1 ps rms jitter), model |
+| Errors over the 19 dB channel at 105 °C, bits counted | 0 (stretch) | 0 / 31952 | 0 / 31952 | 0 / 31952 | 0 / 31952 | model with rx_ctrl's checker, model |
+| Model against the front end and CTLE transient, worst bit (mV) | at most 25 | 13.4 | 12.2 | 18.6 | 8.6 | schematic against model, fe_ctle |
+| Eye centre, model against that transient (ps) | at most 5 | 0.0 | 2.0 | 2.0 | 2.0 | schematic against model, fe_ctle |
 | CTLE boost at code 15 (dB) | at least 11 | 17.3 | 16.3 | 19.4 | 17.0 | schematic, ctle |
 | S11 at the pad, worst 10 MHz to 4 GHz (dB) | at most −12 | −17.7 | −15.2 | −15.2 | −17.7 | schematic, frontend |
 | Channel loss at 4 GHz, SPICE view (dB) | 13.0 to 13.5 cold, 16.0 to 16.5 hot | 14.58 | 16.23 | 13.22 | 13.22 | channel |
@@ -42,9 +42,9 @@ Transistor figures come from the schematic (pre-layout netlists with wire loads 
 | CTLE stage 1 range with gain within 10 % (mV) | at least 300 | 325 | 289 | 252 | 341 | schematic, ctle_dc |
 | High-pass corner of the front end (kHz) | at most 1000 | 539 | 410 | 412 | 743 | schematic, frontend |
 | Baseline wander on inp − inn (mV) | at most 2.4 | 1.10 | 0.91 | 0.88 | 1.34 | schematic, frontend_wander |
-| Logic bench failures over cases, reset test unknown outputs | 0, at least 4 cases, 0 | 0 of 9, 0 | | | | logic in Icarus against the model |
+| Logic bench failures over cases, reset test unknown outputs | 0, at least 4 cases, 0 | 0 of 9, 0 | | | | RTL in Icarus against the model, logic and reset |
 
-The tracking figure at ss_hot and ss_cold (both run ss at 0.665 V from −40 to 105 °C) read 78.9 % with a 12000-word drift, because the CTLE code, stepping at its track shift, lagged one code behind. The drift now runs over 40000 words, still about a million times faster than a cable warming over minutes, and the same training and drift on the committed ss parameter file gives 94.1 % (`model.train.tracking`, model). The rows that are not met, and every part not built yet (the slicer mismatch run, the code registers and precharge, the wire-load study, the flow, two circuit faults and the datasheet), stand in `signoff/pending` with their figures and reasons. The DAC misses its DNL at every corner and its step and monotonicity at ss_cold, and CTLE stage 1 misses its input range at ss_hot and ss_cold. The lane is error-free at every corner on those DAC and CTLE figures. `doc/crossings.md` gives every block bench at the crossings of process, supply, temperature and passive spread that no corner holds.
+The tracking figure reads the same at ss_hot and ss_cold, because both run ss at 0.665 V from −40 to 105 °C. It read 78.9 % there with a drift over 12000 words, because the CTLE code, stepping at its track shift, lagged one code behind. The drift now runs over 40000 words (80 µs), still about a million times faster than a cable warming over minutes. The rows that are not met, and every part not built yet (the slicer mismatch run, the code registers and precharge, the wire-load study, the flow, two circuit faults and the datasheet), stand in `signoff/pending` with their figures and reasons. The DAC misses its DNL at every corner and its step and monotonicity at ss_cold, and CTLE stage 1 misses its input range at ss_hot and ss_cold. The lane is error-free at every corner on those DAC and CTLE figures. `doc/crossings.md` gives every block bench at the crossings of process, supply, temperature and passive spread that no corner holds.
 
 ![slicer input around the sampling instants, tt](doc/plots/eye_tt.png) ![training trace, tt](doc/plots/training_tt.png) ![channel loss](doc/plots/channel_loss.png)
 
@@ -58,7 +58,7 @@ The model's eye centre is held to the front end and CTLE transient with the slic
 
 ## Performance
 
-CPU time of one thread on this 8-core machine, lane bench runs at the four corners. The model part costs 209 to 217 s a corner at ss_hot, ss_cold and ff_cold and 393 s at tt, which simulates the blocks at a third temperature. The plan gives 4 minutes, so tt is over; most of it is the DAC search (about 130 s a temperature). The transistor lane costs 311 to 342 s a corner (the plan gives 5 minutes; the first lane took about 20 at tt, before the DAC rework cut 102 devices and the decode clamps). The logic bench takes 42 s of CPU against its 2 minutes.
+CPU time of one thread, from the benches' own counts in the sign-off run of `.ci/run` on this 8-core machine, with every bench sharing the cores. The model bench costs 284 to 307 s a corner at ss_hot, ss_cold and ff_cold and 419 s at tt, which simulates the blocks at a third temperature, against the plan's 4 minutes; most of it is the DAC search (about 130 s a temperature on an idle machine). The lane's transistor transient costs 364 to 397 s a corner against the plan's 5 minutes. The first lane's transient took about 20 minutes at tt. The DAC rework removed 102 devices, and it now takes 311 s at tt when run alone (`make lane`). The logic bench takes 45 s against its 2 minutes. The whole of `.ci/run` took 16 minutes, of which the spec check took 873 s and the logic fault 36 s.
 
 ## Commands
 

@@ -48,4 +48,4 @@ The checker locks on the second whole word of a replay and counts from the third
 | dr9_blanking | the file's latency L and L + 4 with blanking on and off, against the least latency with blanking | h1 with blanking within 1 code of the reference at both, h1 without blanking more than 1 code away at L + 4 |
 | drift_tracking | training at -40 °C, 12000 words of drift to 105 °C in track, fresh training at 105 °C; again with h1_freeze, and with the DAC step growing by 20 % along the drift | never out of track, no PRBS7 error, at least 80 % of the fresh margin, h1_freeze at least 5 points lower |
 
-The bench exits with 2 when Icarus is missing and 1 when a case crashes. It takes about 75 CPU seconds with the four corner files.
+The bench exits with 2 when Icarus is missing and 1 when a case crashes. It took 42 CPU seconds with the four corner files (`benches/logic.py` on this machine).
