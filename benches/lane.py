@@ -337,11 +337,33 @@ def plot_eye(path, data, corner, delay):
 
 
 def behavioural_model(corner, codes, delay):
-    """Clock phase of the behavioural stand-ins from their small-signal pattern response."""
+    """Clock phase of the behavioural stand-ins from their small-signal pattern response and
+    their own clock path, which a short transient measures."""
     model = lanedeck.pattern_eye(corner, codes, channel_text(corner, delay))
+    source_delay = 100e-12
+    deck = lanedeck.bench_parts(corner, codes, channel_text(corner, delay)) + f"""
+vdrv drv 0 dc 0.6
+{lanedeck.clock_source(source_delay)}
+.tran 0.5p 1n 0 1p
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata clock.txt v(xlane.ck_s)
+.endc
+.end
+"""
+    data = measure.read_wrdata(lanedeck.run_ngspice(deck, "clock", corner.run_dir, "clock.txt"))
+    t = measure.vector(data, "time", "clock")
+    edges = measure.rising_edges(t, measure.vector(data, "v(xlane.ck_s)", "clock"), corner.vdd / 2)
+    # an edge after the buffers have settled; only the phase within the UI matters
+    later = edges[edges > 0.5e-9]
+    if later.size == 0:
+        raise LaneError("no rising edge of ck_s in the clock run")
+    source_mid = source_delay + (lanedeck.CLOCK_EDGE_1090 / 0.8) / 2
     theta = codes["thr_e"] * codes["thr_step_mv"] * 1e-3
-    return {"centre": model["centre"], "path_delay": 0.0, "eye_plus": model["eye_plus"],
-            "eye_minus": model["eye_minus"], "theta_e": theta}
+    return {"centre": model["centre"], "path_delay": float((later[-1] - source_mid) % UI),
+            "eye_plus": model["eye_plus"], "eye_minus": model["eye_minus"], "theta_e": theta}
 
 
 def print_figures(figures):
