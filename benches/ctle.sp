@@ -1,5 +1,4 @@
 CTLE two-stage AC response at code 15
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include ../cells/lane_bias.sp
 .include ../cells/ctle_stage.sp
 

@@ -1,5 +1,4 @@
 CTLE stage 1 DC linear range with the input on inp alone
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include ../cells/lane_bias.sp
 .include ../cells/ctle_stage.sp
 

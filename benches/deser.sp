@@ -1,6 +1,5 @@
 deser: clock buffer, divider, selecting flip-flops and deserialisers
 
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include ../cells/clk_buf.sp
 .include ../cells/clk_div.sp
 .include ../cells/dfe_sel.sp

@@ -1,6 +1,5 @@
 dfe_sel: selecting flip-flop with disagreeing slicers (DR-6)
 
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include ../cells/dfe_sel.sp
 .include ../cells/clk_buf.sp
 .include ../cells/clk_div.sp

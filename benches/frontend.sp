@@ -1,5 +1,4 @@
 * frontend: pad return loss and high-pass corner of rx_frontend
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include ../cells/rx_frontend.sp
 .include ../cells/ctle_stage.sp
 .param wire=1

@@ -1,5 +1,4 @@
 * frontend_mute: rx_frontend muted and released under PRBS7
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include ../cells/rx_frontend.sp
 .include ../cells/ctle_stage.sp
 .param wire=1

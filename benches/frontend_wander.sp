@@ -1,5 +1,4 @@
 * frontend_wander: baseline wander of rx_frontend under PRBS7
-.include /opt/pdk/asap7/models/ngspice/7nm_FF.pm
 .include ../cells/rx_frontend.sp
 .include ../cells/ctle_stage.sp
 .param wire=1

@@ -1,5 +1,4 @@
 Slicer threshold, DAC step, decision delay, aperture and power
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include ../cells/sa_slicer.sp
 .include ../cells/thr_dac.sp
 .include ../cells/trim_dac.sp
