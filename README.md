@@ -58,7 +58,7 @@ The model's eye centre is held to the front end and CTLE transient with the slic
 
 ## Performance
 
-CPU time of one thread, from the benches' own counts in the sign-off run of `.ci/run` on this 8-core machine, with every bench sharing the cores. The model bench costs 284 to 307 s a corner at ss_hot, ss_cold and ff_cold and 419 s at tt, which simulates the blocks at a third temperature, against the plan's 4 minutes; most of it is the DAC search (about 130 s a temperature on an idle machine). The lane's transistor transient costs 364 to 397 s a corner against the plan's 5 minutes. The first lane's transient took about 20 minutes at tt. The DAC rework removed 102 devices, and it now takes 311 s at tt when run alone (`make lane`). The logic bench takes 45 s against its 2 minutes. The whole of `.ci/run` took 16 minutes, of which the spec check took 873 s and the logic fault 36 s.
+CPU time of one thread, from the benches' own counts in the sign-off run of `.ci/run` on this 8-core machine, with every bench sharing the cores. The model bench costs 284 to 307 s a corner at ss_hot, ss_cold and ff_cold and 419 s at tt, which simulates the blocks at a third temperature, against the plan's 4 minutes; most of it is the DAC search (about 130 s a temperature on an idle machine). The lane's transistor transient costs 364 to 397 s a corner against the plan's 5 minutes. The first lane's transient took about 20 minutes at tt. The DAC rework removed 102 devices, and it now takes 311 s at tt when run alone (`make lane`). The logic bench takes 45 s against its 2 minutes. The whole of `.ci/run` took 16 to 17 minutes over two runs, of which the spec check took 873 to 920 s and the logic fault 36 to 37 s.
 
 ## Commands
 
