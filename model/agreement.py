@@ -55,22 +55,9 @@ def read_lane(path):
 
 
 def lane_samples(t, y, edges, bits, t_first=T_FIRST):
-    """Slicer input at each edge, indexed by sent bit, and the sent-bit index of the first edge.
-
-    The bit under edge i is found as the one whose launch lies a whole number of UI
-    before it with the best correlation, as the lane bench does.
-    """
+    """Slicer input at each edge, and the sent-bit index of the first edge, aligned as the lane bench does."""
     ys = measure.sample(t, y, edges)
-    symbols = 2.0 * bits - 1.0
-    best = None
-    for first in range(bits.size - 64):
-        n = min(ys.size, bits.size - first)
-        score = float(np.dot(ys[:n], symbols[first:first + n])) / n
-        if best is None or score > best[0]:
-            best = (score, first)
-    if best is None or best[0] <= 0:
-        raise LaneError("slicer samples follow the sent bits at no offset")
-    return ys, best[1]
+    return ys, lane_bench().align_samples(ys, bits)
 
 
 def _eyes(values, bits):
