@@ -147,6 +147,6 @@ The checker looks at each data word against bit[n] = bit[n−7] ⊕ bit[n−6] u
 | Synthesis | part of `tests/rtl` (`test_synth.py`) | Yosys `read_slang` and `synth` without error or latch, and the cell count |
 | Logic fault | `patch -p1 < tests/faults/logic_same_sign.patch` on a copy | h1 stepping on sgn(e) in both blocks (the first plan's rule) must fail the logic bench and the adaptation testbench |
 
-The training case on the stand-in (`tests/rtl/tb_ctrl_sequence.sv`, no noise) has h0 = 90 mV and h1 = 30 mV with a 2 mV threshold step and slicer offsets of +16, −37 and +20 mV. It ends with trims of +6, −13 and +7, h1 at 16 and dlev at 44 (expected 15 and 45), and the CTLE code at the h2 null of 9, after about 1300 words of adaptation. In `tests/rtl/tb_ctle_null.sv` the stand-in has h0 = 135 mV and h1 = −28 mV (the tt cursors near CTLE code 8), a 1.82 mV step, 0.8 mV of noise, h3 = 1 mV and the h2 null at 8.4 codes. Training from CTLE code 4 reaches track after about 4800 words at CTLE code 8 with h1 at −15 (−15.4 expected). The CTLE code then holds through 4000 words of tracking, and when h1 drifts to −20 mV and the null to 9.6 codes, tracking follows to h1 = −11 and CTLE code 10 within 5000 words. The same case with the null at 8.5, 0.3 mV of noise and no h3, where e follows h2 almost every time, reaches track after about 5900 words, and its CTLE code moves once in the 4000 words of tracking. That second case ended in fail (T_ADAPT ran out) before the train shift grew on each turn.
+The training case on the stand-in (`tests/rtl/tb_ctrl_sequence.sv`, no noise) has h0 = 90 mV and h1 = 30 mV with a 2 mV threshold step and slicer offsets of +16, −37 and +20 mV. It ends with trims of +6, −13 and +7, h1 at 16 and dlev at 44 (expected 15 and 45), and the CTLE code at the h2 null of 9, after about 1300 words of adaptation. In `tests/rtl/tb_ctle_null.sv` the stand-in has h0 = 135 mV and h1 = −28 mV (the tt cursors near CTLE code 8), a 1.82 mV step, 0.8 mV of noise, h3 = 1 mV and the h2 null at 8.4 codes. Training from CTLE code 4 reaches track after about 4800 words at CTLE code 8 with h1 at −15 (−15.4 expected), and when h1 drifts to −20 mV and the null to 9.6 codes, tracking follows to h1 = −11 and CTLE code 10 within 5000 words. The same case with the null at 8.5, 0.3 mV of noise and no h3, where e follows h2 almost every time, also reaches track, after about 5900 words. It ended in fail (T_ADAPT ran out) before the train shift grew on each turn. Both cases allow the CTLE code one change in 4000 words of tracking. They passed while tracking kept the three-in-four vote, and now that it does not, the null at 8.4 gives two changes; both stand as listed misses of `tests/rtl`.
 
 Yosys maps `rx_ctrl` to about 5400 generic cells, 650 of them flip-flops. With `abc` on the asap7 TT Liberty files the logic comes to about 4000 cells, flip-flops included.
