@@ -2,8 +2,9 @@
 PYTHON := .venv/bin/python
 STAMP := .venv/.installed
 CORNER ?= tt
+WIRE_JOBS ?= 4
 
-.PHONY: venv lane model train lane-behavioural lane-bulk crossings plots unit signoff test clean
+.PHONY: venv lane model train lane-behavioural lane-bulk crossings plots wire-study unit signoff test clean
 
 $(STAMP): requirements.txt
 	python3 -m venv .venv
@@ -36,6 +37,11 @@ lane-bulk: venv
 crossings: venv
 	signoff sim benches/crossings.toml frontend frontend_mute frontend_wander ctle ctle_dc dfe_sel deser \
 	    --corner ff_hot_low,ff_hot_low_highrc,ss_hot_lowrc,ss_cold_lowrc,ff_cold_highrc -j 2
+
+# every bench with corners at wire = 2 against the last sign-off run, into doc/wire_loads.md
+# (about two sign-off runs of CPU; run make signoff first)
+wire-study: venv
+	$(PYTHON) benches/wire_study.py -j $(WIRE_JOBS)
 
 plots: venv
 	$(PYTHON) -m model.channel --plot doc/plots/channel_loss.png

@@ -21,8 +21,8 @@ Vinn inn vcm dc 0 ac 0.5 180
 Vcode code 0 {vdd}
 
 * two stages on the same code
-X1 inp inn mid_p mid_n code code code code vbn vdd 0 ctle_stage
-X2 mid_p mid_n outp outn code code code code vbn vdd 0 ctle_stage
+X1 inp inn mid_p mid_n code code code code code code code code code code code code code code code vbn vdd 0 ctle_stage
+X2 mid_p mid_n outp outn code code code code code code code code code code code code code code code vbn vdd 0 ctle_stage
 
 * wire between the stages
 Cmidp mid_p 0 {1f*wire*cscale}

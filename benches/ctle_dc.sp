@@ -21,8 +21,8 @@ Vinn inn vcm dc 0
 Vcode code 0 {vdd}
 
 * stage 1, loaded by stage 2
-X1 inp inn mid_p mid_n code code code code vbn vdd 0 ctle_stage
-X2 mid_p mid_n outp outn code code code code vbn vdd 0 ctle_stage
+X1 inp inn mid_p mid_n code code code code code code code code code code code code code code code vbn vdd 0 ctle_stage
+X2 mid_p mid_n outp outn code code code code code code code code code code code code code code code vbn vdd 0 ctle_stage
 Cmidp mid_p 0 {1f*wire*cscale}
 Cmidn mid_n 0 {1f*wire*cscale}
 Coutp outp 0 {3*1.5f+3*2f*wire*cscale}

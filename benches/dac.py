@@ -118,25 +118,32 @@ def transfer_figures(codes, thresholds, full=THR_FULL):
 
 # Deck
 
+def code_pins(prefix, value, magnitude_bits):
+    """Enable levels of one DAC, on nodes {prefix}p0.. (into ip) and {prefix}n0.. (into in)."""
+    return lanedeck.dac_pins(value, magnitude_bits, f"{prefix}p", f"{prefix}n")
+
+
 def code_sources(prefix, value, magnitude_bits):
-    pins = lanedeck.signed_code_pins(prefix, value, magnitude_bits)
-    return {f"v{pin}": level for pin, level in pins.items()}
+    return {f"v{pin}": level for pin, level in code_pins(prefix, value, magnitude_bits).items()}
 
 
 def deck_text(corner, temp=None):
     """One slicer with its DACs and the lane bias, a CTLE-like source, a real clock and lane loads."""
     temp_line = f".temp {temp}" if temp is not None else ""
-    thr = " ".join(f"t{i}" for i in range(THR_BITS + 1))
-    trim = " ".join(f"r{i}" for i in range(TRIM_BITS + 1))
-    code_lines = "\n".join(f"vt{i} t{i} 0 dc 0" for i in range(THR_BITS + 1))
-    code_lines += "\n" + "\n".join(f"vr{i} r{i} 0 dc 0" for i in range(TRIM_BITS + 1))
+    thr = " ".join(code_pins("t", 0, THR_BITS))
+    trim = " ".join(code_pins("r", 0, TRIM_BITS))
+    code_lines = "\n".join(f"v{pin} {pin} 0 dc 0" for pin in [*code_pins("t", 0, THR_BITS),
+                                                                *code_pins("r", 0, TRIM_BITS)])
     period = UI
     return f"""cieq dac bench, corner {corner.name}
 .include {corner.header}
 {temp_line}
 .include {corner.netlist}
-.param wire=1
+.param wire={lanedeck.wire_value():g}
 .options rshunt=1e10 minbreak=1e-15
+* the latch sits at its metastable point in the operating point, where the direct Newton
+* iteration never converges, so every transient goes straight to gmin stepping
+.options noopiter
 
 vsup vdd 0 {{vdd}}
 vrefsup vrefsup 0 {{vdd}}

@@ -45,21 +45,21 @@ def load_codes(path):
 
 
 def slicer_lines(codes, with_dacs):
-    pins = lanedeck.code_pins(codes)
+    pins = lanedeck.logic_pins(codes)
     lines = []
     for s in "pme":
         lines += [f"xs{s} outp outn ck_s q{s} q{s}b i{s}a i{s}b vdd 0 sa_slicer",
                   f"cq{s} q{s} 0 {{2f*wire*cscale}}", f"cq{s}b q{s}b 0 {{1f*wire*cscale}}"]
         if with_dacs:
-            thr = " ".join("vcodes" if pins[f"thr{s}{i}"] else "0" for i in range(8))
-            trim = " ".join("vcodes" if pins[f"trim{s}{i}"] else "0" for i in range(6))
+            thr = " ".join("vcodes" if pins[pin] else "0" for pin in lanedeck.dac_pin_names(f"thr_{s}"))
+            trim = " ".join("vcodes" if pins[pin] else "0" for pin in lanedeck.dac_pin_names(f"trim_{s}"))
             lines += [f"xthr{s} {thr} i{s}a i{s}b ck_s vbdac vdd 0 thr_dac",
                       f"xtrim{s} {trim} i{s}a i{s}b ck_s vbdac vdd 0 trim_dac"]
     return lines
 
 
 def deck(corner, codes, bits, clock_delay, clocked=True, with_dacs=True, max_step=MAX_STEP):
-    ctle = " ".join("vcodes" if (codes["ctle"] >> i) & 1 else "0" for i in range(4))
+    ctle = " ".join("vcodes" if line else "0" for line in lanedeck.ctle_lines(codes["ctle"]))
     t_stop = T_FIRST + stateye.LANE_DELAY + bits.size * UI + 0.3e-9
     clock = lanedeck.clock_source(clock_delay) if clocked else "vck ckgen 0 0"
     lines = [
@@ -75,7 +75,7 @@ def deck(corner, codes, bits, clock_delay, clocked=True, with_dacs=True, max_ste
         driver.pwl_text(bits, ui=UI, t0=T_FIRST, name="vdrv", node="drv", idle=IDLE),
         "rck ckgen ck_in 100", clock,
         "xbias iref vcm vbn vbdac vdd 0 lane_bias",
-        "xfe pad inp inn mute vcm vdd 0 rx_frontend", "vmute mute 0 0",
+        "xfe pad inp inn mute precharge vcm vdd 0 rx_frontend", "vmute mute 0 0", "vprecharge precharge 0 0",
         "cpad pad 0 {5f*wire*cscale}", "cvcm vcm 0 {1f*wire*cscale}", "cvbn vbn 0 {1f*wire*cscale}",
         "cvbdac vbdac 0 {1f*wire*cscale}", "cinp inp 0 {1f*wire*cscale}", "cinn inn 0 {1f*wire*cscale}",
         f"xctle1 inp inn midp midn {ctle} vbn vdd 0 ctle_stage",

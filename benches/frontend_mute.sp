@@ -8,6 +8,7 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm vcm 0 0.45
 Vnomute nomute 0 0
+Vprecharge precharge 0 0
 
 * mute asserted 6 to 30 ns, 30 ps edges
 Vmute mute 0 pwl(0 0 6n 0 6.03n {vdd} 30n {vdd} 30.03n 0)
@@ -70,9 +71,9 @@ Vdrv drv 0 pwl(
 
 * muted front end and an unmuted reference on the same driver
 Rdrv drv pad 50
-Xdut pad inp inn mute vcm vdd vss rx_frontend
+Xdut pad inp inn mute precharge vcm vdd vss rx_frontend
 Rdrv_ref drv pad_ref 50
-Xref pad_ref inp_ref inn_ref nomute vcm vdd vss rx_frontend
+Xref pad_ref inp_ref inn_ref nomute precharge vcm vdd vss rx_frontend
 
 * lane wire loads
 Cw_pad pad 0 {5f*wire*cscale}
@@ -88,8 +89,8 @@ Ibn vdd vbn 20u
 Nbn vbn vbn vss vss nmos_lvt l=20n nfin=4 adeo={4*1.2e-15} aseo={4*1.2e-15} pdeo={4*88n} pseo={4*88n}
 Cbn vbn 0 1p
 Cw_vbn vbn 0 {1f*wire*cscale}
-Xctle1 inp inn midp midn vdd vdd vdd vdd vbn vdd vss ctle_stage
-Xctle2 midp midn outp outn vdd vdd vdd vdd vbn vdd vss ctle_stage
+Xctle1 inp inn midp midn vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vbn vdd vss ctle_stage
+Xctle2 midp midn outp outn vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vbn vdd vss ctle_stage
 Cw_midp midp 0 {1f*wire*cscale}
 Cw_midn midn 0 {1f*wire*cscale}
 Cw_outp outp 0 {6f*wire*cscale}
@@ -99,8 +100,8 @@ Ibn_ref vdd vbn_ref 20u
 Nbn_ref vbn_ref vbn_ref vss vss nmos_lvt l=20n nfin=4 adeo={4*1.2e-15} aseo={4*1.2e-15} pdeo={4*88n} pseo={4*88n}
 Cbn_ref vbn_ref 0 1p
 Cw_vbn_ref vbn_ref 0 {1f*wire*cscale}
-Xctle1_ref inp_ref inn_ref midp_ref midn_ref vdd vdd vdd vdd vbn_ref vdd vss ctle_stage
-Xctle2_ref midp_ref midn_ref outp_ref outn_ref vdd vdd vdd vdd vbn_ref vdd vss ctle_stage
+Xctle1_ref inp_ref inn_ref midp_ref midn_ref vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vbn_ref vdd vss ctle_stage
+Xctle2_ref midp_ref midn_ref outp_ref outn_ref vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vbn_ref vdd vss ctle_stage
 Cw_midp_ref midp_ref 0 {1f*wire*cscale}
 Cw_midn_ref midn_ref 0 {1f*wire*cscale}
 Cw_outp_ref outp_ref 0 {6f*wire*cscale}

@@ -8,6 +8,7 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm vcm 0 0.45
 Vmute mute 0 0
+Vprecharge precharge 0 0
 
 * driver straight into the pad, 50 ohm, 0 to 1.2 V open circuit, 25 ps edges
 * Three periods of PRBS7 (x^7 + x^6 + 1, register all ones) from 0.5 ns, UI 125 ps,
@@ -66,7 +67,7 @@ Vdrv drv 0 dc 0.604724 ac 1 pwl(
 + )
 Rdrv drv pad 50
 
-Xdut pad inp inn mute vcm vdd vss rx_frontend
+Xdut pad inp inn mute precharge vcm vdd vss rx_frontend
 
 * lane wire loads
 Cw_pad pad 0 {5f*wire*cscale}
@@ -79,8 +80,8 @@ Ibn vdd vbn 20u
 Nbn vbn vbn vss vss nmos_lvt l=20n nfin=4 adeo={4*1.2e-15} aseo={4*1.2e-15} pdeo={4*88n} pseo={4*88n}
 Cbn vbn 0 1p
 Cw_vbn vbn 0 {1f*wire*cscale}
-Xctle1 inp inn midp midn vdd vdd vdd vdd vbn vdd vss ctle_stage
-Xctle2 midp midn outp outn vdd vdd vdd vdd vbn vdd vss ctle_stage
+Xctle1 inp inn midp midn vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vbn vdd vss ctle_stage
+Xctle2 midp midn outp outn vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vbn vdd vss ctle_stage
 Cw_midp midp 0 {1f*wire*cscale}
 Cw_midn midn 0 {1f*wire*cscale}
 Cw_outp outp 0 {6f*wire*cscale}

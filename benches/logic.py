@@ -29,6 +29,10 @@ DR2_TRACK_WORDS = 2000
 DR9_ADAPT_WORDS = 6000
 DR9_TAIL_WORDS = 1000
 
+# the default T_PRECHARGE, and how soon after a reset its precharge must start
+PRECHARGE_WORDS = 500
+RESET_TO_PRECHARGE = 8
+
 
 class Case:
     def __init__(self, name):
@@ -78,6 +82,28 @@ def check_result(result):
     if "error" in result:
         raise tr.TrainError(result["error"])
     return result
+
+
+def sequence_faults(result):
+    """What a scenario's watch of precharge and code_load finds against RR-3 and RR-9.
+
+    Every precharge must start within RESET_TO_PRECHARGE words of a reset, last PRECHARGE_WORDS
+    words and hold exactly one code_load toggle, every reset must have one, and no toggle may
+    come within two words of the code lines moving."""
+    watch = result["watch"]
+    faults = []
+    if watch["hold_faults"]:
+        faults.append(f"{watch['hold_faults']} of {watch['toggles']} code_load toggles within two words of the lines moving")
+    if result["bad_lines"]:
+        faults.append(f"code lines that are no code {result['bad_lines']} times")
+    for first, words, toggles in watch["runs"]:
+        if not any(0 <= first - reset <= RESET_TO_PRECHARGE for reset in watch["resets"]):
+            faults.append(f"precharge at word {first} with no reset just before it")
+        if words != PRECHARGE_WORDS or toggles != 1:
+            faults.append(f"precharge from word {first}: {words} words, {toggles} code_load toggles")
+    if len(watch["runs"]) != len(watch["resets"]):
+        faults.append(f"{len(watch['runs'])} precharges for {len(watch['resets'])} resets")
+    return faults
 
 
 def case_training(label, path, temp, seed):
@@ -266,6 +292,41 @@ def case_dr9(path, seed, block_words):
     return case
 
 
+def case_sequence(path, seed):
+    """Precharge with its one code load after each reset only; a restart from track runs muted without it."""
+    case = Case("sequence")
+    ctrl = tr.CTRL_DEFAULT
+    spec = {"params": str(path), "temp": 25.0, "seed": seed, "record_every": 64,
+            "steps": [{"name": "train", "writes": SHORT_SETTLE, "words": 30000,
+                       "until_state": [tr.TRACK, tr.FAIL], "then_words": 0},
+                      {"name": "restart", "writes": [(tr.CTRL, ctrl | tr.START)], "words": 30000,
+                       "until_state": [tr.TRACK, tr.FAIL], "then_words": 0},
+                      {"name": "reset", "reset": True, "writes": [(tr.CTRL, ctrl | tr.START)],
+                       "words": PRECHARGE_WORDS + 200}]}
+    (result,) = yield [spec]
+    train_step, restart, after_reset = check_result(result)["steps"]
+    watch = result["watch"]
+    runs = watch["runs"]
+    restart_states = [state for _, state in restart["states"]]
+    inside = [w - runs[-1][0] for w in watch["starts"] if runs and 0 <= w - runs[-1][0] < runs[-1][1]]
+    case.figure("precharges after the resets: " + ", ".join(f"{words} words with {toggles} load toggle(s)"
+                                                             for _, words, toggles in runs))
+    case.figure(f"restart from track: states {' '.join(map(str, restart_states))}, "
+                f"track after {restart['words']} words")
+    case.figure(f"start written at word {inside[0] if inside else '-'} of the second precharge")
+    case.check(tr.reg(train_step["registers"], tr.STATUS) & 15 == tr.TRACK, "the first training did not reach track")
+    case.check(len(runs) == 2, f"{len(runs)} precharges, not one after each of the two resets")
+    case.check(not any(restart["start_word"] <= first < after_reset["start_word"] for first, _, _ in runs),
+               "precharge after the restart")
+    case.check(restart_states == [tr.TRACK, 1, 2, 3, 4, tr.TRACK], "the restart did not run 1 2 3 4 5")
+    case.check(bool(inside), "no start inside the precharge after the second reset")
+    cal_words = [word for word, state in after_reset["states"] if state == 2]
+    last_precharge = runs[-1][0] + runs[-1][1] - 1 if runs else None
+    case.check(bool(cal_words) and last_precharge is not None and 0 <= cal_words[0] - last_precharge <= 1,
+               "calibration did not start as the second precharge ended")
+    return case
+
+
 def case_drift(path, seed):
     """Tracking while the lane drifts from -40 to 105 C, against a fresh training at 105 C."""
     case = Case("drift_tracking")
@@ -297,7 +358,7 @@ def case_drift(path, seed):
     return case
 
 
-CASES = ("train", "cal_fail", "dr2", "dr5", "dr9", "drift")
+CASES = ("train", "cal_fail", "dr2", "dr5", "dr9", "drift", "sequence")
 
 
 def main(argv=None):
@@ -329,7 +390,8 @@ def main(argv=None):
                 "dr2": lambda: case_dr2(reference, args.seed),
                 "dr5": lambda: case_dr5(reference, args.seed),
                 "dr9": lambda: case_dr9(reference, args.seed, args.dr9_block),
-                "drift": lambda: case_drift(reference, args.seed)}
+                "drift": lambda: case_drift(reference, args.seed),
+                "sequence": lambda: case_sequence(reference, args.seed)}
     jobs += [(name, builders[name]()) for name in CASES[1:] if name in args.only]
 
     cases, crashed, planned = [], 0, []
@@ -358,7 +420,11 @@ def main(argv=None):
             cases.append(crash(name, "the case judged nothing"))
             crashed += 1
         except StopIteration as done:
-            cases.append(done.value)
+            case = done.value
+            for result in mine:
+                faults = sequence_faults(result)
+                case.check(not faults, "; ".join(faults))
+            cases.append(case)
         except (tr.TrainError, bm.ParamError, KeyError, ValueError, TypeError) as err:
             cases.append(crash(name, err))
             crashed += 1

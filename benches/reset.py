@@ -12,8 +12,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 TESTBENCH = ROOT / "benches" / "reset_tb.sv"
 STATES = {"reset": 0, "precharge": 1, "cal": 2, "settle": 3, "adapt": 4, "track": 5, "fail": 15}
-OUTPUTS = ("wck", "reg_rdata", "ctle", "thr_p", "thr_m", "thr_e", "trim_p", "trim_m", "trim_e",
-           "code_load", "mute", "precharge", "sel_mode")
+OUTPUTS = ("wck", "reg_rdata", "ctle_units", "thr_p_enp", "thr_p_enn", "thr_m_enp", "thr_m_enn",
+           "thr_e_enp", "thr_e_enn", "trim_p_enp", "trim_p_enn", "trim_m_enp", "trim_m_enn",
+           "trim_e_enp", "trim_e_enn", "code_load", "mute", "precharge", "sel_mode")
 
 
 class ResetBenchError(RuntimeError):

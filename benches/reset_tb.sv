@@ -8,9 +8,9 @@ module reset_tb;
     logic        wck, reg_we = 1'b0;
     logic [5:0]  reg_addr = 6'h01;
     logic [15:0] reg_wdata = '0, reg_rdata;
-    logic [3:0]  ctle;
-    logic [7:0]  thr_p, thr_m, thr_e;
-    logic [5:0]  trim_p, trim_m, trim_e;
+    logic [14:0] ctle_units;
+    logic [6:0]  thr_p_enp, thr_p_enn, thr_m_enp, thr_m_enn, thr_e_enp, thr_e_enn;
+    logic [4:0]  trim_p_enp, trim_p_enn, trim_m_enp, trim_m_enn, trim_e_enp, trim_e_enn;
     logic        code_load, mute, precharge;
     logic [1:0]  sel_mode;
 
@@ -22,24 +22,23 @@ module reset_tb;
     // at trim -1. With fail_e set the error slicer gives ones at every trim and calibration fails.
     // Data words are all zeros outside calibration, so no sample is watched and adaptation
     // converges on its window alone.
+    // A negative trim drives its enp lines.
     logic fail_e = 1'b0;
-    function automatic logic negative(input logic [5:0] pins);
-        return !pins[5] && pins[4:0] != 5'd0;
-    endfunction
-
     always @(negedge ck2g) begin
         case (sel_mode)
-            2'b01:   dout <= {4{negative(trim_p)}};
-            2'b10:   dout <= {4{negative(trim_m)}};
+            2'b01:   dout <= {4{trim_p_enp != 5'd0}};
+            2'b10:   dout <= {4{trim_m_enp != 5'd0}};
             default: dout <= 4'd0;
         endcase
-        eout <= (fail_e || (mute && negative(trim_e))) ? 4'hF : 4'h0;
+        eout <= (fail_e || (mute && trim_e_enp != 5'd0)) ? 4'hF : 4'h0;
     end
 
     // unknown outputs
-    localparam int OUTPUTS = 13;
-    string names[OUTPUTS] = '{"wck", "reg_rdata", "ctle", "thr_p", "thr_m", "thr_e", "trim_p", "trim_m",
-                              "trim_e", "code_load", "mute", "precharge", "sel_mode"};
+    localparam int OUTPUTS = 19;
+    string names[OUTPUTS] = '{"wck", "reg_rdata", "ctle_units", "thr_p_enp", "thr_p_enn", "thr_m_enp",
+                              "thr_m_enn", "thr_e_enp", "thr_e_enn", "trim_p_enp", "trim_p_enn",
+                              "trim_m_enp", "trim_m_enn", "trim_e_enp", "trim_e_enn", "code_load",
+                              "mute", "precharge", "sel_mode"};
     bit    seen_unknown[OUTPUTS];
     bit    watching = 1'b0;
     int    unknown_now;
@@ -47,9 +46,11 @@ module reset_tb;
     function automatic int count_unknown();
         bit flags[OUTPUTS];
         int count;
-        flags = '{$isunknown(wck), $isunknown(reg_rdata), $isunknown(ctle), $isunknown(thr_p),
-                  $isunknown(thr_m), $isunknown(thr_e), $isunknown(trim_p), $isunknown(trim_m),
-                  $isunknown(trim_e), $isunknown(code_load), $isunknown(mute), $isunknown(precharge),
+        flags = '{$isunknown(wck), $isunknown(reg_rdata), $isunknown(ctle_units), $isunknown(thr_p_enp),
+                  $isunknown(thr_p_enn), $isunknown(thr_m_enp), $isunknown(thr_m_enn), $isunknown(thr_e_enp),
+                  $isunknown(thr_e_enn), $isunknown(trim_p_enp), $isunknown(trim_p_enn),
+                  $isunknown(trim_m_enp), $isunknown(trim_m_enn), $isunknown(trim_e_enp),
+                  $isunknown(trim_e_enn), $isunknown(code_load), $isunknown(mute), $isunknown(precharge),
                   $isunknown(sel_mode)};
         count = 0;
         foreach (flags[i])

@@ -47,28 +47,38 @@ Rinn src_n inn 530
 Cwinp inp 0 {2f*wire*cscale*win}
 Cwinn inn 0 {2f*wire*cscale*win}
 
-* threshold code, sign and magnitude
-Vt0 t0 0 {(floor(abs(thr_code)/1)-2*floor(abs(thr_code)/2)) > 0.5 ? vdd : 0}
-Vt1 t1 0 {(floor(abs(thr_code)/2)-2*floor(abs(thr_code)/4)) > 0.5 ? vdd : 0}
-Vt2 t2 0 {(floor(abs(thr_code)/4)-2*floor(abs(thr_code)/8)) > 0.5 ? vdd : 0}
-Vt3 t3 0 {(floor(abs(thr_code)/8)-2*floor(abs(thr_code)/16)) > 0.5 ? vdd : 0}
-Vt4 t4 0 {(floor(abs(thr_code)/16)-2*floor(abs(thr_code)/32)) > 0.5 ? vdd : 0}
-Vt5 t5 0 {(floor(abs(thr_code)/32)-2*floor(abs(thr_code)/64)) > 0.5 ? vdd : 0}
-Vt6 t6 0 {(floor(abs(thr_code)/64)-2*floor(abs(thr_code)/128)) > 0.5 ? vdd : 0}
-Vt7 t7 0 {thr_code > 0 ? vdd : 0}
+* threshold code as steering enables: the magnitude bits on enn for a positive code, on enp for a negative one
+Vtp0 tp0 0 {(floor(abs(thr_code)/1)-2*floor(abs(thr_code)/2)) > 0.5 && thr_code < 0 ? vdd : 0}
+Vtp1 tp1 0 {(floor(abs(thr_code)/2)-2*floor(abs(thr_code)/4)) > 0.5 && thr_code < 0 ? vdd : 0}
+Vtp2 tp2 0 {(floor(abs(thr_code)/4)-2*floor(abs(thr_code)/8)) > 0.5 && thr_code < 0 ? vdd : 0}
+Vtp3 tp3 0 {(floor(abs(thr_code)/8)-2*floor(abs(thr_code)/16)) > 0.5 && thr_code < 0 ? vdd : 0}
+Vtp4 tp4 0 {(floor(abs(thr_code)/16)-2*floor(abs(thr_code)/32)) > 0.5 && thr_code < 0 ? vdd : 0}
+Vtp5 tp5 0 {(floor(abs(thr_code)/32)-2*floor(abs(thr_code)/64)) > 0.5 && thr_code < 0 ? vdd : 0}
+Vtp6 tp6 0 {(floor(abs(thr_code)/64)-2*floor(abs(thr_code)/128)) > 0.5 && thr_code < 0 ? vdd : 0}
+Vtn0 tn0 0 {(floor(abs(thr_code)/1)-2*floor(abs(thr_code)/2)) > 0.5 && thr_code > 0 ? vdd : 0}
+Vtn1 tn1 0 {(floor(abs(thr_code)/2)-2*floor(abs(thr_code)/4)) > 0.5 && thr_code > 0 ? vdd : 0}
+Vtn2 tn2 0 {(floor(abs(thr_code)/4)-2*floor(abs(thr_code)/8)) > 0.5 && thr_code > 0 ? vdd : 0}
+Vtn3 tn3 0 {(floor(abs(thr_code)/8)-2*floor(abs(thr_code)/16)) > 0.5 && thr_code > 0 ? vdd : 0}
+Vtn4 tn4 0 {(floor(abs(thr_code)/16)-2*floor(abs(thr_code)/32)) > 0.5 && thr_code > 0 ? vdd : 0}
+Vtn5 tn5 0 {(floor(abs(thr_code)/32)-2*floor(abs(thr_code)/64)) > 0.5 && thr_code > 0 ? vdd : 0}
+Vtn6 tn6 0 {(floor(abs(thr_code)/64)-2*floor(abs(thr_code)/128)) > 0.5 && thr_code > 0 ? vdd : 0}
 
-* trim code, sign and magnitude
-Vr0 r0 0 {(floor(abs(trim_code)/1)-2*floor(abs(trim_code)/2)) > 0.5 ? vdd : 0}
-Vr1 r1 0 {(floor(abs(trim_code)/2)-2*floor(abs(trim_code)/4)) > 0.5 ? vdd : 0}
-Vr2 r2 0 {(floor(abs(trim_code)/4)-2*floor(abs(trim_code)/8)) > 0.5 ? vdd : 0}
-Vr3 r3 0 {(floor(abs(trim_code)/8)-2*floor(abs(trim_code)/16)) > 0.5 ? vdd : 0}
-Vr4 r4 0 {(floor(abs(trim_code)/16)-2*floor(abs(trim_code)/32)) > 0.5 ? vdd : 0}
-Vr5 r5 0 {trim_code > 0 ? vdd : 0}
+* trim code, the same way
+Vtrp0 trp0 0 {(floor(abs(trim_code)/1)-2*floor(abs(trim_code)/2)) > 0.5 && trim_code < 0 ? vdd : 0}
+Vtrp1 trp1 0 {(floor(abs(trim_code)/2)-2*floor(abs(trim_code)/4)) > 0.5 && trim_code < 0 ? vdd : 0}
+Vtrp2 trp2 0 {(floor(abs(trim_code)/4)-2*floor(abs(trim_code)/8)) > 0.5 && trim_code < 0 ? vdd : 0}
+Vtrp3 trp3 0 {(floor(abs(trim_code)/8)-2*floor(abs(trim_code)/16)) > 0.5 && trim_code < 0 ? vdd : 0}
+Vtrp4 trp4 0 {(floor(abs(trim_code)/16)-2*floor(abs(trim_code)/32)) > 0.5 && trim_code < 0 ? vdd : 0}
+Vtrn0 trn0 0 {(floor(abs(trim_code)/1)-2*floor(abs(trim_code)/2)) > 0.5 && trim_code > 0 ? vdd : 0}
+Vtrn1 trn1 0 {(floor(abs(trim_code)/2)-2*floor(abs(trim_code)/4)) > 0.5 && trim_code > 0 ? vdd : 0}
+Vtrn2 trn2 0 {(floor(abs(trim_code)/4)-2*floor(abs(trim_code)/8)) > 0.5 && trim_code > 0 ? vdd : 0}
+Vtrn3 trn3 0 {(floor(abs(trim_code)/8)-2*floor(abs(trim_code)/16)) > 0.5 && trim_code > 0 ? vdd : 0}
+Vtrn4 trn4 0 {(floor(abs(trim_code)/16)-2*floor(abs(trim_code)/32)) > 0.5 && trim_code > 0 ? vdd : 0}
 
 * slicer with its two DACs
 Xsl inp inn ck q qb ip in vdd_sl 0 sa_slicer
-Xthr t0 t1 t2 t3 t4 t5 t6 t7 ip in ck vbdac vdd_thr 0 thr_dac
-Xtrim r0 r1 r2 r3 r4 r5 ip in ck vbdac vdd_trim 0 trim_dac
+Xthr tp0 tp1 tp2 tp3 tp4 tp5 tp6 tn0 tn1 tn2 tn3 tn4 tn5 tn6 ip in ck vbdac vdd_thr 0 thr_dac
+Xtrim trp0 trp1 trp2 trp3 trp4 trn0 trn1 trn2 trn3 trn4 ip in ck vbdac vdd_trim 0 trim_dac
 
 * dfe_sel input and DFE feedback wire on each output
 Cq q 0 {1f*cscale}

@@ -16,12 +16,13 @@ Ncsp n3s n2 vdd vdd pmos_lvt l=20n nfin=12 adeo={12*1.2e-15} aseo={12*1.2e-15} p
 Ndsn ck_s n3s vss vss nmos_lvt l=20n nfin=40 adeo={40*1.2e-15} aseo={40*1.2e-15} pdeo={40*88n} pseo={40*88n}
 Ndsp ck_s n3s vdd vdd pmos_lvt l=20n nfin=40 adeo={40*1.2e-15} aseo={40*1.2e-15} pdeo={40*88n} pseo={40*88n}
 
-* flip-flop branch, about 17 fF of clock pins and wire
-* 5 and 20 fins, lighter than the slicer branch, so ck_l follows ck_s by 1.5 to 3 ps
-Ncln n3l n2 vss vss nmos_lvt l=20n nfin=5 adeo={5*1.2e-15} aseo={5*1.2e-15} pdeo={5*88n} pseo={5*88n}
-Nclp n3l n2 vdd vdd pmos_lvt l=20n nfin=5 adeo={5*1.2e-15} aseo={5*1.2e-15} pdeo={5*88n} pseo={5*88n}
-Ndln ck_l n3l vss vss nmos_lvt l=20n nfin=20 adeo={20*1.2e-15} aseo={20*1.2e-15} pdeo={20*88n} pseo={20*88n}
-Ndlp ck_l n3l vdd vdd pmos_lvt l=20n nfin=20 adeo={20*1.2e-15} aseo={20*1.2e-15} pdeo={20*88n} pseo={20*88n}
+* flip-flop branch, about 17 fF of clock pins and wire, 35 fF when wire loads double
+* 6 and 26 fins: 5 and 20 left ck_l at 0.05 to 0.57 V at ss_hot with doubled wire loads,
+* and 8 and 32 put ck_l ahead of ck_s at ff_cold. ck_l follows ck_s by about 1 ps at ff_cold
+Ncln n3l n2 vss vss nmos_lvt l=20n nfin=6 adeo={6*1.2e-15} aseo={6*1.2e-15} pdeo={6*88n} pseo={6*88n}
+Nclp n3l n2 vdd vdd pmos_lvt l=20n nfin=6 adeo={6*1.2e-15} aseo={6*1.2e-15} pdeo={6*88n} pseo={6*88n}
+Ndln ck_l n3l vss vss nmos_lvt l=20n nfin=26 adeo={26*1.2e-15} aseo={26*1.2e-15} pdeo={26*88n} pseo={26*88n}
+Ndlp ck_l n3l vdd vdd pmos_lvt l=20n nfin=26 adeo={26*1.2e-15} aseo={26*1.2e-15} pdeo={26*88n} pseo={26*88n}
 
 Cw1 n1 vss {0.15f*wire*cscale}
 Cw2 n2 vss {0.15f*wire*cscale}

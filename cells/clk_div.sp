@@ -12,9 +12,9 @@ Nm2p m2 m1 vdd vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo=
 * slave, transparent while the clock is high; 1 fin
 Nstn m2 ckd s1 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nstp m2 ckb s1 vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-* 2 fins: next stage, mux and about 2 fF of output load
-Nqn q s1 vss vss nmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
-Nqp q s1 vdd vdd pmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+* 3 fins: next stage, xor and about 2 fF of output load, on the enable path
+Nqn q s1 vss vss nmos_lvt l=20n nfin=3 adeo={3*1.2e-15} aseo={3*1.2e-15} pdeo={3*88n} pseo={3*88n}
+Nqp q s1 vdd vdd pmos_lvt l=20n nfin=3 adeo={3*1.2e-15} aseo={3*1.2e-15} pdeo={3*88n} pseo={3*88n}
 * keeper, on while the clock is low; 1 fin, weakest device
 Nskp1 sk1 q vdd vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nskp2 s1 ckd sk1 vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
@@ -30,17 +30,17 @@ Cw5 sk2 vss {0.15f*wire*cscale}
 .subckt clk_div ck_l ck4g ck2g vdd vss
 
 * local clock
-* 2 fins: drives the pass gates of two flip-flops
-Nckbn ckb ck_l vss vss nmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
-Nckbp ckb ck_l vdd vdd pmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
-Nckdn ckd ckb vss vss nmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
-Nckdp ckd ckb vdd vdd pmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+* 4 fins: drives the pass gates of two flip-flops, and starts the deserialiser's load enable
+Nckbn ckb ck_l vss vss nmos_lvt l=20n nfin=4 adeo={4*1.2e-15} aseo={4*1.2e-15} pdeo={4*88n} pseo={4*88n}
+Nckbp ckb ck_l vdd vdd pmos_lvt l=20n nfin=4 adeo={4*1.2e-15} aseo={4*1.2e-15} pdeo={4*88n} pseo={4*88n}
+Nckdn ckd ckb vss vss nmos_lvt l=20n nfin=4 adeo={4*1.2e-15} aseo={4*1.2e-15} pdeo={4*88n} pseo={4*88n}
+Nckdp ckd ckb vdd vdd pmos_lvt l=20n nfin=4 adeo={4*1.2e-15} aseo={4*1.2e-15} pdeo={4*88n} pseo={4*88n}
 
 * divide by 2: toggles on every edge
 Xffa qab ckb ckd qa vdd vss clk_div_msff
-* 1 fin: flip-flop input and the xor
-Nqabn qab qa vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nqabp qab qa vdd vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
+* 3 fins: flip-flop input, the xor and the 4-fin output stage
+Nqabn qab qa vss vss nmos_lvt l=20n nfin=3 adeo={3*1.2e-15} aseo={3*1.2e-15} pdeo={3*88n} pseo={3*88n}
+Nqabp qab qa vdd vdd pmos_lvt l=20n nfin=3 adeo={3*1.2e-15} aseo={3*1.2e-15} pdeo={3*88n} pseo={3*88n}
 
 * divide by 4: toggles when qa is high, xb = qa ^ qb = !(qa & qb | qab & qbb)
 * 1 fin: off the critical path, 125 ps to settle
@@ -53,9 +53,9 @@ Nxp2 xbc qb vdd vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo
 Nxp3 xb qab xbc vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nxp4 xb qbb xbc vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Xffb xb ckb ckd qb vdd vss clk_div_msff
-* 1 fin: the xor and the output stage
-Nqbbn qbb qb vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nqbbp qbb qb vdd vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
+* 3 fins: the xor and the 4-fin output stage
+Nqbbn qbb qb vss vss nmos_lvt l=20n nfin=3 adeo={3*1.2e-15} aseo={3*1.2e-15} pdeo={3*88n} pseo={3*88n}
+Nqbbp qbb qb vdd vdd pmos_lvt l=20n nfin=3 adeo={3*1.2e-15} aseo={3*1.2e-15} pdeo={3*88n} pseo={3*88n}
 
 * outputs, equal paths so that ck4g and ck2g switch together
 * 4 fins: two deserialiser enable gates, the logic's clock pin and 1 fF of wire

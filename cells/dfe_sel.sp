@@ -36,7 +36,8 @@ Cw5 sk1 vss {0.15f*wire*cscale}
 Cw6 sk2 vss {0.15f*wire*cscale}
 .ends dfe_sel_msff
 
-.subckt dfe_sel qp qm ck sel0 sel1 d vdd vss
+.subckt dfe_sel qp qm ck sel0 sel1 d vdd vss loopwire=1
+* loopwire scales the wire loads of the loop nodes (mb, dq, db, sp, sm) for the wire-load study
 
 * local clock, one inverter
 * The pass gates take ck itself on one side, to save an inverter of clock to q in
@@ -113,17 +114,17 @@ Cw6 fp vss {0.15f*wire*cscale}
 Cw7 fmb vss {0.15f*wire*cscale}
 Cw8 fmx vss {0.15f*wire*cscale}
 Cw9 fm vss {0.15f*wire*cscale}
-Cw10 sp vss {0.15f*wire*cscale}
+Cw10 sp vss {0.15f*wire*loopwire*cscale}
 Cw11 spx vss {0.15f*wire*cscale}
 Cw12 spy vss {0.15f*wire*cscale}
-Cw13 dq vss {0.15f*wire*cscale}
-Cw14 sm vss {0.15f*wire*cscale}
+Cw13 dq vss {0.15f*wire*loopwire*cscale}
+Cw14 sm vss {0.15f*wire*loopwire*cscale}
 Cw15 smx vss {0.15f*wire*cscale}
 Cw16 smy vss {0.15f*wire*cscale}
-Cw17 mb vss {0.15f*wire*cscale}
+Cw17 mb vss {0.15f*wire*loopwire*cscale}
 Cw18 mxa vss {0.15f*wire*cscale}
 Cw19 mxb vss {0.15f*wire*cscale}
 Cw20 mxc vss {0.15f*wire*cscale}
 Cw21 mxd vss {0.15f*wire*cscale}
-Cw22 db vss {0.15f*wire*cscale}
+Cw22 db vss {0.15f*wire*loopwire*cscale}
 .ends dfe_sel

@@ -1,5 +1,5 @@
-* rx_frontend: split termination, AC coupling, line DC replica and mute
-.subckt rx_frontend pad inp inn mute vcm vdd vss
+* rx_frontend: split termination, AC coupling, line DC replica, mute and start-up precharge
+.subckt rx_frontend pad inp inn mute precharge vcm vdd vss
 
 * termination and pad
 Rtop pad tap {25*rscale}       $ upper half of the 50 ohm termination
@@ -22,6 +22,16 @@ Nser_pp ac mute inp vdd pmos_rvt l=20n nfin=32 adeo={32*1.2e-15} aseo={32*1.2e-1
 Nser_nn rep muteb inn vss nmos_slvt l=20n nfin=32 adeo={32*1.2e-15} aseo={32*1.2e-15} pdeo={32*88n} pseo={32*88n}  $ same as inp side, matched load and injection
 Nser_np rep mute inn vdd pmos_rvt l=20n nfin=32 adeo={32*1.2e-15} aseo={32*1.2e-15} pdeo={32*88n} pseo={32*88n}  $ same as inp side
 
+* precharge complement
+Nprech_invn prechargeb precharge vss vss nmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}  $ static, minimum drive
+Nprech_invp prechargeb precharge vdd vdd pmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}  $ static, minimum drive
+
+* precharge switches, coupled node and replica to vcm at start-up
+Npre_an ac precharge vcm vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}  $ 1 fin with the pmos is 7 to 22 kohm at every corner, 50 ns with Crep against the 1 us
+Npre_ap ac prechargeb vcm vdd pmos_rvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}  $ rvt, off while ac swings past vdd; 1 fin injects under 1 uV into Ccouple
+Npre_rn rep precharge vcm vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}  $ same as the coupled node
+Npre_rp rep prechargeb vcm vdd pmos_rvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}  $ same as the coupled node
+
 * mute switches, tie inputs to vcm
 Nmut_pn inp mute vcm vss nmos_slvt l=20n nfin=8 adeo={8*1.2e-15} aseo={8*1.2e-15} pdeo={8*88n} pseo={8*88n}  $ 8 fins, shunts the off series switch feedthrough
 Nmut_pp inp muteb vcm vdd pmos_rvt l=20n nfin=8 adeo={8*1.2e-15} aseo={8*1.2e-15} pdeo={8*88n} pseo={8*88n}  $ rvt, off while inp swings past vdd
@@ -37,6 +47,8 @@ Cw_inp inp vss {0.15f*wire*cscale}
 Cw_inn inn vss {0.15f*wire*cscale}
 Cw_mute mute vss {0.15f*wire*cscale}
 Cw_muteb muteb vss {0.15f*wire*cscale}
+Cw_precharge precharge vss {0.15f*wire*cscale}
+Cw_prechargeb prechargeb vss {0.15f*wire*cscale}
 Cw_vcm vcm vss {0.15f*wire*cscale}
 
 .ends rx_frontend

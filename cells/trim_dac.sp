@@ -1,43 +1,6 @@
-* trim_dac: sign-magnitude offset trim DAC into the slicer integration nodes
-.subckt trim_dac code0 code1 code2 code3 code4 code5 ip in ck vbdac vdd vss
-
-* sign inverter
-* static logic at minimum size
-Nsgp signb code5 vdd vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nsgn signb code5 vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-
-* steering enables, enp = code and not sign, enn = code and sign
-* pass gates and pull-downs at minimum size keep every enable driven. Stacked gates left floating nodes that stopped the operating point at ss_cold.
-Nep0n enp0 signb code0 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nep0p enp0 code5 code0 vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nep0z enp0 code5 vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nen0n enn0 code5 code0 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nen0p enn0 signb code0 vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nen0z enn0 signb vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nep1n enp1 signb code1 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nep1p enp1 code5 code1 vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nep1z enp1 code5 vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nen1n enn1 code5 code1 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nen1p enn1 signb code1 vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nen1z enn1 signb vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nep2n enp2 signb code2 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nep2p enp2 code5 code2 vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nep2z enp2 code5 vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nen2n enn2 code5 code2 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nen2p enn2 signb code2 vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nen2z enn2 signb vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nep3n enp3 signb code3 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nep3p enp3 code5 code3 vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nep3z enp3 code5 vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nen3n enn3 code5 code3 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nen3p enn3 signb code3 vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nen3z enn3 signb vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nep4n enp4 signb code4 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nep4p enp4 code5 code4 vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nep4z enp4 code5 vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nen4n enn4 code5 code4 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nen4p enn4 signb code4 vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nen4z enn4 signb vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
+* trim_dac: offset trim DAC into the slicer integration nodes, one steering enable per bit and side
+.subckt trim_dac enp0 enp1 enp2 enp3 enp4 enn0 enn1 enn2 enn3 enn4 ip in ck vbdac vdd vss
+* enp and enn come decoded from the logic, so the per-bit decode gates stay out of every DAC and the lane
 
 * weighted sinks
 * two 3-fin devices in series carry 1.5 thr LSBs, for a step near 3 mV
@@ -60,7 +23,7 @@ Nck2 x2 ck d2 vss nmos_lvt l=20n nfin=3 adeo={3*1.2e-15} aseo={3*1.2e-15} pdeo={
 Nck3 x3 ck d3 vss nmos_lvt l=20n nfin=6 adeo={6*1.2e-15} aseo={6*1.2e-15} pdeo={6*88n} pseo={6*88n}
 Nck4 x4 ck d4 vss nmos_lvt l=20n nfin=12 adeo={12*1.2e-15} aseo={12*1.2e-15} pdeo={12*88n} pseo={12*88n}
 
-* sign steering
+* steering gates
 * as in thr_dac, and idle bit nodes go without a clamp there too
 Nsp0 ip enp0 x0 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nsn0 in enn0 x0 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
@@ -74,40 +37,33 @@ Nsp4 ip enp4 x4 vss nmos_lvt l=20n nfin=6 adeo={6*1.2e-15} aseo={6*1.2e-15} pdeo
 Nsn4 in enn4 x4 vss nmos_lvt l=20n nfin=6 adeo={6*1.2e-15} aseo={6*1.2e-15} pdeo={6*88n} pseo={6*88n}
 
 * wire loads
-Cw1 code0 vss {0.15f*wire*cscale}
-Cw2 code1 vss {0.15f*wire*cscale}
-Cw3 code2 vss {0.15f*wire*cscale}
-Cw4 code3 vss {0.15f*wire*cscale}
-Cw5 code4 vss {0.15f*wire*cscale}
-Cw6 code5 vss {0.15f*wire*cscale}
-Cw7 ip vss {0.15f*wire*cscale}
-Cw8 in vss {0.15f*wire*cscale}
-Cw9 ck vss {0.15f*wire*cscale}
-Cw10 vbdac vss {0.15f*wire*cscale}
-Cw11 signb vss {0.15f*wire*cscale}
-Cw12 enp0 vss {0.15f*wire*cscale}
-Cw13 enn0 vss {0.15f*wire*cscale}
-Cw14 enp1 vss {0.15f*wire*cscale}
-Cw15 enn1 vss {0.15f*wire*cscale}
-Cw16 enp2 vss {0.15f*wire*cscale}
-Cw17 enn2 vss {0.15f*wire*cscale}
-Cw18 enp3 vss {0.15f*wire*cscale}
-Cw19 enn3 vss {0.15f*wire*cscale}
-Cw20 enp4 vss {0.15f*wire*cscale}
-Cw21 enn4 vss {0.15f*wire*cscale}
-Cw22 m0 vss {0.15f*wire*cscale}
-Cw23 d0 vss {0.15f*wire*cscale}
-Cw24 m1 vss {0.15f*wire*cscale}
-Cw25 d1 vss {0.15f*wire*cscale}
-Cw26 m2 vss {0.15f*wire*cscale}
-Cw27 d2 vss {0.15f*wire*cscale}
-Cw28 m3 vss {0.15f*wire*cscale}
-Cw29 d3 vss {0.15f*wire*cscale}
-Cw30 m4 vss {0.15f*wire*cscale}
-Cw31 d4 vss {0.15f*wire*cscale}
-Cw32 x0 vss {0.15f*wire*cscale}
-Cw33 x1 vss {0.15f*wire*cscale}
-Cw34 x2 vss {0.15f*wire*cscale}
-Cw35 x3 vss {0.15f*wire*cscale}
-Cw36 x4 vss {0.15f*wire*cscale}
+Cw1 ip vss {0.15f*wire*cscale}
+Cw2 in vss {0.15f*wire*cscale}
+Cw3 ck vss {0.15f*wire*cscale}
+Cw4 vbdac vss {0.15f*wire*cscale}
+Cw5 enp0 vss {0.15f*wire*cscale}
+Cw6 enn0 vss {0.15f*wire*cscale}
+Cw7 enp1 vss {0.15f*wire*cscale}
+Cw8 enn1 vss {0.15f*wire*cscale}
+Cw9 enp2 vss {0.15f*wire*cscale}
+Cw10 enn2 vss {0.15f*wire*cscale}
+Cw11 enp3 vss {0.15f*wire*cscale}
+Cw12 enn3 vss {0.15f*wire*cscale}
+Cw13 enp4 vss {0.15f*wire*cscale}
+Cw14 enn4 vss {0.15f*wire*cscale}
+Cw15 m0 vss {0.15f*wire*cscale}
+Cw16 d0 vss {0.15f*wire*cscale}
+Cw17 m1 vss {0.15f*wire*cscale}
+Cw18 d1 vss {0.15f*wire*cscale}
+Cw19 m2 vss {0.15f*wire*cscale}
+Cw20 d2 vss {0.15f*wire*cscale}
+Cw21 m3 vss {0.15f*wire*cscale}
+Cw22 d3 vss {0.15f*wire*cscale}
+Cw23 m4 vss {0.15f*wire*cscale}
+Cw24 d4 vss {0.15f*wire*cscale}
+Cw25 x0 vss {0.15f*wire*cscale}
+Cw26 x1 vss {0.15f*wire*cscale}
+Cw27 x2 vss {0.15f*wire*cscale}
+Cw28 x3 vss {0.15f*wire*cscale}
+Cw29 x4 vss {0.15f*wire*cscale}
 .ends trim_dac

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Three reviews worked concrete failing cases through the plan by hand, each from the specification and the plan alone, with no part in the design. The first (DR-1 to DR-10) took the first plan, before any design work. The second (SR-1 to SR-4) read the plan and the specification again. The third (CR-1 to CR-5) took the plan as changed by the fixes of the second. A fourth (LR-1 to LR-7) read the first transistor lane's netlists and its sign-off run at every corner. Every finding is listed here with its failing case, its severity, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its case stands in ``signoff/pending``.
+Four reviews worked concrete failing cases through the plan by hand, each from the specification and the plan alone, with no part in the design. The first (DR-1 to DR-10) took the first plan, before any design work. The second (SR-1 to SR-4) read the plan and the specification again. The third (CR-1 to CR-5) took the plan as changed by the fixes of the second. A fourth (LR-1 to LR-7) read the first transistor lane's netlists and its sign-off run at every corner. A fifth (RR-1 to RR-9) took the plan as changed for the code register bank and start-up. Every finding is listed here with its failing case, its severity, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its case stands in ``signoff/pending``.
 
 Severity is *binding* when a row of the specification fails and *risk* when margin or CI time is lost.
 
@@ -88,8 +88,8 @@ Second review
    * - SR-2
      - Binary codes that change during data can pass through 0 or full scale for a moment.
      - binding
-     - Codes retimed beside each DAC in the slicer reset phase, loaded by a toggle from the logic after two words of hold. Thermometer-coded Cs bank, decoded in the logic. See CR-2.
-     - The logic side is built: every code bus leaves rx_ctrl through a register that holds a new value for two words and then toggles code_load (``tests/rtl``, tb_code_out). The analog register bank is not built, so codes are static in every transistor run, and the run that steps h1 15 → 16 and the CTLE 7 → 8 under data is pending.
+     - The logic decodes every code (thermometer lines for the Cs bank, per-bit steering enables for the DACs) and holds new lines for two words before toggling code_load. code_reg loads the ±h1 enables and the CTLE lines in one reset phase of the slicers. See CR-2 and RR-1 to RR-7.
+     - ``tests/rtl`` (tb_code_out, tb_code_map: every code of every field against the decks' own mapping). The ``code_step`` bench and the lane with code steps (``code_step_lane``), listed under RR-7 and RR-4.
    * - SR-3
      - Shorting inp to inn for mute leaves most of a live line's high frequencies across the CTLE input, so offset calibration would run on data.
      - binding
@@ -117,12 +117,12 @@ Review of the changed plan
      - At power-up the coupling capacitor is empty and its 200 kΩ bias takes about 300 µs to settle, far past the 10 µs wait. On release of mute stage 1 would be off for up to 1.8 ms.
      - binding
      - A 30 kΩ switch from the coupled node and the replica to vcm, closed for 1 µs before the wait.
-     - Not built yet. Front-end transient from an empty capacitor at ss_cold and ff_cold, passing at \|inp − vcm\| < 5 mV at release (pending).
+     - Built, with 7 to 22 kΩ gates (RR-8). ``benches/startup.sp`` from empty capacitors, with supplies, iref and the driver ramping at t = 0 and mute released after the shortest calibration: 0.03 to 0.12 mV from vcm over 2 to 10 ns after release at the four corners, and 255 to 338 mV with precharge held low in the same deck (schematic, row ``startup_release``, at most 5 mV).
    * - CR-2
      - Code registers clocked at 8 GHz sample a code bus that arrives skewed from the logic, so a 15 → 16 step can be caught half done.
      - binding
      - The logic holds a new code for two words and then toggles a load bit, which the analog side synchronises before loading all registers in the reset phase.
-     - The logic's two-word hold and toggle are built (SR-2); the analog synchroniser is pending with the register bank.
+     - code_reg captures code_load on ck2g, which is related to ck_s, so no asynchronous crossing is left (RR-2). ``code_step`` prints the setup and hold of both retiming steps and the lines wrong after every load (row ``code_step_lines``).
    * - CR-3
      - With thr_e at dlev + h1, half of the (1, 1) samples sit near the threshold, so a one-bit lag of the error stream cannot be told from none.
      - risk
@@ -169,20 +169,80 @@ Review of the first lane
    * - LR-4
      - The lane cost 7.7 CPU seconds a bit, 20 CPU minutes at tt.
      - risk
-     - The DAC rework removed the idle clamps, 102 devices of the lane. Moving the decode into the code register bank comes with that bank.
-     - The lane's transient costs 311 to 342 s of CPU a corner run alone and 364 to 397 s in the sign-off run of ``.ci/run`` (lane bench, 156 bits), pending against the plan's 5 minutes with the model part before it.
+     - The DAC rework removed the idle clamps, 102 devices of the lane. The decode then moved into the logic, which removed 228 transistors from the six DACs, and code_reg came in with 376 (RR-5).
+     - tt lane transient, 156 bits, on a shared machine: 604 s of CPU with the decode in the DACs (911 transistors), 491 s without it (727), 789 s with code_reg (1091). The lane stays pending against the plan's 5 minutes (``lane_cpu_time``).
    * - LR-5
      - dfe_sel's pass gates leave a master-slave overlap of one inverter, 22 ps of loop delay at ff_cold.
      - risk
-     - For the wire-load study.
-     - The ``dfe_loop`` bench is not built yet (pending).
+     - Measured in the wire-load study, with the feedback loads swept on their own.
+     - ``benches/dfe_loop.py``: three slicers with their DACs, both dfe_sel cells and clk_buf from a 530 Ω source. The loop margin is the next ck_s edge less the time the select settles within 10 % of vdd, and the race margin is the time the master's input first moves 10 % after the local inverse clock is under 10 %. At wire = 2 the worst are 48.8 ps (ss_hot) and 14.5 ps (ff_cold) (rows ``dfe_loop_margin`` and ``dfe_race_margin``, schematic); at wire = 1 the race margin is 11.8 ps at ff_cold. With the feedback loads at 2 times on top of wire = 2 the loop fails at ss_hot, where the slicer's q rises too slowly into 8 fF. The sweep is in ``doc/wire_loads.md``.
    * - LR-6
      - The deserialisers stop at ss_hot when wire loads double.
      - binding
-     - For the wire-load study.
-     - Not built yet (pending).
+     - The load enable came a UI late behind a weak ck_l. The ck_l branch of clk_buf went to 6 and 26 fins, the divider's local clock and outputs were upsized, and the deserialiser's enable gates went to 2 and 3 fins.
+     - ``deser`` at wire = 2: 0 order errors at four corners (row ``nibble_order_wire2``, schematic). Its divider check at ss_hot with wire = 2 reads 21, because ck2g crosses 0.4 ps after the half-UI sample while the divider itself toggles correctly; that is recorded in ``doc/wire_loads.md``.
    * - LR-7
      - The stage-1 range row left out ss_hot, which reads 289 mV.
      - risk
      - The row holds at every corner, and a second row at ff, 0.665 V and 105 °C.
      - ``stage1_linear_range`` at four corners and ``stage1_linear_range_ff_hot``: 252 mV worst at ss_cold, 290 mV at the fast hot crossing (pending with the attempts of ``doc/crossings.md``).
+
+Review of the code register bank and start-up
+----------------------------------------------
+
+The plan changed for this step: the decode of every code moved out of the DACs, a register bank (code_reg) came between the logic and the ±h1 DACs and the Cs bank, the Cs bank became 15 thermometer units, and the precharge switch and its start-up bench were added. A fresh reviewer took the specification and the changed plan alone and worked the cases below by hand. The fixes were made before the design work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - RR-1
+     - One load pulse into 87 latches needs four FO4 stages, about 96 ps at ss_cold from the falling edge, so the lines land inside the next decision. A late 16-unit line leaves the DAC near code 0 for part of the integration, 15 to 20 mV at one decision.
+     - binding
+     - Only the lines that change while decisions count are registered: 28 ±h1 enables and 15 CTLE lines. thr_e (blanked for L + 1 words after each change, DR-9) and the trims (changed only in mute) go straight from the logic. The load pulses are gated per group from an early copy of the clock taken from ck_in, and each line driver is sized to its load.
+     - ``code_step`` (code_reg, the +h1 slicer with its DACs, clk_buf and both CTLE stages as loads): enable lines settled 34.7 ps before the next rising edge of ck_s at ss_hot, 36.4 ps at ss_cold and 46.1 ps at ff_cold, against 10 ps (row ``code_step_enable_margin`` at ss_hot, the others run outside sign-off). Line skew 9.1, 7.0 and 2.7 ps, which misses the review's 5 ps goal at ss.
+   * - RR-2
+     - Two flip-flops at 8 GHz give an MTBF of about a minute if the toggle arrives at any phase.
+     - binding
+     - code_load leaves rx_ctrl on the word clock, which is ck2g divided by four, so code_reg captures it on ck2g and moves it to the early clock and ck_s with flip-flops on related clocks. No asynchronous crossing is left.
+     - ``code_step`` prints the setup and hold of both retiming steps: at least 44/36 ps (ck2g to ck_s) and 80/19 ps (ck_s to the early clock) over ss_hot, ss_cold and ff_cold.
+   * - RR-3
+     - A bus that changes on the word edge of the previous toggle loads a mix of two codes, and latches that power up at random start calibration on a wrong code.
+     - risk
+     - The logic keeps the lines still from two words before each toggle to one word after, and issues one load right after reset, inside precharge.
+     - A check in rx_code_out stops simulation on a hold fault (``tests/rtl``, with a planted early toggle that must stop tb_code_out). The logic bench checks the hold and the load after reset in every scenario. ``code_step`` starts every latch opposite to its first code and reads 0 lines wrong after the first load at ss_hot, ss_cold and ff_cold.
+   * - RR-4
+     - A Cs unit switched in under data must charge to the source differential, a spike of 50 to 65 mV at the slicers.
+     - risk
+     - The CTLE lines leave code_reg with slow edges, 312 to 520 ps from 10 to 90 %.
+     - ``code_step`` prints the edges. ``code_step_lane`` steps the CTLE 7 → 8 and back just before isolated bits after the longest runs and prints the worst deviation from a static run at the new code (``ctle_step_dev_mv``).
+   * - RR-5
+     - Static levels on the register's outputs in the lane would put ideal sources in place of a block of the IP.
+     - binding
+     - code_reg is in every lane run, with DC sources only on the logic's side.
+     - The lane bench at every corner, with code_reg on transistors.
+   * - RR-6
+     - A large register bank and a long code-step lane run break the CI time.
+     - risk
+     - 43 registered lines; the DAC steps are checked in a block bench; the lane run with code steps runs at tt and ss_hot only.
+     - CPU of each bench is recorded in the README.
+   * - RR-7
+     - A code-step run over about 127 PRBS bits can pass with the faults it should find.
+     - binding
+     - A block bench with the input held just beyond both static thresholds, counting decisions around each load that agree with neither code, for h1 15 ↔ 16 and 63 ↔ 64; every line is read back after every load.
+     - ``code_step`` at ss_hot (rows ``code_step_disagree``, ``code_step_lines`` and ``code_step_enable_margin``). With the lines wired straight from a skewed bus the count is 17 of 144 at ss_hot (a run, not a switch in the product). The planted fault ``code_reg_pulse_phase`` (pulse gates on the inverse clock) is caught by ``code_step_lines``. With the input 2 LSB beyond both thresholds a load in the high phase flipped no decision, so the disagreement count alone does not catch that fault.
+   * - RR-8
+     - In mute inp and inn are tied to vcm, so a figure read at release is 0 whatever the precharge did. The bench must also reach the hot end.
+     - binding
+     - The figure is the worst of inp and inn against vcm from 2 to 10 ns after release, at all four corners, with a copy of the front end whose precharge is held low in the same deck.
+     - ``startup``: 0.03 to 0.12 mV with precharge and 255 to 338 mV without (row ``startup_release``). The longest calibration and an iref ramping over 1 µs were not run.
+   * - RR-9
+     - Precharge on a restart with a live line stores the last 45 ns of data on the coupling capacitor.
+     - risk
+     - Precharge is driven only after reset. A restart keeps mute and leaves the capacitor alone.
+     - The logic bench's ``sequence`` case: 500 words of precharge after reset with one load, and none after a restart from track.

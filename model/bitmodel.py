@@ -174,15 +174,25 @@ def at_temperature(params, temp_c, overrides=None):
                  jitter=float(overrides.get("jitter", params.jitter)))
 
 
-# Code pins
+# Code lines
 
-def from_sign_magnitude(value, magnitude_bits):
-    magnitude = value & ((1 << magnitude_bits) - 1)
-    return magnitude if (value >> magnitude_bits) & 1 else -magnitude
+class PinError(ValueError):
+    """Enable lines that stand for no code."""
 
 
-def to_sign_magnitude(code, magnitude_bits):
-    return (1 << magnitude_bits) | code if code > 0 else -code
+def thermometer_code(units):
+    """CTLE code of its thermometer lines, bit i for unit i."""
+    count = bin(units).count("1")
+    if units != (1 << count) - 1:
+        raise PinError(f"CTLE lines {units:015b} are not a thermometer code")
+    return count
+
+
+def steered_code(enp, enn):
+    """Signed DAC code of its steering enables: enn carries a positive code, enp a negative one."""
+    if enp and enn:
+        raise PinError(f"enp {enp:b} and enn {enn:b} are both on")
+    return enn - enp
 
 
 @dataclass
@@ -196,11 +206,11 @@ class Codes:
     trim_e: int = 0
 
     @classmethod
-    def from_pins(cls, ctle, thr_p, thr_m, thr_e, trim_p, trim_m, trim_e):
-        return cls(ctle=ctle & 15,
-                   thr_p=from_sign_magnitude(thr_p, 7), thr_m=from_sign_magnitude(thr_m, 7),
-                   thr_e=from_sign_magnitude(thr_e, 7), trim_p=from_sign_magnitude(trim_p, 5),
-                   trim_m=from_sign_magnitude(trim_m, 5), trim_e=from_sign_magnitude(trim_e, 5))
+    def from_lines(cls, ctle_units, enables):
+        """Codes of rx_ctrl's lines; enables maps each DAC (thr_p .. trim_e) to its (enp, enn)."""
+        return cls(ctle=thermometer_code(ctle_units),
+                   **{key: steered_code(*enables[key]) for key in ("thr_p", "thr_m", "thr_e",
+                                                                   "trim_p", "trim_m", "trim_e")})
 
 
 @dataclass

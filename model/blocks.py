@@ -100,7 +100,8 @@ def _slicer_loads(prefix, out_p, out_n, ck):
 
 DEVICE_GRID = (0.0, 0.75, 0.01)       # gate and drain volts of the input device table
 TAIL_GRID = (0.0, 0.75, 0.005)
-STAGE_VALUES = ("rlp", "rs", "cp0", "cp1", "cp2", "cp3")
+CTLE_LINES = 15
+STAGE_VALUES = ("rlp", "rs") + tuple(f"cp{i}" for i in range(CTLE_LINES))
 
 
 def stage_device(netlist_text, device):
@@ -130,21 +131,23 @@ def chain_deck(corner, temp_c, codes=CODES, name="chain"):
     """AC of pad to slicer inputs for each code and the front end's low band."""
     freq = pulse.harmonics(127, UI, F_MAX)
     low_start, low_stop, low_points = LOW_BAND
+    ctle_lines = " ".join(f"line{i}" for i in range(CTLE_LINES))
     lines = _preamble(corner, temp_c, f"cieq model blocks: front end, CTLE and slicer loads, {corner.name}")
     lines += [
         "* signal chain, wired and loaded as in rx_lane, slicers held in reset",
         "xbias iref vcm vbn vbdac vdd 0 lane_bias",
-        "xfe pad inp inn mute vcm vdd 0 rx_frontend",
+        "xfe pad inp inn mute precharge vcm vdd 0 rx_frontend",
         "vmute mute 0 0",
+        "vprecharge precharge 0 0",
         "vpad pad 0 dc 0 ac 1",
         "cpad pad 0 {5f*wire*cscale}", "cvcm vcm 0 {1f*wire*cscale}", "cvbn vbn 0 {1f*wire*cscale}",
         "cvbdac vbdac 0 {1f*wire*cscale}", "cinp inp 0 {1f*wire*cscale}", "cinn inn 0 {1f*wire*cscale}",
-        "xctle1 inp inn midp midn code0 code1 code2 code3 vbn vdd 0 ctle_stage",
-        "xctle2 midp midn outp outn code0 code1 code2 code3 vbn vdd 0 ctle_stage",
+        f"xctle1 inp inn midp midn {ctle_lines} vbn vdd 0 ctle_stage",
+        f"xctle2 midp midn outp outn {ctle_lines} vbn vdd 0 ctle_stage",
         "cmidp midp 0 {1f*wire*cscale}", "cmidn midn 0 {1f*wire*cscale}",
         "coutp outp 0 {3*2f*wire*cscale}", "coutn outn 0 {3*2f*wire*cscale}",
         "vck ck 0 0",
-    ] + _slicer_loads("a", "outp", "outn", "ck") + [f"vcode{i} code{i} 0 0" for i in range(4)]
+    ] + _slicer_loads("a", "outp", "outn", "ck") + [f"vline{i} line{i} 0 0" for i in range(CTLE_LINES)]
     lines += [
         ".control",
         "set wr_singlescale",
@@ -154,8 +157,8 @@ def chain_deck(corner, temp_c, codes=CODES, name="chain"):
         f"wrdata {name}_low.txt v(inp,inn)",
     ]
     for code in codes:
-        for bit in range(4):
-            lines.append(f"alter vcode{bit} dc = {corner.vdd if (code >> bit) & 1 else 0:g}")
+        for line in range(CTLE_LINES):
+            lines.append(f"alter vline{line} dc = {corner.vdd if line < code else 0:g}")
         lines += [f"ac lin {freq.size} {freq[0]:.9e} {freq[-1]:.9e}",
                   f"wrdata {name}_ac{code}.txt i(vpad) v(inp) v(inn) v(midp) v(midn) v(outp) v(outn)"]
     lines += [".endc", ".end", ""]
@@ -170,19 +173,20 @@ def dc_deck(corner, temp_c, name="chain"):
     netlist = Path(corner.netlist).read_text()
     input_card = stage_device(netlist, "Nip")
     tail_card = stage_device(netlist, "Ntp")
+    dcode = " ".join(["dcode"] * CTLE_LINES)
     lines = _preamble(corner, temp_c, f"cieq model blocks: CTLE stage DC transfers and devices, {corner.name}")
     lines += [
         "xbias iref vcm vbn vbdac vdd 0 lane_bias",
         "* stage 1 alone for its DC transfer: inp swept, inn at vcm as the replica holds it",
         "vdc1 dinp vcm dc 0",
-        "xdc1 dinp vcm dmidp dmidn dcode dcode dcode dcode vbn vdd 0 ctle_stage",
-        "xdc1b vcm vcm dbalp dbaln dcode dcode dcode dcode vbn vdd 0 ctle_stage",
+        f"xdc1 dinp vcm dmidp dmidn {dcode} vbn vdd 0 ctle_stage",
+        f"xdc1b vcm vcm dbalp dbaln {dcode} vbn vdd 0 ctle_stage",
         "vdcode dcode 0 0",
         "* stage 2 alone, driven differentially around stage 1's balanced output level",
         "vdc2 dsweep 0 dc 0",
         "bdc2p d2p 0 v = (v(dbalp) + v(dbaln)) / 2 + v(dsweep) / 2",
         "bdc2n d2n 0 v = (v(dbalp) + v(dbaln)) / 2 - v(dsweep) / 2",
-        "xdc2 d2p d2n doutp doutn dcode dcode dcode dcode vbn vdd 0 ctle_stage",
+        f"xdc2 d2p d2n doutp doutn {dcode} vbn vdd 0 ctle_stage",
         "* the stage's input and tail devices for the stage model's tables",
         "vtgate tgate 0 dc 0.3",
         "vtdrain tdrain 0 dc 0.3",
@@ -317,11 +321,11 @@ def read_chain(run_dir, name, freq, codes=CODES):
     fe = ac["inp"][0] - ac["inn"][0]
     stage1 = (ac["midp"] - ac["midn"]) / (ac["inp"] - ac["inn"])
     stage2 = (ac["outp"] - ac["outn"]) / (ac["midp"] - ac["midn"])
-    cs_unit = [printed[f"@c.xdc1.cp{bit}[capacitance]"] for bit in range(4)]
+    cs_unit = [printed[f"@c.xdc1.cp{line}[capacitance]"] for line in range(CTLE_LINES)]
     stage = {"vdd": printed["v(vdd)"], "vbn": printed["v(vbn)"], "vcm": printed["v(vcm)"],
              "mid_balanced": 0.5 * (printed["v(dbalp)"] + printed["v(dbaln)"]),
              "r_load": printed["@r.xdc1.rlp[resistance]"], "r_source": printed["@r.xdc1.rs[resistance]"],
-             "c_bits": cs_unit, "device_grid": grid, "device_table": table,
+             "c_units": cs_unit, "device_grid": grid, "device_table": table,
              "tail_v": tail_v, "tail_i": -tail_i}
     return dict(dc1_in=dc1_in, dc1_out=dc1_out, dc2_in=dc2_in, dc2_out=dc2_out, low_freq=low_f,
                 fe_low=fe_low, z_pad=z_pad, fe=fe, stage1=stage1, stage2=stage2, ac=ac, stage=stage)
@@ -339,7 +343,8 @@ def clock_deck(corner, temp_c, name="clock"):
         lanedeck.clock_source(CLOCK_SOURCE_DELAY),
         "xckbuf ck_in ck_s ck_l vdd 0 clk_buf",
         "cckin ck_in 0 {1f*wire*cscale}",
-        "ccks ck_s 0 {3*3f*wire*cscale}",
+        "* three slicers and code_reg's branch on ck_s, as in rx_lane",
+        "ccks ck_s 0 {4*3f*wire*cscale}",
         "* ck_l's branch splits from ck_s's at the second inverter, so its flip-flops, divider and",
         "* deserialisers do not move ck_s and are left out to save their simulation time",
         "cckl ck_l 0 {5*3f*wire*cscale}",
@@ -349,8 +354,8 @@ def clock_deck(corner, temp_c, name="clock"):
         lines += [
             f"xs{s} sin sin ck_s q{s} q{s}b i{s}a i{s}b vdd 0 sa_slicer",
             f"cq{s} q{s} 0 {{2f*wire*cscale}}", f"cq{s}b q{s}b 0 {{1f*wire*cscale}}",
-            f"xthr{s} " + " ".join(["zero"] * 8) + f" i{s}a i{s}b ck_s vbdac vdd 0 thr_dac",
-            f"xtrim{s} " + " ".join(["zero"] * 6) + f" i{s}a i{s}b ck_s vbdac vdd 0 trim_dac",
+            f"xthr{s} " + " ".join(["zero"] * 14) + f" i{s}a i{s}b ck_s vbdac vdd 0 thr_dac",
+            f"xtrim{s} " + " ".join(["zero"] * 10) + f" i{s}a i{s}b ck_s vbdac vdd 0 trim_dac",
         ]
     lines += [
         f".tran 0.5p {CLOCK_STOP:.4e} 0 1p",
@@ -402,6 +407,9 @@ def dac_thresholds(corner, run_dir, temp_c, stand_in=False):
     result = dac.measure(corner, Path(run_dir) / "dac", temp=temp_c, thr_codes=dac.MODEL_CODES)
     thr = _dac_table(result, "thr", thr_codes)
     trim = _dac_table(result, "trim", trim_codes)
+    # both sweeps include the slicer's own offset; the model adds the two tables, so the trim
+    # table keeps only what the trim adds to its code 0
+    trim = trim - trim[trim_codes == 0]
     return thr, trim, "benches/dac.py"
 
 

@@ -77,41 +77,98 @@ def corner_standalone(name, run_dir, behavioural=False):
 
 # Codes to pin levels
 
-def signed_code_pins(prefix, value, magnitude_bits):
-    """Sign-magnitude pins: prefix0.. the magnitude (LSB first), then the sign (1 = positive)."""
+THR_BITS = 7
+TRIM_BITS = 5
+CTLE_LINES = 15
+
+# enable pins of each DAC in rx_lane: (steer into ip, steer into in)
+DAC_PINS = {"thr_p": ("lpp", "lpn"), "thr_m": ("lmp", "lmn"), "thr_e": ("ep", "en"),
+            "trim_p": ("tpp", "tpn"), "trim_m": ("tmp", "tmn"), "trim_e": ("tep", "ten")}
+DAC_BITS = {"thr_p": THR_BITS, "thr_m": THR_BITS, "thr_e": THR_BITS,
+            "trim_p": TRIM_BITS, "trim_m": TRIM_BITS, "trim_e": TRIM_BITS}
+CTLE_PREFIX = "lct"
+
+
+def dac_enables(value, magnitude_bits):
+    """Steering enables (enp, enn) of a signed DAC code, bit i first.
+
+    Bit i of |value| goes to enn for a positive code and to enp for a negative
+    one, so a positive code pulls in and raises the slicer's threshold.
+    """
+    if isinstance(value, bool) or int(value) != value:
+        raise LaneError(f"DAC code {value!r} is not an integer")
+    value = int(value)
     limit = 2 ** magnitude_bits - 1
     if not -limit <= value <= limit:
-        raise LaneError(f"{prefix} code {value} outside +-{limit}")
-    pins = {f"{prefix}{i}": (abs(value) >> i) & 1 for i in range(magnitude_bits)}
-    pins[f"{prefix}{magnitude_bits}"] = 1 if value > 0 else 0
+        raise LaneError(f"DAC code {value} outside +-{limit}")
+    bits = [(abs(value) >> i) & 1 for i in range(magnitude_bits)]
+    off = [0] * magnitude_bits
+    return (off, bits) if value > 0 else (bits, off)
+
+
+def dac_pins(value, magnitude_bits, enp, enn):
+    """Pin levels of one DAC's enables, named enp0.. and enn0.. with the given prefixes."""
+    high_p, high_n = dac_enables(value, magnitude_bits)
+    pins = {f"{enp}{i}": level for i, level in enumerate(high_p)}
+    pins.update({f"{enn}{i}": level for i, level in enumerate(high_n)})
     return pins
 
 
-def code_pins(codes):
-    pins = {}
-    ctle = codes["ctle"]
-    if not 0 <= ctle <= 15:
-        raise LaneError(f"ctle code {ctle} outside 0..15")
-    pins.update({f"ctle{i}": (ctle >> i) & 1 for i in range(4)})
-    for slicer in ("p", "m", "e"):
-        pins.update(signed_code_pins(f"thr{slicer}", codes[f"thr_{slicer}"], 7))
-        pins.update(signed_code_pins(f"trim{slicer}", codes[f"trim_{slicer}"], 5))
-    pins.update({"mute": 0, "sel0": 0, "sel1": 0})
+def dac_pin_names(key):
+    """rx_lane's enable pins of the DAC of one code, in the cell's pin order."""
+    enp, enn = DAC_PINS[key]
+    return [f"{enp}{i}" for i in range(DAC_BITS[key])] + [f"{enn}{i}" for i in range(DAC_BITS[key])]
+
+
+def ctle_lines(code):
+    """Thermometer lines t0..t14 of a CTLE code: line i is high when i < code."""
+    if isinstance(code, bool) or int(code) != code or not 0 <= code <= CTLE_LINES:
+        raise LaneError(f"ctle code {code!r} outside 0..{CTLE_LINES}")
+    return [int(i < code) for i in range(CTLE_LINES)]
+
+
+def logic_pins(codes):
+    """Level (0 or 1) of every logic-side input pin of rx_lane for a codes dict."""
+    missing = [key for key in ("ctle", *DAC_PINS) if key not in codes]
+    if missing:
+        raise LaneError(f"codes lack {', '.join(missing)}")
+    pins = {f"{CTLE_PREFIX}{i}": level for i, level in enumerate(ctle_lines(codes["ctle"]))}
+    for key, (enp, enn) in DAC_PINS.items():
+        pins.update(dac_pins(codes[key], DAC_BITS[key], enp, enn))
+    pins.update({"mute": 0, "precharge": 0, "sel0": 0, "sel1": 0, "code_load": 0})
     return pins
 
 
-LANE_PORTS = (["pad", "ck_in", "iref", "mute", "sel0", "sel1"]
-              + [f"ctle{i}" for i in range(4)]
-              + [f"thr{s}{i}" for s in "pme" for i in range(8)]
-              + [f"trim{s}{i}" for s in "pme" for i in range(6)]
-              + [f"dout{i}" for i in range(4)] + [f"eout{i}" for i in range(4)] + ["ck2g", "vdd", "vss"])
+# logic-side lines that go through the code registers, each to the latch of the same name less the l
+REGISTERED = [f"{CTLE_PREFIX}{i}" for i in range(CTLE_LINES)] + dac_pin_names("thr_p") + dac_pin_names("thr_m")
 
 
-def lane_instance(codes):
-    pins = code_pins(codes)
+def register_state(codes, vdd, instance="xlane.xreg"):
+    """Initial conditions of code_reg's latches holding codes, as the load in precharge leaves them.
+
+    code_load is a DC level in the lane decks, so the latches keep what the toggle after reset
+    loaded. Without these the operating point would leave them in whichever state it finds.
+    """
+    pins = logic_pins(codes)
+    return "\n".join(f".ic v({instance}.x{pin[1:]}.s)={pins[pin] * vdd:.4g}" for pin in REGISTERED)
+
+
+# the supplies stay among the first 99 ports (see rx_lane)
+LANE_PORTS = (["pad", "ck_in", "iref", "mute", "precharge", "sel0", "sel1", "code_load"]
+              + [f"dout{i}" for i in range(4)] + [f"eout{i}" for i in range(4)] + ["ck2g", "vdd", "vss"]
+              + [f"{CTLE_PREFIX}{i}" for i in range(CTLE_LINES)]
+              + [pin for key in DAC_PINS for pin in dac_pin_names(key)])
+
+
+def lane_instance(codes, driven=()):
+    """The lane with its logic-side pins at the levels of codes, except the pins in driven,
+    which keep their own names for a bench to drive."""
+    pins = logic_pins(codes)
     nodes = []
     for port in LANE_PORTS:
-        if port in pins:
+        if port in driven:
+            nodes.append(port)
+        elif port in pins:
             nodes.append("vcodes" if pins[port] else "0")
         elif port == "vss":
             nodes.append("0")
@@ -124,14 +181,26 @@ def lane_instance(codes):
     return "\n".join(lines)
 
 
-def bench_parts(corner, codes, channel_text):
+def wire_value():
+    """Wire-load multiplier of this run: 1, or what signoff sets for a row at another wire value."""
+    text = os.environ.get("SIGNOFF_WIRE", "1")
+    try:
+        value = float(text)
+    except ValueError:
+        raise LaneError(f"SIGNOFF_WIRE is not a number: {text!r}") from None
+    if not value > 0:
+        raise LaneError(f"SIGNOFF_WIRE must be positive, got {value}")
+    return value
+
+
+def bench_parts(corner, codes, channel_text, driven=()):
     """Supply, code levels, reference current, channel and the lane with its output loads."""
     loads = "\n".join(f"cl{n} {n} 0 1f" for n in [f"dout{i}" for i in range(4)] + [f"eout{i}" for i in range(4)])
     return f"""cieq lane, corner {corner.name}
 .include {corner.header}
 .include {corner.netlist}
 .include {LANE}
-.param wire=1
+.param wire={wire_value():g}
 * nodes between two off devices carry almost no leakage when cold, so the operating point needs a shunt
 .options rshunt=1e10 minbreak=1e-15
 {channel_text}
@@ -142,7 +211,8 @@ iref vrefsup iref 10u
 rdrv drv near 50
 xchannel near pad coax_channel
 rck ckgen ck_in 100
-{lane_instance(codes)}
+{lane_instance(codes, driven)}
+{register_state(codes, corner.vdd)}
 {loads}
 cl2g ck2g 0 1f
 """

@@ -160,7 +160,7 @@ class CmlStage:
         self.vbn = float(stage["vbn"])
         self.r_load = float(stage["r_load"])
         self.r_source = float(stage["r_source"])
-        self.c_bits = np.asarray(stage["c_bits"], dtype=float)
+        self.c_units = np.asarray(stage["c_units"], dtype=float)
         self.grid = np.asarray(stage["device_grid"], dtype=float)
         self.table = np.asarray(stage["device_table"], dtype=float)
         self.tail_v = np.asarray(stage["tail_v"], dtype=float)
@@ -172,9 +172,12 @@ class CmlStage:
         self.step = self.grid[1] - self.grid[0]
 
     def source_cap(self, codes):
+        """Source capacitance a side: thermometer line i switches unit i in when i < code."""
         codes = np.atleast_1d(codes)
-        bits = (codes[:, None] >> np.arange(4)) & 1
-        return bits @ self.c_bits + self.c_source
+        if np.any((codes < 0) | (codes > self.c_units.size)):
+            raise ModelError(f"CTLE code outside 0..{self.c_units.size}")
+        on = np.arange(self.c_units.size)[None, :] < codes[:, None]
+        return on @ self.c_units + self.c_source
 
     def device(self, vgs, vds):
         x = np.clip((vgs - self.grid[0]) / self.step, 0, self.grid.size - 1.000001)

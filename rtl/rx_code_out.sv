@@ -1,4 +1,7 @@
-// Code output register: holds each new set of codes for two words, then toggles code_load
+// Code output register: decodes the codes into the lane's enable lines, holds each new set for
+// two words and then toggles code_load. The lines come straight from flip-flops, so the DACs that
+// take them without a latch see no decode glitch. After reset one load goes out even when nothing
+// has changed, so the analog latches never keep their power-up state.
 module rx_code_out (
     input  logic              clk,
     input  logic              rst_n,
@@ -9,43 +12,64 @@ module rx_code_out (
     input  logic signed [5:0] trim_p_next,
     input  logic signed [5:0] trim_m_next,
     input  logic signed [5:0] trim_e_next,
-    output logic [3:0]        ctle,
-    output logic [7:0]        thr_p,
-    output logic [7:0]        thr_m,
-    output logic [7:0]        thr_e,
-    output logic [5:0]        trim_p,
-    output logic [5:0]        trim_m,
-    output logic [5:0]        trim_e,
+    output logic [14:0]       ctle_units,
+    output logic [6:0]        thr_p_enp,
+    output logic [6:0]        thr_p_enn,
+    output logic [6:0]        thr_m_enp,
+    output logic [6:0]        thr_m_enn,
+    output logic [6:0]        thr_e_enp,
+    output logic [6:0]        thr_e_enn,
+    output logic [4:0]        trim_p_enp,
+    output logic [4:0]        trim_p_enn,
+    output logic [4:0]        trim_m_enp,
+    output logic [4:0]        trim_m_enn,
+    output logic [4:0]        trim_e_enp,
+    output logic [4:0]        trim_e_enn,
     output logic              code_load,
+    output logic              primed,
     output logic              taking,
     output logic              idle,
     output logic              loaded
 );
 
-    // sign-magnitude, sign 1 for a positive code
-    function automatic logic [7:0] thr_pins(input logic signed [7:0] value);
-        return {value > 0, value[7] ? 7'(-value) : value[6:0]};
+    // CTLE thermometer: unit i on when i < code
+    function automatic logic [14:0] thermometer(input logic [3:0] code);
+        logic [14:0] units;
+        for (int i = 0; i < 15; i++)
+            units[i] = (i < int'(code));
+        return units;
     endfunction
 
-    function automatic logic [5:0] trim_pins(input logic signed [5:0] value);
-        return {value > 0, value[5] ? 5'(-value) : value[4:0]};
+    // DAC steering, {enp, enn}: a positive code drives enn, a negative one enp
+    function automatic logic [13:0] thr_steer(input logic signed [7:0] value);
+        logic [6:0] magnitude;
+        magnitude = value[7] ? 7'(-value) : value[6:0];
+        return value[7] ? {magnitude, 7'd0} : {7'd0, magnitude};
     endfunction
 
-    logic [45:0] bus_next, bus;
-    assign bus_next = {ctle_next, thr_pins(thr_p_next), thr_pins(thr_m_next), thr_pins(thr_e_next),
-                       trim_pins(trim_p_next), trim_pins(trim_m_next), trim_pins(trim_e_next)};
-    assign {ctle, thr_p, thr_m, thr_e, trim_p, trim_m, trim_e} = bus;
+    function automatic logic [9:0] trim_steer(input logic signed [5:0] value);
+        logic [4:0] magnitude;
+        magnitude = value[5] ? 5'(-value) : value[4:0];
+        return value[5] ? {magnitude, 5'd0} : {5'd0, magnitude};
+    endfunction
+
+    logic [86:0] bus_next, bus;
+    assign bus_next = {thermometer(ctle_next), thr_steer(thr_p_next), thr_steer(thr_m_next), thr_steer(thr_e_next),
+                       trim_steer(trim_p_next), trim_steer(trim_m_next), trim_steer(trim_e_next)};
+    assign {ctle_units, thr_p_enp, thr_p_enn, thr_m_enp, thr_m_enn, thr_e_enp, thr_e_enn,
+            trim_p_enp, trim_p_enn, trim_m_enp, trim_m_enn, trim_e_enp, trim_e_enn} = bus;
 
     // hold count: 2 on the edge that loads the bus, toggle on the edge that takes it to 0
     logic [1:0] hold;
-    assign taking = (hold == 2'd0) && (bus_next != bus);
-    assign idle   = (hold == 2'd0) && (bus_next == bus);
+    assign taking = (hold == 2'd0) && (bus_next != bus || !primed);
+    assign idle   = (hold == 2'd0) && (bus_next == bus) && primed;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            bus       <= {4'd0, 42'd0};
+            bus       <= '0;
             hold      <= 2'd0;
             code_load <= 1'b0;
+            primed    <= 1'b0;
             loaded    <= 1'b0;
         end else begin
             loaded <= 1'b0;
@@ -56,9 +80,30 @@ module rx_code_out (
                 hold <= hold - 2'd1;
                 if (hold == 2'd1) begin
                     code_load <= ~code_load;
+                    primed    <= 1'b1;
                     loaded    <= 1'b1;
                 end
             end
         end
+
+`ifndef SYNTHESIS
+    // The analog side loads the lines some hundred ps after it sees the toggle, so the lines must
+    // stay put from two words before a toggle until one word after it.
+    logic [86:0] bus_before, bus_earlier;
+    logic        load_before;
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            bus_before  <= '0;
+            bus_earlier <= '0;
+            load_before <= 1'b0;
+        end else begin
+            bus_before  <= bus;
+            bus_earlier <= bus_before;
+            load_before <= code_load;
+            if (code_load != load_before)
+                assert (bus == bus_before && bus_before == bus_earlier)
+                else $fatal(1, "code lines moved within two words before a code_load toggle or on it");
+        end
+`endif
 
 endmodule

@@ -1,6 +1,7 @@
 // Lane logic top: word capture, PRBS7 check, offset calibration, adaptation and the sequencer.
-// Every code reaches the lane through rx_code_out, which holds each new set for two words and
-// then toggles code_load. Everything but the nibble capture runs on wck.
+// Every code reaches the lane through rx_code_out, which decodes it into the DACs' steering
+// enables and the CTLE's thermometer lines, holds each new set for two words and then toggles
+// code_load. Everything but the nibble capture runs on wck.
 module rx_ctrl (
     input  logic        ck2g,
     input  logic        rst_n,
@@ -11,13 +12,19 @@ module rx_ctrl (
     input  logic [5:0]  reg_addr,
     input  logic [15:0] reg_wdata,
     output logic [15:0] reg_rdata,
-    output logic [3:0]  ctle,
-    output logic [7:0]  thr_p,
-    output logic [7:0]  thr_m,
-    output logic [7:0]  thr_e,
-    output logic [5:0]  trim_p,
-    output logic [5:0]  trim_m,
-    output logic [5:0]  trim_e,
+    output logic [14:0] ctle_units,
+    output logic [6:0]  thr_p_enp,
+    output logic [6:0]  thr_p_enn,
+    output logic [6:0]  thr_m_enp,
+    output logic [6:0]  thr_m_enn,
+    output logic [6:0]  thr_e_enp,
+    output logic [6:0]  thr_e_enn,
+    output logic [4:0]  trim_p_enp,
+    output logic [4:0]  trim_p_enn,
+    output logic [4:0]  trim_m_enp,
+    output logic [4:0]  trim_m_enn,
+    output logic [4:0]  trim_e_enp,
+    output logic [4:0]  trim_e_enn,
     output logic        code_load,
     output logic        mute,
     output logic        precharge,
@@ -81,10 +88,10 @@ module rx_ctrl (
     // sequencer
     logic cal_clear, cal_start, cal_run, cal_done, cal_busy;
     logic adapt_init, adapt_enable, adapt_train;
-    logic train_mute, train_precharge;
+    logic train_mute, train_precharge, code_primed;
     rx_train train (
         .clk (wck), .rst_n (rst_w_n), .start, .override, .track_enable,
-        .t_precharge, .t_settle, .t_adapt, .cal_done, .cal_fail, .converged,
+        .t_precharge, .t_settle, .t_adapt, .code_primed, .cal_done, .cal_fail, .converged,
         .state, .mute (train_mute), .precharge (train_precharge),
         .cal_clear, .cal_start, .cal_run, .adapt_init, .adapt_enable, .adapt_train,
         .timeout (adapt_timeout)
@@ -160,8 +167,9 @@ module rx_ctrl (
     rx_code_out code_out (
         .clk (wck), .rst_n (rst_w_n),
         .ctle_next, .thr_p_next, .thr_m_next, .thr_e_next, .trim_p_next, .trim_m_next, .trim_e_next,
-        .ctle, .thr_p, .thr_m, .thr_e, .trim_p, .trim_m, .trim_e,
-        .code_load, .taking (code_taking), .idle (code_idle), .loaded (code_loaded)
+        .ctle_units, .thr_p_enp, .thr_p_enn, .thr_m_enp, .thr_m_enn, .thr_e_enp, .thr_e_enn,
+        .trim_p_enp, .trim_p_enn, .trim_m_enp, .trim_m_enn, .trim_e_enp, .trim_e_enn,
+        .code_load, .primed (code_primed), .taking (code_taking), .idle (code_idle), .loaded (code_loaded)
     );
 
     // front-end controls

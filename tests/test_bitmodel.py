@@ -98,15 +98,32 @@ def test_decision_carries_over_word_boundary(params):
 
 # Thresholds and codes
 
-@pytest.mark.parametrize("value, code", [(0x83, 3), (0x03, -3), (0x00, 0), (0x80, 0), (0xFF, 127), (0x7F, -127)])
-def test_sign_magnitude_thr(value, code):
-    assert bm.from_sign_magnitude(value, 7) == code
+@pytest.mark.parametrize("units, code", [(0, 0), (0b1, 1), (0b111, 3), (0x7FFF, 15)])
+def test_thermometer_code(units, code):
+    assert bm.thermometer_code(units) == code
 
 
-def test_sign_magnitude_round_trip():
-    for code in range(-31, 32):
-        assert bm.from_sign_magnitude(bm.to_sign_magnitude(code, 5), 5) == code
-    assert bm.to_sign_magnitude(5, 5) == 0x25 and bm.to_sign_magnitude(-5, 5) == 0x05
+@pytest.mark.parametrize("units", [0b10, 0b101, 0x4000, 0x7FFE])
+def test_thermometer_code_refuses_other_lines(units):
+    with pytest.raises(bm.PinError):
+        bm.thermometer_code(units)
+
+
+def test_steered_code_signs():
+    # a positive code steers into in (enn), a negative one into ip (enp)
+    assert bm.steered_code(0, 5) == 5 and bm.steered_code(5, 0) == -5
+    assert bm.steered_code(0, 0) == 0 and bm.steered_code(127, 0) == -127 and bm.steered_code(0, 31) == 31
+    with pytest.raises(bm.PinError):
+        bm.steered_code(1, 4)
+
+
+def test_codes_from_lines():
+    enables = {"thr_p": (0, 15), "thr_m": (15, 0), "thr_e": (0, 60), "trim_p": (3, 0), "trim_m": (0, 0),
+               "trim_e": (0, 31)}
+    assert bm.Codes.from_lines(0x1FF, enables) == bm.Codes(ctle=9, thr_p=15, thr_m=-15, thr_e=60, trim_p=-3,
+                                                           trim_m=0, trim_e=31)
+    with pytest.raises(KeyError):
+        bm.Codes.from_lines(0, {"thr_p": (0, 0)})
 
 
 def ones_fraction(params, codes, offsets, sel_mode=1, noise=0.0, words=20):

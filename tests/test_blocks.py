@@ -12,7 +12,7 @@ NETLIST = """* cells
 .subckt other a b
 Nip a b 0 0 nmos_lvt l=20n nfin=4
 .ends other
-.subckt ctle_stage inp inn outp outn code0 code1 code2 code3 vbn vdd vss
+.subckt ctle_stage inp inn outp outn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vbn vdd vss
 Rlp vdd outn {530*rscale}
 Nip outn inp sp vss nmos_slvt l=20n nfin=192 adeo={192*1.2e-15}  $ input pair
 Ntp sp vbn vss vss nmos_lvt l=20n nfin=60

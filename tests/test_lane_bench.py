@@ -21,23 +21,62 @@ def _prbs(n):
 
 # Codes to pins
 
-def test_signed_code_pins_known_answer():
-    pins = lanedeck.signed_code_pins("thrp", -15, 7)
-    assert [pins[f"thrp{i}"] for i in range(7)] == [1, 1, 1, 1, 0, 0, 0]
-    assert pins["thrp7"] == 0
-    pins = lanedeck.signed_code_pins("thrp", 64, 7)
-    assert [pins[f"thrp{i}"] for i in range(7)] == [0, 0, 0, 0, 0, 0, 1]
-    assert pins["thrp7"] == 1
-    # zero carries no sign
-    assert lanedeck.signed_code_pins("trime", 0, 5)["trime5"] == 0
+@pytest.mark.parametrize("value, bits", [(15, [1, 1, 1, 1, 0, 0, 0]), (16, [0, 0, 0, 0, 1, 0, 0]),
+                                         (64, [0, 0, 0, 0, 0, 0, 1]), (127, [1] * 7)])
+def test_dac_enables_known_answer(value, bits):
+    # a positive code steers into in, a negative one into ip, as the sign bit did
+    assert lanedeck.dac_enables(value, 7) == ([0] * 7, bits)
+    assert lanedeck.dac_enables(-value, 7) == (bits, [0] * 7)
 
 
-def test_codes_out_of_range_fail():
+def test_dac_zero_steers_nothing():
+    assert lanedeck.dac_enables(0, 7) == ([0] * 7, [0] * 7)
+    assert lanedeck.dac_enables(0, 5) == ([0] * 5, [0] * 5)
+
+
+def test_dac_pins_names_and_levels():
+    pins = lanedeck.dac_pins(-16, 5, "tpp", "tpn")
+    assert list(pins) == [f"tpp{i}" for i in range(5)] + [f"tpn{i}" for i in range(5)]
+    assert [pins[f"tpp{i}"] for i in range(5)] == [0, 0, 0, 0, 1]
+    assert not any(pins[f"tpn{i}"] for i in range(5))
+
+
+@pytest.mark.parametrize("value, bits", [(128, 7), (-128, 7), (32, 5), (-32, 5), (1.5, 7), (True, 7)])
+def test_dac_codes_out_of_range_fail(value, bits):
     with pytest.raises(LaneError):
-        lanedeck.signed_code_pins("trimp", 32, 5)
+        lanedeck.dac_enables(value, bits)
+
+
+def test_ctle_lines_known_answer():
+    assert lanedeck.ctle_lines(0) == [0] * 15
+    assert lanedeck.ctle_lines(1) == [1] + [0] * 14
+    assert lanedeck.ctle_lines(8) == [1] * 8 + [0] * 7
+    assert lanedeck.ctle_lines(15) == [1] * 15
+
+
+@pytest.mark.parametrize("code", [16, -1, 7.5])
+def test_ctle_code_out_of_range_fails(code):
     with pytest.raises(LaneError):
-        lanedeck.code_pins({"ctle": 16, "thr_p": 0, "thr_m": 0, "thr_e": 0,
-                            "trim_p": 0, "trim_m": 0, "trim_e": 0})
+        lanedeck.ctle_lines(code)
+
+
+def test_logic_pins_cover_every_logic_port():
+    codes = {"ctle": 3, "thr_p": 5, "thr_m": -5, "thr_e": 100, "trim_p": -31, "trim_m": 31, "trim_e": 0}
+    pins = lanedeck.logic_pins(codes)
+    inputs = set(lanedeck.LANE_PORTS) - {"pad", "ck_in", "iref", "ck2g", "vdd", "vss"}
+    inputs -= {f"{name}{i}" for name in ("dout", "eout") for i in range(4)}
+    assert set(pins) == inputs
+    assert [pins[f"en{i}"] for i in range(7)] == [0, 0, 1, 0, 0, 1, 1]
+    assert [pins[f"tpp{i}"] for i in range(5)] == [1] * 5
+    assert pins["mute"] == 0 and pins["precharge"] == 0
+
+
+def test_logic_pins_fail_on_bad_or_missing_codes():
+    codes = {"ctle": 16, "thr_p": 0, "thr_m": 0, "thr_e": 0, "trim_p": 0, "trim_m": 0, "trim_e": 0}
+    with pytest.raises(LaneError):
+        lanedeck.logic_pins(codes)
+    with pytest.raises(LaneError, match="trim_e"):
+        lanedeck.logic_pins({key: 0 for key in codes if key != "trim_e"})
 
 
 def test_load_codes_needs_every_key(tmp_path):
@@ -51,10 +90,22 @@ def test_lane_instance_ties_codes_to_levels():
     codes = {"ctle": 8, "thr_p": -15, "thr_m": 15, "thr_e": 59, "trim_p": 0, "trim_m": 0, "trim_e": 0}
     text = lane.lanedeck.lane_instance(codes)
     nodes = text.replace("+", " ").split()[1:-1]
+    assert len(nodes) == len(lanedeck.LANE_PORTS)
     ports = dict(zip(lanedeck.LANE_PORTS, nodes))
-    assert [ports[f"ctle{i}"] for i in range(4)] == ["0", "0", "0", "vcodes"]
-    assert ports["thrm7"] == "vcodes" and ports["thrp7"] == "0"
+    assert [ports[f"lct{i}"] for i in range(15)] == ["vcodes"] * 8 + ["0"] * 7
+    assert [ports[f"lpp{i}"] for i in range(7)] == ["vcodes"] * 4 + ["0"] * 3
+    assert [ports[f"lmn{i}"] for i in range(7)] == ["vcodes"] * 4 + ["0"] * 3
+    assert all(ports[f"lpn{i}"] == "0" and ports[f"lmp{i}"] == "0" for i in range(7))
     assert ports["vss"] == "0" and ports["pad"] == "pad"
+
+
+def test_lane_ports_follow_the_cell():
+    text = (ROOT / "cells" / "rx_lane.sp").read_text()
+    header = text[text.index(".subckt rx_lane"):]
+    header = header[:header.index("\n\n")].replace("\n+", " ")
+    assert header.split()[2:] == lanedeck.LANE_PORTS
+    # ngspice 45 renames any port from the 100th on that shares its name with the vdd parameter
+    assert lanedeck.LANE_PORTS.index("vdd") < 99
 
 
 # Sample alignment

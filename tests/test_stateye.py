@@ -110,13 +110,13 @@ def test_static_refuses_bad_sweeps(x, y):
 # Stage model
 
 def _linear_stage(gm=5e-3, vt=0.2, current=300e-6, r_load=500.0, r_source=800.0,
-                  c_bits=(40e-15, 80e-15, 160e-15, 320e-15)):
+                  c_units=(40e-15,) * 15):
     """A stage whose input device is a plain transconductor above vt, with a trace of leakage
     below, and whose tail holds its current above 50 mV."""
     grid = np.arange(0, 76) * 0.01
     vgs = grid[:, None] * np.ones((1, grid.size))
     table = np.maximum(gm * (vgs - vt), 0.0) + 1e-8 * vgs
-    return {"vdd": 0.7, "vbn": 0.35, "r_load": r_load, "r_source": r_source, "c_bits": list(c_bits),
+    return {"vdd": 0.7, "vbn": 0.35, "r_load": r_load, "r_source": r_source, "c_units": list(c_units),
             "device_grid": grid, "device_table": table,
             "tail_v": np.array([0.0, 0.05, 1.0]), "tail_i": np.array([0.0, current, current])}
 
@@ -133,6 +133,16 @@ def test_stage_model_matches_the_degenerated_pair():
     assert np.allclose(hp[0], expected, rtol=1e-3)
     assert np.allclose(hn[0], -expected, rtol=1e-3)
     assert abs(hp[0][0]) == pytest.approx(gm * r_load / (1 + gm * r_source / 2), rel=1e-3)
+
+
+def test_source_cap_counts_thermometer_units():
+    # unequal units tell a thermometer sum from a binary one
+    stage = stateye.CmlStage(_linear_stage(c_units=[(i + 1) * 1e-15 for i in range(15)]), 10e-15, 1e-18)
+    assert stage.source_cap([0, 3, 15]) == pytest.approx([10e-15, 16e-15, 130e-15])
+    with pytest.raises(ModelError):
+        stage.source_cap([16])
+    with pytest.raises(ModelError):
+        stage.source_cap([-1])
 
 
 def test_stage_model_settles_to_its_operating_point():

@@ -131,3 +131,53 @@ def test_bench_counts_a_garbled_corner_file_as_a_crash(tmp_path, monkeypatch, ca
     out = capsys.readouterr().out
     assert "train_tt: MISS" in out and "crashed" in out
     assert "failures = 4" in out and "cases = 4" in out
+
+
+# Load and precharge watch
+
+def watched(events, words=40):
+    """Watch of a run of words; events maps a word to (lines, code_load, precharge) from then on."""
+    if str(ROOT / "tests" / "logic") not in sys.path:
+        sys.path.append(str(ROOT / "tests" / "logic"))
+    import lane_driver as ld
+    watch = ld.Watch()
+    watch.reset(0)
+    lines, load, precharge = 0, 0, 0
+    for word in range(1, words + 1):
+        lines, load, precharge = events.get(word, (lines, load, precharge))
+        pins = lines | load << ld.FIELDS["code_load"][0] | precharge << ld.FIELDS["precharge"][0]
+        watch.word(word, pins)
+    return watch.summary()
+
+
+def test_watch_hold_and_precharge_runs():
+    # lines move at word 3, the load toggles at 5 inside a precharge of words 2 to 6
+    good = watched({2: (0, 0, 1), 3: (5, 0, 1), 5: (5, 1, 1), 7: (5, 1, 0)})
+    assert good["runs"] == [[2, 5, 1]] and good["toggles"] == 1 and good["hold_faults"] == 0
+    # the toggle on the word after the lines move, and on the same word
+    assert watched({3: (5, 0, 0), 4: (5, 1, 0)})["hold_faults"] == 1
+    assert watched({3: (5, 1, 0)})["hold_faults"] == 1
+    # lines moving on the word after a toggle are allowed
+    assert watched({3: (0, 1, 0), 4: (6, 1, 0), 6: (6, 0, 0)})["hold_faults"] == 0
+
+
+def bench_result(runs, resets=(0,), hold_faults=0, bad_lines=0):
+    return {"watch": {"runs": [list(r) for r in runs], "resets": list(resets), "starts": [], "toggles": 1,
+                      "hold_faults": hold_faults}, "bad_lines": bad_lines}
+
+
+def test_sequence_faults_known_answers():
+    words = bench.PRECHARGE_WORDS
+    assert bench.sequence_faults(bench_result([(4, words, 1)])) == []
+    assert bench.sequence_faults(bench_result([(4, words, 1), (900, words, 1)], resets=(0, 896))) == []
+    for bad in (bench_result([(4, words - 1, 1)]), bench_result([(4, words + 1, 1)]),
+                bench_result([(4, words, 0)]), bench_result([(4, words, 2)]),
+                bench_result([(4 + bench.RESET_TO_PRECHARGE + 1, words, 1)]),
+                bench_result([(4, words, 1), (3000, words, 1)]), bench_result([]),
+                bench_result([(4, words, 1)], hold_faults=1), bench_result([(4, words, 1)], bad_lines=2)):
+        assert bench.sequence_faults(bad)
+
+
+def test_sequence_faults_needs_the_watch():
+    with pytest.raises(KeyError):
+        bench.sequence_faults({"bad_lines": 0})

@@ -16,14 +16,28 @@ CTRL, STATUS, DLEV = 0x00, 0x01, 0x04
 PRBS_ERR_LO, PRBS_ERR_HI, PRBS_WORDS_LO, PRBS_WORDS_HI = 0x10, 0x11, 0x12, 0x13
 REGISTER_COUNT = 0x15
 CTRL_DEFAULT = 0x000E
+START = 0x0001
 OVERRIDE = 0x0020
 PRBS_CLEAR = 0x0040
 RESET_WORDS = 4
 
-# field positions in tb_lane's pins vector
-FIELDS = {"ctle": (0, 4), "thr_p": (4, 8), "thr_m": (12, 8), "thr_e": (20, 8),
-          "trim_p": (28, 6), "trim_m": (34, 6), "trim_e": (40, 6),
-          "code_load": (46, 1), "mute": (47, 1), "precharge": (48, 1), "sel_mode": (49, 2)}
+# fields of tb_lane's pins vector from bit 0 up: the code lines, then the direct controls
+DACS = ("thr_p", "thr_m", "thr_e", "trim_p", "trim_m", "trim_e")
+WIDTHS = ([("ctle_units", 15)] + [(f"{dac}_{side}", 7 if dac.startswith("thr") else 5)
+                                  for dac in DACS for side in ("enp", "enn")]
+          + [("code_load", 1), ("mute", 1), ("precharge", 1), ("sel_mode", 2)])
+
+
+def layout(widths):
+    fields, low = {}, 0
+    for name, width in widths:
+        fields[name] = (low, width)
+        low += width
+    return fields
+
+
+FIELDS = layout(WIDTHS)
+CODE_LINES = (1 << FIELDS["code_load"][0]) - 1
 
 
 def field(pins, name):
@@ -31,11 +45,14 @@ def field(pins, name):
     return (pins >> low) & ((1 << width) - 1)
 
 
-def decode(pins):
-    raw = {name: field(pins, name) for name in FIELDS}
-    codes = bm.Codes.from_pins(raw["ctle"], raw["thr_p"], raw["thr_m"], raw["thr_e"],
-                               raw["trim_p"], raw["trim_m"], raw["trim_e"])
-    return codes, raw
+def fields(pins):
+    return {name: field(pins, name) for name in FIELDS}
+
+
+def codes_of(raw):
+    """Codes on the lines of a fields() dict; lines that are no code raise bm.PinError."""
+    enables = {dac: (raw[f"{dac}_enp"], raw[f"{dac}_enn"]) for dac in DACS}
+    return bm.Codes.from_lines(raw["ctle_units"], enables)
 
 
 def signed(value, bits):
@@ -56,6 +73,50 @@ def ramp(setting, fraction):
     if isinstance(setting, (list, tuple)):
         return setting[0] + (setting[1] - setting[0]) * fraction
     return setting
+
+
+class Watch:
+    """Precharge and code_load as rx_ctrl drives them, one sample a word.
+
+    runs holds [first word, words, code_load toggles] of each stretch of precharge. A toggle
+    counts as a hold fault when the code lines moved on its own word or the word before, since
+    the analog side then may load a mix of two codes."""
+
+    def __init__(self):
+        self.runs, self.resets, self.starts = [], [], []
+        self.toggles = 0
+        self.hold_faults = 0
+        self.lines = None
+        self.load = None
+        self.lines_moved = None
+        self.open_run = None
+
+    def reset(self, word):
+        self.resets.append(word)
+        self.lines = self.load = self.lines_moved = self.open_run = None
+
+    def word(self, word, pins):
+        lines, load, precharge = pins & CODE_LINES, field(pins, "code_load"), field(pins, "precharge")
+        if self.lines is not None and lines != self.lines:
+            self.lines_moved = word
+        toggled = self.load is not None and load != self.load
+        if toggled:
+            self.toggles += 1
+            if self.lines_moved is not None and word - self.lines_moved < 2:
+                self.hold_faults += 1
+        if precharge:
+            if self.open_run is None:
+                self.open_run = [word, 0, 0]
+                self.runs.append(self.open_run)
+            self.open_run[1] += 1
+            self.open_run[2] += int(toggled)
+        else:
+            self.open_run = None
+        self.lines, self.load = lines, load
+
+    def summary(self):
+        return {"runs": self.runs, "resets": self.resets, "starts": self.starts, "toggles": self.toggles,
+                "hold_faults": self.hold_faults}
 
 
 class Lane:
@@ -89,7 +150,10 @@ class Lane:
         self.trace = {key: [] for key in ("word", "status", "state", "ctle", "h1", "thr_m", "thr_e", "dlev",
                                           "trim_p", "trim_m", "trim_e", "mute", "sel_mode", "temp")}
         self.pins = 0
-        self.codes, self.raw = decode(0)
+        self.raw = fields(0)
+        self.codes = codes_of(self.raw)
+        self.bad_lines = 0
+        self.watch = Watch()
         self.bit_errors = 0
         self.bits_checked = 0
         dut.rst_n.value = 0
@@ -108,6 +172,7 @@ class Lane:
         self.dut.reg_we.value = 0
         self.queue.clear()
         self.writing = False
+        self.watch.reset(self.word_count)
         await Timer(10, unit="ns")
         self.dut.rst_n.value = 1
         for _ in range(RESET_WORDS):
@@ -139,7 +204,12 @@ class Lane:
             pins = self.pins if pins is None else pins
         if pins != self.pins:
             self.pins = pins
-            self.codes, self.raw = decode(pins)
+            self.raw = fields(pins)
+            try:
+                self.codes = codes_of(self.raw)
+            except bm.PinError:
+                self.bad_lines += 1
+        self.watch.word(self.word_count, pins)
         if not self.writing and rdata is not None:
             if self.addr == STATUS:
                 self.status = rdata
@@ -159,6 +229,8 @@ class Lane:
         # register port for the next edge: writes first, else STATUS with DLEV every eighth word
         if self.queue:
             self.addr, value = self.queue.pop(0)
+            if self.addr == CTRL and value & START:
+                self.watch.starts.append(self.word_count)
             self.writing = True
             self.dut.reg_we.value = 1
             self.dut.reg_wdata.value = value
@@ -243,6 +315,7 @@ async def run_scenario(dut, spec):
     await lane.reset()
     steps = [await lane.run_step(step) for step in spec["steps"]]
     return {"steps": steps, "trace": lane.trace, "unknown_words": lane.unknown_words,
+            "bad_lines": lane.bad_lines, "watch": lane.watch.summary(),
             "latency_words": max(lane.latency, HARNESS_WORDS)}
 
 

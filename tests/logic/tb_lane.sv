@@ -8,7 +8,7 @@ module tb_lane (
     input  logic [15:0] reg_wdata,
     output logic [15:0] reg_rdata,
     output logic        wck,
-    output logic [63:0] pins
+    output logic [95:0] pins
 );
 
     logic ck2g = 1'b0;
@@ -39,22 +39,26 @@ module tb_lane (
         wck_before <= wck;
     end
 
-    logic [3:0] ctle;
-    logic [7:0] thr_p, thr_m, thr_e;
-    logic [5:0] trim_p, trim_m, trim_e;
-    logic       code_load, mute, precharge;
-    logic [1:0] sel_mode;
+    logic [14:0] ctle_units;
+    logic [6:0]  thr_p_enp, thr_p_enn, thr_m_enp, thr_m_enn, thr_e_enp, thr_e_enn;
+    logic [4:0]  trim_p_enp, trim_p_enn, trim_m_enp, trim_m_enn, trim_e_enp, trim_e_enn;
+    logic        code_load, mute, precharge;
+    logic [1:0]  sel_mode;
 
     rx_ctrl dut (
         .ck2g(ck2g), .rst_n(rst_n), .dout(dout), .eout(eout), .wck(wck),
         .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
-        .ctle(ctle), .thr_p(thr_p), .thr_m(thr_m), .thr_e(thr_e),
-        .trim_p(trim_p), .trim_m(trim_m), .trim_e(trim_e),
+        .ctle_units(ctle_units),
+        .thr_p_enp(thr_p_enp), .thr_p_enn(thr_p_enn), .thr_m_enp(thr_m_enp), .thr_m_enn(thr_m_enn),
+        .thr_e_enp(thr_e_enp), .thr_e_enn(thr_e_enn),
+        .trim_p_enp(trim_p_enp), .trim_p_enn(trim_p_enn), .trim_m_enp(trim_m_enp), .trim_m_enn(trim_m_enn),
+        .trim_e_enp(trim_e_enp), .trim_e_enn(trim_e_enn),
         .code_load(code_load), .mute(mute), .precharge(precharge), .sel_mode(sel_mode)
     );
 
     // every output in one vector, read once a word
-    assign pins = {13'd0, sel_mode, precharge, mute, code_load, trim_e, trim_m, trim_p,
-                   thr_e, thr_m, thr_p, ctle};
+    assign pins = {4'd0, sel_mode, precharge, mute, code_load,
+                   trim_e_enn, trim_e_enp, trim_m_enn, trim_m_enp, trim_p_enn, trim_p_enp,
+                   thr_e_enn, thr_e_enp, thr_m_enn, thr_m_enp, thr_p_enn, thr_p_enp, ctle_units};
 
 endmodule

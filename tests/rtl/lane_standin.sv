@@ -12,15 +12,21 @@ module lane_standin #(
     parameter real TRIM_LSB_MV = 3.0,
     parameter int  LATENCY_PS = 6000   // three words from the load toggle to the decisions
 ) (
-    input  logic       ck2g,
-    input  logic [3:0] ctle,
-    input  logic [7:0] thr_p,
-    input  logic [7:0] thr_m,
-    input  logic [7:0] thr_e,
-    input  logic [5:0] trim_p,
-    input  logic [5:0] trim_m,
-    input  logic [5:0] trim_e,
-    input  logic       code_load,
+    input  logic        ck2g,
+    input  logic [14:0] ctle_units,
+    input  logic [6:0]  thr_p_enp,
+    input  logic [6:0]  thr_p_enn,
+    input  logic [6:0]  thr_m_enp,
+    input  logic [6:0]  thr_m_enn,
+    input  logic [6:0]  thr_e_enp,
+    input  logic [6:0]  thr_e_enn,
+    input  logic [4:0]  trim_p_enp,
+    input  logic [4:0]  trim_p_enn,
+    input  logic [4:0]  trim_m_enp,
+    input  logic [4:0]  trim_m_enn,
+    input  logic [4:0]  trim_e_enp,
+    input  logic [4:0]  trim_e_enn,
+    input  logic        code_load,
     input  logic       mute,
     input  logic [1:0] sel_mode,
     output logic [3:0] dout,
@@ -35,12 +41,20 @@ module lane_standin #(
     real offset_m_mv = 0.0;
     real offset_e_mv = 0.0;
 
-    function automatic int thr_code(input logic [7:0] pins);
-        return pins[7] ? int'(pins[6:0]) : -int'(pins[6:0]);
+    // Codes from the enable lines: enn carries a positive code, enp a negative one. Lines that
+    // are no code at all (both sides on, or a CTLE bank that is not a thermometer) are counted.
+    int bad_loads = 0;
+
+    function automatic int steered_code(input logic [6:0] enp, input logic [6:0] enn);
+        if (enp != 7'd0 && enn != 7'd0) bad_loads++;
+        return (enn != 7'd0) ? int'(enn) : -int'(enp);
     endfunction
 
-    function automatic int trim_code(input logic [5:0] pins);
-        return pins[5] ? int'(pins[4:0]) : -int'(pins[4:0]);
+    function automatic int units_on(input logic [14:0] units);
+        int count;
+        count = $countones(units);
+        if (units != 15'((1 << count) - 1)) bad_loads++;
+        return count;
     endfunction
 
     // codes in the slicers, loaded on each toggle after the latency
@@ -49,13 +63,13 @@ module lane_standin #(
     int loads = 0;
 
     always @(code_load) begin
-        code_ctle   <= #(LATENCY_PS) int'(ctle);
-        code_thr_p  <= #(LATENCY_PS) thr_code(thr_p);
-        code_thr_m  <= #(LATENCY_PS) thr_code(thr_m);
-        code_thr_e  <= #(LATENCY_PS) thr_code(thr_e);
-        code_trim_p <= #(LATENCY_PS) trim_code(trim_p);
-        code_trim_m <= #(LATENCY_PS) trim_code(trim_m);
-        code_trim_e <= #(LATENCY_PS) trim_code(trim_e);
+        code_ctle   <= #(LATENCY_PS) units_on(ctle_units);
+        code_thr_p  <= #(LATENCY_PS) steered_code(thr_p_enp, thr_p_enn);
+        code_thr_m  <= #(LATENCY_PS) steered_code(thr_m_enp, thr_m_enn);
+        code_thr_e  <= #(LATENCY_PS) steered_code(thr_e_enp, thr_e_enn);
+        code_trim_p <= #(LATENCY_PS) steered_code(7'(trim_p_enp), 7'(trim_p_enn));
+        code_trim_m <= #(LATENCY_PS) steered_code(7'(trim_m_enp), 7'(trim_m_enn));
+        code_trim_e <= #(LATENCY_PS) steered_code(7'(trim_e_enp), 7'(trim_e_enn));
         loads = loads + 1;
     end
 

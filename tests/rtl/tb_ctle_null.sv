@@ -17,9 +17,9 @@ module tb_ctle_null;
     logic        wck, reg_we = 1'b0;
     logic [5:0]  reg_addr = 6'h01;
     logic [15:0] reg_wdata = '0, reg_rdata;
-    logic [3:0]  ctle;
-    logic [7:0]  thr_p, thr_m, thr_e;
-    logic [5:0]  trim_p, trim_m, trim_e;
+    logic [14:0] ctle_units;
+    logic [6:0]  thr_p_enp, thr_p_enn, thr_m_enp, thr_m_enn, thr_e_enp, thr_e_enn;
+    logic [4:0]  trim_p_enp, trim_p_enn, trim_m_enp, trim_m_enn, trim_e_enp, trim_e_enn;
     logic        code_load, mute, precharge;
     logic [1:0]  sel_mode;
 

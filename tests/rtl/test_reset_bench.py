@@ -85,6 +85,6 @@ def test_parse_rejects(log):
 
 
 def test_parse_counts_unknown_outputs():
-    log = GOOD_LOG.replace("unknown_outputs=0", "unknown_outputs=2") + "\nunknown mute at 5 ps\nunknown ctle at 9 ps"
+    log = GOOD_LOG.replace("unknown_outputs=0", "unknown_outputs=2") + "\nunknown mute at 5 ps\nunknown thr_e_enn at 9 ps"
     _, unknown = reset.parse(log)
-    assert unknown == {"mute", "ctle"}
+    assert unknown == {"mute", "thr_e_enn"}

@@ -1,0 +1,225 @@
+import importlib.util
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model.lanedeck import UI
+from model.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+
+def _load(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+code_step = _load("code_step")
+code_step_lane = _load("code_step_lane")
+VDD = 0.7
+
+
+def square_clock(t, first_rise=50e-12, period=UI):
+    """0/vdd clock with 5 ps ramps, rising at first_rise + n period."""
+    phase = np.mod(t - first_rise, period)
+    ramp = 5e-12
+    high = np.clip(phase / ramp, 0, 1) * np.clip((period / 2 + ramp - phase) / ramp, 0, 1)
+    return VDD * np.where(t < first_rise - ramp, 0.0, high)
+
+
+def line(t, at, rise, up=True):
+    """Line moving once at `at` with a linear ramp of `rise` (0 to 100 %)."""
+    x = np.clip((t - at) / rise, 0, 1)
+    return VDD * (x if up else 1 - x)
+
+
+# Decisions
+
+def test_disagreements_count_only_decisions_off_both_static_codes():
+    edges = np.arange(10) * UI
+    levels = np.array([0, 0, 1, 0, 0, 1, 1, 0, 1, 1])
+    # first window: both codes say 0, so the 1 at index 2 disagrees; second: they differ, nothing can
+    windows = [(0, 5 * UI, 0, 0), (5 * UI, 10 * UI, 1, 0)]
+    assert code_step.disagreements(edges, levels, windows) == (1, 10)
+    assert code_step.disagreements(edges, levels, [(5 * UI, 10 * UI, 1, 1)]) == (1, 5)
+
+
+def test_an_undecided_decision_disagrees():
+    edges = np.arange(4) * UI
+    assert code_step.disagreements(edges, np.array([0, -1, 0, 0]), [(0, 4 * UI, 0, 0)]) == (1, 4)
+
+
+def test_a_window_without_decisions_fails():
+    with pytest.raises(MeasureError):
+        code_step.disagreements(np.arange(4) * UI, np.zeros(4, int), [(10 * UI, 12 * UI, 0, 0)])
+
+
+def test_decisions_read_after_each_rising_edge():
+    t = np.arange(0, 6 * UI, 0.5e-12)
+    ck = square_clock(t)
+    q = np.where((t > 2 * UI) & (t < 4 * UI), VDD, 0.0)
+    edges, levels = code_step.decisions(t, q, ck, VDD)
+    assert np.allclose(edges[:3], [52.5e-12, 177.5e-12, 302.5e-12], atol=0.5e-12)
+    # read 100 ps after each edge: 152, 277, 402, 527 ps
+    assert list(levels[:4]) == [0, 1, 1, 0]
+
+
+# Line timing
+
+def test_transition_finds_leave_and_settle_of_a_rising_and_a_falling_line():
+    t = np.arange(0, 400e-12, 0.25e-12)
+    leaves, settles = code_step.transition(t, line(t, 100e-12, 20e-12), VDD, 0, 400e-12)
+    assert leaves == pytest.approx(102e-12, abs=0.3e-12)
+    assert settles == pytest.approx(118e-12, abs=0.3e-12)
+    leaves, settles = code_step.transition(t, line(t, 100e-12, 40e-12, up=False), VDD, 0, 400e-12)
+    assert (leaves, settles) == (pytest.approx(104e-12, abs=0.3e-12), pytest.approx(136e-12, abs=0.3e-12))
+
+
+def test_transition_of_a_still_line_is_none_and_a_line_between_rails_fails():
+    t = np.arange(0, 400e-12, 1e-12)
+    assert code_step.transition(t, np.full(t.size, VDD), VDD, 0, 400e-12) is None
+    with pytest.raises(MeasureError):
+        code_step.transition(t, np.full(t.size, VDD / 2), VDD, 0, 400e-12)
+    with pytest.raises(MeasureError):
+        code_step.transition(t, line(t, 100e-12, 10e-12) - line(t, 200e-12, 10e-12), VDD, 0, 400e-12)
+
+
+def test_line_timing_takes_the_worst_load_in_either_order():
+    t = np.arange(0, 2e-9, 0.25e-12)
+    ck = square_clock(t)
+    # falls at 115 ps + n UI, rises 62.5 ps later; load A lines land 20 to 30 ps after a fall, load B 10 to 45 ps
+    fall_a, fall_b = 115e-12 + 2 * UI, 115e-12 + 9 * UI
+    lines_ab = {"a": line(t, fall_a + 20e-12, 10e-12) - line(t, fall_b + 10e-12, 10e-12),
+                "b": line(t, fall_a + 25e-12, 5e-12) - line(t, fall_b + 40e-12, 5e-12)}
+    windows = [(fall_a - 30e-12, fall_a + 3 * UI), (fall_b - 30e-12, fall_b + 3 * UI)]
+    start, settle, skew = code_step.line_timing(t, lines_ab, ck, VDD, windows)
+    # B starts 11 ps after its fall and its last line settles at 44.5 ps, 18 ps before the next rise
+    assert start == pytest.approx(11e-12, abs=0.5e-12)
+    assert settle == pytest.approx(18e-12, abs=0.5e-12)
+    assert skew == pytest.approx(25.5e-12, abs=0.5e-12)
+    assert code_step.line_timing(t, lines_ab, ck, VDD, windows[::-1]) == (start, settle, skew)
+
+
+def test_line_timing_fails_when_no_line_moves():
+    t = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        code_step.line_timing(t, {"a": np.zeros(t.size)}, square_clock(t), VDD, [(0, 0.9e-9)])
+
+
+def test_sync_margins_against_the_sampling_clock():
+    t = np.arange(0, 1e-9, 0.25e-12)
+    csd = square_clock(t, first_rise=60e-12)
+    q1 = line(t, 140e-12, 4e-12)
+    setup, hold = code_step.sync_margins(t, q1, csd, VDD)
+    # q1 crosses half way at 142 ps; edges at 62.5 and 187.5 ps
+    assert setup == pytest.approx(45.5e-12, abs=0.5e-12)
+    assert hold == pytest.approx(79.5e-12, abs=0.5e-12)
+
+
+# Static thresholds and levels
+
+def test_ramp_threshold_between_the_last_0_and_the_first_1():
+    values = np.arange(9) * 1e-3
+    assert code_step.ramp_threshold(values, [0, 0, 0, 1, 1, 1, 1, 1, 1]) == pytest.approx(2.5e-3)
+
+
+@pytest.mark.parametrize("levels", [[0, 0, 1, 0, 1], [1, 1, 1, 1, 1], [0, 0, 0, 0, 0], [0, 0, -1, 1, 1],
+                                    [1, 1, 0, 0, 0]])
+def test_ramp_threshold_fails_unless_decisions_turn_once_upward(levels):
+    with pytest.raises(MeasureError):
+        code_step.ramp_threshold(np.arange(5) * 1e-3, levels)
+
+
+def test_levels_lie_outside_both_static_thresholds():
+    lsb = 2e-3
+    theta = {15: 30e-3, 16: 32e-3, 63: 126e-3, 64: 120e-3}   # 63 to 64 goes backwards here
+    loads = code_step.build_loads(theta, lsb)
+    assert [(x.p_old, x.p_new) for x in loads] == [(15, 16), (16, 15), (15, 16), (16, 15), (15, 63),
+                                                   (63, 64), (64, 63), (63, 64), (64, 63)]
+    up_low, down_low, up_high, down_high = loads[:4]
+    assert up_low.v_p == pytest.approx(26e-3) and up_high.v_p == pytest.approx(36e-3)
+    assert down_low.v_p == pytest.approx(26e-3) and down_high.v_p == pytest.approx(36e-3)
+    for load in loads[5:]:
+        below = load.v_p < min(theta[load.p_old], theta[load.p_new]) - 1.9 * lsb
+        above = load.v_p > max(theta[load.p_old], theta[load.p_new]) + 1.9 * lsb
+        assert below or above
+    # the step between the cases sits between its codes and can agree with one of them only
+    assert theta[15] < loads[4].v_p < theta[63]
+    assert [x.ctle_new for x in loads[:3]] == [8, 7, 8]
+
+
+def test_requests_stay_on_the_clock_grid():
+    for t in (0.0, 0.61e-9, 3.333e-9):
+        grid = code_step.on_grid(t)
+        assert grid >= t and grid - t < UI
+        assert ((grid - code_step.CLOCK_DELAY) / UI) == pytest.approx(round((grid - code_step.CLOCK_DELAY) / UI))
+
+
+def test_bus_levels_mirror_the_minus_h1_code():
+    pins = code_step.bus_levels(16, -16, 8)
+    assert [pins[f"lpn{i}"] for i in range(7)] == [0, 0, 0, 0, 1, 0, 0]
+    assert [pins[f"lmp{i}"] for i in range(7)] == [0, 0, 0, 0, 1, 0, 0]
+    assert all(pins[f"lpp{i}"] == 0 and pins[f"lmn{i}"] == 0 for i in range(7))
+    assert [pins[f"lct{i}"] for i in range(15)] == [1] * 8 + [0] * 7
+
+
+# Lane-level placement
+
+def test_targets_are_the_isolated_bits_after_the_longest_runs():
+    bits = np.array([int(c) for c in "0" * 40 + "1101110111110100000010" + "0" * 40])
+    # five ones at 47 to 51 and the isolated zero at 52; six zeros at 54 to 59 and the isolated one at 60
+    assert code_step_lane.targets(bits, first=32, last=100) == [52, 60]
+    with pytest.raises(code_step_lane.StepLaneError):
+        code_step_lane.targets(np.zeros(100, int), first=32, last=90)
+
+
+# Lane decks
+
+def test_register_state_sets_every_latch_to_its_line():
+    from model import lanedeck
+    codes = {"ctle": 3, "thr_p": 5, "thr_m": -6, "thr_e": 100, "trim_p": 0, "trim_m": 0, "trim_e": 0}
+    lines = lanedeck.register_state(codes, 0.7).splitlines()
+    assert len(lines) == 43
+    levels = dict(line[len(".ic v(xlane.xreg.x"):].split(".s)=") for line in lines)
+    assert [float(levels[f"ct{i}"]) for i in range(15)] == [0.7] * 3 + [0.0] * 12
+    assert [float(levels[f"pn{i}"]) for i in range(7)] == [0.7, 0, 0.7, 0, 0, 0, 0]
+    assert [float(levels[f"mp{i}"]) for i in range(7)] == [0, 0.7, 0.7, 0, 0, 0, 0]
+    assert all(float(levels[f"pp{i}"]) == 0 and float(levels[f"mn{i}"]) == 0 for i in range(7))
+
+
+def test_driven_pins_keep_their_names():
+    from model import lanedeck
+    codes = {"ctle": 8, "thr_p": 15, "thr_m": -15, "thr_e": 59, "trim_p": 0, "trim_m": 0, "trim_e": 0}
+    nodes = lanedeck.lane_instance(codes, ["code_load", "lpn0"]).replace("+", " ").split()[1:-1]
+    ports = dict(zip(lanedeck.LANE_PORTS, nodes))
+    assert ports["code_load"] == "code_load" and ports["lpn0"] == "lpn0"
+    assert ports["lpn1"] == "vcodes" and ports["lpp0"] == "0"
+
+
+def test_lines_wrong_counts_each_line_off_its_code_at_each_read():
+    t = np.linspace(0.0, 4e-9, 401)
+    vdd = 0.7
+    rising = np.where(t > 1e-9, vdd, 0.0)
+    stuck = np.zeros_like(t)
+    lines = {"a": rising, "b": stuck}
+    reads = [0.5e-9, 3e-9]
+    expected = [{"a": 0, "b": 0}, {"a": 1, "b": 1}]
+    assert code_step.lines_wrong(t, lines, expected, reads, vdd) == 1
+    # the same lines read against swapped codes
+    assert code_step.lines_wrong(t, lines, expected[::-1], reads, vdd) == 3
+
+
+def test_lines_wrong_counts_an_undecided_line_and_fails_on_missing_lines():
+    t = np.linspace(0.0, 1e-9, 101)
+    vdd = 0.7
+    half = np.full_like(t, vdd / 2)
+    assert code_step.lines_wrong(t, {"a": half}, [{"a": 1}], [0.5e-9], vdd) == 1
+    with pytest.raises(code_step.MeasureError):
+        code_step.lines_wrong(t, {"a": half}, [{"b": 1}], [0.5e-9], vdd)
+    with pytest.raises(code_step.MeasureError):
+        code_step.lines_wrong(t, {"a": half}, [], [], vdd)

@@ -22,6 +22,8 @@ Each design failure met on the way, with its cause and its fix. Every figure is 
 
 **Wander measurement picked up ISI.** With the real CTLE load, the bit-centre level held about 2 mV of short-memory interference on isolated ones. The wander figure now fits a first-order droop plus one level per 3-bit pattern.
 
+**Start-up offset without precharge.** From empty capacitors, inp and inn sat 255 to 338 mV from vcm at the release of mute (`benches/startup.sp`, 2 to 10 ns after release), because the replica (1 MΩ with 2 pF) and the coupled node (about 0.3 µs through the bias and replica resistors) were still settling at 1 µs. Transmission gates from `ac` and `rep` to vcm, closed by precharge, bring it to 0.03 to 0.12 mV. The gates are not the limit: lane_bias's 10 µA mirror must charge its own 2 pF and the 3.6 pF of `ac` and `rep`, so `ac` and `rep` reach 5 mV of vcm 180 to 410 ns after precharge rises (ss_cold slowest). The 1 µs precharge has about 2.4 times margin there.
+
 ## CTLE
 
 **Boost short at ss_hot.** The first sizing (1 kΩ loads, 200 µA a side, 64 input fins) gave 12.5 dB at ss_hot, because gm/ID falls from 18 to 14 when hot and the Cs pole sat near 4 GHz. 192 input fins, 1.5 times the current and 1.1 times gm·Rs, with Rs·Cs kept, give 16.3 dB.
@@ -52,6 +54,16 @@ Each design failure met on the way, with its cause and its fix. Every figure is 
 
 **Memory from the integration capacitors.** Without capacitance on ip and in, bit 0 changed sign at ss_hot. 8 fF then gave a 14 mV offset at code 0 at ss_hot with 6-fin resets, and 4 fF gave 1.2 mV of memory. 4 fF with 10-fin resets brings the memory under 0.1 mV (`memory_mv` of the dac bench). The cost is the decision time at ss_cold, 46.3 ps against 36.7 ps before, from a ±10 mV alternating input.
 
+**Mismatch bench read the first decision after a code change.** The slicer bench runs three slicers a seed in one transient and changes codes and inputs in the reset phase between cycles. Reading the decision right after a trim code change gave a trim full scale of 105.2 mV at tt against 103.4 mV from settled decisions, and one walk stopped a code early. The bench now drops one decision after each code change, as rx_offset_cal waits for settle words after a code load. With that, a seed costs about 35 clock cycles of three slicers at 0.9 s of CPU each, and the 20 seeds take 9.7 to 10.8 CPU minutes a corner against the 5 minutes planned for the slicer bench. Half of the cycles are the walk itself, which needs two cycles a code.
+
+**Code register bank timing.** The first code_reg, with its load gates on ck_s, 1-fin pass gates and 2 to 4 fin line drivers, let the lines leave 32 ps after ck_s fell and settle 10 ps after the next rise at ss_hot, so the first decision after a load went wrong (`code_step`, enable margin −10.3 ps, 4 disagreements). An early clock through two inverters from ck_in left 1.7 ps at ss_hot, because small inverters slow down more there than the four-stage buffer. The gates now take ck_in through 8 kΩ, the enable latch and the toggle flip-flops run on that early clock, and the lines leave 5 to 8 ps after ck_s falls and settle 34.7 ps before it rises at ss_hot. With 3 kΩ they left right at the falling edge. The enable latch first drove all 27 fins of gate inputs from its own loop inverter, and its keeper pulled it back before the pulse formed; a 1-fin loop with a 100 kΩ keeper and a separate 3-fin gate driver fixed it.
+
+**Floating masters in the register's flip-flops.** The falling-edge flip-flops hold their master through the low phase of ck_s at the operating point, and without a keeper gmin stepping failed (source stepping took 24 to 40 s). A clocked keeper in those masters fixed it.
+
+**DAC thresholds depend on what drives the enables.** With DC sources on the enables every DAC bit came out about 4 % stronger than with the old pass-gate decode, whose enables sagged through the steering gates' Cgd, and DNL rose to 5.2 LSB at tt. In code_step, with code_reg's line drivers and the clock through clk_buf, the thresholds sit lower again (103.5 against 118.6 mV at code 63 at ss_hot, 24.3 against 27.3 mV at code 15). The model takes its thresholds from the dac bench, so large h1 codes in the lane may sit 10 to 20 % under what the model assumes. Which of the two differences causes it was not separated.
+
+**A lane port renamed by ngspice.** With 106 ports on rx_lane, ngspice 45 renamed every port from the 100th on that shares its name with a `.param`, so `vdd` became `{vdd}` and the lane ran unpowered. vdd and vss now come before the code lines, and a unit test keeps vdd among the first 99 ports.
+
 ## Crossed corners
 
 **Stage 1 range short at every crossing.** ctle_dc reads 210 to 293 mV at the five crossings of `benches/crossings.toml`, worst at ff, 0.665 V, 105 °C with R and C at 1.15 (−113/+97 mV). With the whole input on inp, the driven side's source follows it at about 0.8 V/V, so its tail falls to 0.08 or 0.09 V and loses 12 to 20 % of its current, and on the high side the input device is left with about 0.1 V at ss_hot. Ideal 300 µA tails pass all nine conditions (324 mV at worst). Stacked tails (190 mV), 240-fin tails from a local mirror (181 mV), pmos current into the outputs (250 to 268 mV, gain down 8 to 12 %) and 400 µA tails with pmos current (168 mV) all failed, so the range stays in the pending list. A 15 kΩ Rvsa in lane_bias lifts vcm by 17 mV and passes ss_cold, but leaves ss_hot at 293 mV and puts ss_cold's low side on a cliff, so it is not taken.
@@ -71,6 +83,12 @@ Each design failure met on the way, with its cause and its fix. Every figure is 
 **Timestep too small at a breakpoint.** Fixed 0.5 ps steps ended a rounding error short of a source corner. The decks set `minbreak=1e-15`.
 
 **ck_l ahead of ck_s.** ck_l came out 0.45 ps before ck_s at tt. The ck_l branch was cut to 5 and 20 fins, giving +1.6 to +4.9 ps.
+
+**Deserialiser load a cycle late with doubled wire loads.** At ss_hot with wire = 2 every deserialiser output stuck between 0.60 and 0.67 V (16 order errors over 20 nibbles). ck_l swung only from 0.05 to 0.57 V into about 35 fF, and the 1-fin enable path brought the load enable 120 ps after ck_l, a whole UI late. The ck_l branch of clk_buf went to 6 and 26 fins, the divider's local clock to 4 fins, its q and qab/qbb to 3 fins, and the enable gates to 2 and 3 fins, which brings the enable 83 ps after ck_l. With 8 and 32 fins ck_l ran 0.44 ps ahead of ck_s at ff_cold, so the branch stops at 6 and 26.
+
+**Feedback wire of the DFE loop.** With the feedback loads at twice the wire-load study's value on top of wire = 2, the loop fails at ss_hot (`dfe_loop`, first failing multiplier 2), and at 3 times at ss_cold. The select path keeps 37 ps or more wherever the loop works. It breaks where the slicer's q rises too slowly into 8 fF and more, so the master's input is still at 0.35 V at the ck_l edge. The slicer's output stage is not resized yet.
+
+**Decks that fixed wire = 1.** The lane, dac and slicer decks wrote `.param wire=1` after signoff's header, and ngspice keeps the last `.param`, so a run at wire = 2 simulated wire = 1. They now take the value that signoff sets.
 
 ## Lane
 

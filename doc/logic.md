@@ -10,7 +10,7 @@ The logic (`rx_ctrl` in `rtl/`) turns the lane's 2 GHz nibbles into 16-bit words
 | rx_adapt | `rtl/rx_adapt.sv` | The sign-sign loop for h1, dlev and the CTLE code |
 | rx_train | `rtl/rx_train.sv` | Sequencer with word-counted waits and time-outs |
 | rx_regs | `rtl/rx_regs.sv` | Register map |
-| rx_code_out | `rtl/rx_code_out.sv` | Code output register with the two-word hold and the `code_load` toggle (CR-2) |
+| rx_code_out | `rtl/rx_code_out.sv` | Decode of every code into enable lines, the output register with the two-word hold and the `code_load` toggle (CR-2) |
 | rx_ctrl | `rtl/rx_ctrl.sv` | Top level |
 
 ## Ports
@@ -26,15 +26,17 @@ The logic (`rx_ctrl` in `rtl/`) turns the lane's 2 GHz nibbles into 16-bit words
 | reg_addr | in | 6 | Word address |
 | reg_wdata | in | 16 | Write data |
 | reg_rdata | out | 16 | Read data of `reg_addr`, combinational from registers |
-| ctle | out | 4 | CTLE code, 15 the highest boost |
-| thr_p, thr_m, thr_e | out | 8 each | Threshold codes, sign-magnitude, bit 7 the sign (1 for a positive code) |
-| trim_p, trim_m, trim_e | out | 6 each | Trim codes, sign-magnitude, bit 5 the sign |
-| code_load | out | 1 | Toggles two words after the code buses take a new value |
+| ctle_units | out | 15 | CTLE thermometer lines, bit i switches unit i of the Cs bank and is high when i < code (15 the highest boost) |
+| thr_p_enp, thr_p_enn | out | 7 each | Steering enables of the +h1 threshold DAC. Bit i of \|code\| appears on `enn` for a positive code and on `enp` for a negative one |
+| thr_m_enp, thr_m_enn | out | 7 each | The same for the −h1 slicer |
+| thr_e_enp, thr_e_enn | out | 7 each | The same for the error slicer |
+| trim_p_enp, trim_p_enn, trim_m_enp, trim_m_enn, trim_e_enp, trim_e_enn | out | 5 each | Steering enables of the three trim DACs, with the same rule |
+| code_load | out | 1 | Toggles two words after the code lines take a new value, and once after every reset |
 | mute | out | 1 | Front end muted |
-| precharge | out | 1 | Coupled-node precharge |
+| precharge | out | 1 | Coupled-node precharge, driven only in state 1 after reset |
 | sel_mode | out | 2 | {sel1, sel0}: 00 DFE, 01 forces the +h1 slicer, 10 the −h1 slicer |
 
-A code of +5 on `thr_p` reads `1000_0101` and −5 reads `0000_0101`. Zero has sign 0.
+A code of +5 on the +h1 slicer drives `thr_p_enn` = `000_0101` and `thr_p_enp` = 0, −5 drives `thr_p_enp` = `000_0101`, and zero leaves both at 0. A positive code steers the DAC's current into the slicer's `in` side and raises the threshold. The +h1 and −h1 enables and the CTLE lines go through the code register bank, which loads them on `code_load`. The error slicer's enables and the trims go straight to their DACs. The rest of this page calls the codes behind these lines `ctle`, `thr_p`, `thr_m`, `thr_e`, `trim_p`, `trim_m` and `trim_e`.
 
 ## Words, clocks and reset
 
@@ -48,7 +50,7 @@ All registers are 16 bits wide at word addresses. Reserved bits read 0 and ignor
 
 | Addr | Name | Access | Fields and reset value |
 |---|---|---|---|
-| 0x00 | CTRL | rw | [0] start: writing 1 restarts training from precharge (reads 0). [1] track_en, reset 1. [2] ctle_adapt_en, reset 1. [3] blank_en, reset 1. [4] h1_freeze, reset 0. [5] override, reset 0. [6] prbs_clear: writing 1 clears the PRBS counters (reads 0) |
+| 0x00 | CTRL | rw | [0] start: writing 1 restarts training from state 1 (reads 0). [1] track_en, reset 1. [2] ctle_adapt_en, reset 1. [3] blank_en, reset 1. [4] h1_freeze, reset 0. [5] override, reset 0. [6] prbs_clear: writing 1 clears the PRBS counters (reads 0) |
 | 0x01 | STATUS | ro | [3:0] state. [4] cal_fail_p, [5] cal_fail_m, [6] cal_fail_e, [7] timeout, [8] rail_h1, [9] rail_dlev, [10] rail_ctle, [11] prbs_lock, [12] converged |
 | 0x02 | CTLE | rw | [3:0] read: the code in use. Write: the override value and the start value of training, reset 8 |
 | 0x03 | H1 | rw | [7:0] two's complement h1 (the `thr_p` code). Read in use, write override and start value, reset 0 |
@@ -58,7 +60,7 @@ All registers are 16 bits wide at word addresses. Reserved bits read 0 and ignor
 | 0x07 | TRIM_E | rw | [5:0] as TRIM_P |
 | 0x08 | STEP | rw | [3:0] train shift for h1 and dlev, reset 4. [7:4] track shift, reset 7. [11:8] CTLE train shift, reset 8. [15:12] CTLE track shift, reset 11 |
 | 0x09 | BLOCK | rw | [7:0] words per thr_e block, reset 16. [15:8] blanked words after each code load, reset 4 |
-| 0x0A | T_PRECHARGE | rw | Words of precharge, reset 500 (1 µs) |
+| 0x0A | T_PRECHARGE | rw | Words of state 1, reset 500 (1 µs) |
 | 0x0B | T_SETTLE | rw | Words of settling after mute is released, reset 5000 (10 µs) |
 | 0x0C | T_CAL | rw | Time-out in words for the calibration of one slicer, reset 4096 |
 | 0x0D | T_ADAPT | rw | Adaptation time-out in words, reset 60000 |
@@ -72,25 +74,27 @@ All registers are 16 bits wide at word addresses. Reserved bits read 0 and ignor
 
 The state codes are 0 reset, 1 precharge, 2 cal, 3 settle, 4 adapt, 5 track and 15 fail. The cal_fail bits, timeout, the rail bits and converged are sticky until the next start. prbs_lock shows the checker's lock as it is, and the PRBS counts only clear with prbs_clear or reset.
 
-With override set, training and adaptation stand still where they are and the codes come from the CTLE, H1, DLEV and TRIM registers: `thr_p` = H1, `thr_m` = −H1 and `thr_e` = DLEV + H1, held inside ±127 (−128 reads as −127, and a trim of −32 as −31). `mute` and `precharge` keep following the frozen state, and `sel_mode` returns to 00. A start with override set restarts the sequence, which then waits in precharge until override is cleared.
+With override set, training and adaptation stand still where they are and the codes come from the CTLE, H1, DLEV and TRIM registers: `thr_p` = H1, `thr_m` = −H1 and `thr_e` = DLEV + H1, held inside ±127 (−128 reads as −127, and a trim of −32 as −31). `mute` and `precharge` keep following the frozen state, and `sel_mode` returns to 00. A start with override set restarts the sequence, which then waits in state 1 until override is cleared.
 
 Training starts from the values last written to CTLE, H1 and DLEV (8, 0 and 0 after reset), with h1 held inside ±H1_MAX. A lane whose codes are known from an earlier run can so be trained from there.
 
 ## Sequence
 
-After reset the sequencer runs on its own through the states below. Writing start restarts it from precharge and clears the sticky flags.
+After reset the sequencer runs on its own through the states below. Writing start restarts it from state 1 and clears the sticky flags.
 
 | State | mute | precharge | Threshold codes | Leaves when | Next |
 |---|---|---|---|---|---|
 | 0 reset | 1 | 0 | 0 | after one word | 1 |
-| 1 precharge | 1 | 1 | 0 | T_PRECHARGE words | 2 |
+| 1 precharge | 1 | 1 after reset, 0 after a start | 0 | T_PRECHARGE words, and the first code load after reset is out | 2 |
 | 2 cal | 1 | 0 | 0 | the three slicers are done | 3, or 15 on any cal_fail |
 | 3 settle | 0 | 0 | from adaptation | T_SETTLE words | 4 |
 | 4 adapt | 0 | 0 | from adaptation | converged, or T_ADAPT words | 5, or 15 with timeout |
 | 5 track | 0 | 0 | from adaptation | never | |
 | 15 fail | 1 | 0 | as left | a start | 1 |
 
-On entering precharge the trims go to 0 and h1, dlev and the CTLE code go to their start values, which they keep through cal and settle. In adapt the loop runs at the train shifts. In track it runs at the track shifts if track_en is set and holds every code otherwise. Track has no time-out.
+On entering state 1 the trims go to 0 and h1, dlev and the CTLE code go to their start values, which they keep through cal and settle. In adapt the loop runs at the train shifts. In track it runs at the track shifts if track_en is set and holds every code otherwise. Track has no time-out.
+
+The coupling capacitor is precharged only once, in the state 1 that follows reset, where `precharge` is high for exactly T_PRECHARGE words. A start from any later state runs state 1 with `mute` on and `precharge` low, because precharging with the line live would store the last 45 ns or so of data on the capacitor (RR-9). A start written during the precharge after reset reloads the start values and clears the flags, but the precharge keeps its count, so it still ends T_PRECHARGE words after reset. The first code load after reset also falls in this precharge (see below), so a T_PRECHARGE under 3 words is stretched to 3.
 
 ### Calibration
 
@@ -126,13 +130,17 @@ Adaptation has converged when over CONV_WORDS words h1 and dlev stayed within ±
 
 ## Code output register
 
-Every code reaches the lane through `rx_code_out`. When the wanted codes differ from the pins, the pins take all of them on one `wck` edge, hold them for two words and then toggle `code_load`. The analog side synchronises the toggle and loads every code register at once (CR-2). A change that arrives during the hold waits and goes out on the edge after the toggle, so the pins change at most once every three words.
+Every code reaches the lane through `rx_code_out`, which decodes it before the register, so the pins come straight from flip-flops and the DACs that take them without a latch see no glitch. The CTLE code becomes its thermometer, and each signed threshold or trim code becomes its magnitude on the DAC's `enn` lines when positive or its `enp` lines when negative. The cells hold no decode of their own.
+
+When the wanted codes differ from the pins, the pins take all of them on one `wck` edge, hold them for two words and then toggle `code_load`. The analog side takes the toggle on `ck2g` and loads its code latches some hundred ps later (CR-2). A change that arrives during the hold waits and goes out on the edge after the toggle, so the pins stay put from two words before each toggle until one word after it and change at most once every three words.
 
 | wck edge | 0 | 1 | 2 | 3 |
 |---|---|---|---|---|
 | pins | new value | held | held, `code_load` toggles | may change again |
 
 The word after the toggle is the first of the BLOCK[15:8] words that adaptation and calibration ignore.
+
+After every reset one load goes out even when the pins already hold the wanted codes. It is taken on the first word edge after reset and toggles two edges later, inside the precharge, so the latches of the code register bank never start a calibration from their power-up state (RR-3). In simulation `rx_code_out` also checks that the pins did not move on the two edges before each toggle and stops with `$fatal` if they did.
 
 ## PRBS7 checker
 
@@ -142,11 +150,13 @@ The checker looks at each data word against bit[n] = bit[n−7] ⊕ bit[n−6] u
 
 | Test | How to run | What it shows |
 |---|---|---|
-| Unit testbenches | `.venv/bin/python -m pytest -q tests/rtl` | Nibble order and word timing, PRBS7 lock and one error counted once, the two-word hold and toggle, the DR-5 signs in both blocks, the rail holds, blanking, the CTLE rule after a turn, and training on a bit-level stand-in (`tests/rtl/lane_standin.sv`) through calibration, adaptation, the calibration failure and two h2 nulls between CTLE codes |
+| Unit testbenches | `.venv/bin/python -m pytest -q tests/rtl` | Nibble order and word timing, PRBS7 lock and one error counted once, the two-word hold and toggle, the load after reset, the precharge after reset only (`tests/rtl/tb_precharge.sv`), the DR-5 signs in both blocks, the rail holds, blanking, the CTLE rule after a turn, and training on a bit-level stand-in (`tests/rtl/lane_standin.sv`) through calibration, adaptation, the calibration failure and two h2 nulls between CTLE codes |
 | Reset test | `.venv/bin/python benches/reset.py` | A reset driven into each of the seven states, and every output watched for X and Z from the reset to 64 words after its release. Prints `unknown_outputs` and `states_reset` |
+| Code map | part of `tests/rtl` (`test_code_map.py`) | Every code of every field through `rx_code_out` in Icarus, each pin compared with the mapping that the lane decks use (`logic_pins()` in `model/lanedeck.py`) |
+| Hold fault | part of `tests/rtl` | `tests/faults/code_load_early.patch` (the toggle one word after the pins move) on a copy must stop `tb_code_out` |
 | Synthesis | part of `tests/rtl` (`test_synth.py`) | Yosys `read_slang` and `synth` without error or latch, and the cell count |
 | Logic fault | `patch -p1 < tests/faults/logic_same_sign.patch` on a copy | h1 stepping on sgn(e) in both blocks (the first plan's rule) must fail the logic bench and the adaptation testbench |
 
-The training case on the stand-in (`tests/rtl/tb_ctrl_sequence.sv`, no noise) has h0 = 90 mV and h1 = 30 mV with a 2 mV threshold step and slicer offsets of +16, −37 and +20 mV. It ends with trims of +6, −13 and +7, h1 at 16 and dlev at 44 (expected 15 and 45), and the CTLE code at the h2 null of 9, after about 1300 words of adaptation. In `tests/rtl/tb_ctle_null.sv` the stand-in has h0 = 135 mV and h1 = −28 mV (the tt cursors near CTLE code 8), a 1.82 mV step, 0.8 mV of noise, h3 = 1 mV and the h2 null at 8.4 codes. Training from CTLE code 4 reaches track after about 4800 words at CTLE code 8 with h1 at −15 (−15.4 expected), and when h1 drifts to −20 mV and the null to 9.6 codes, tracking follows to h1 = −11 and CTLE code 10 within 5000 words. The same case with the null at 8.5, 0.3 mV of noise and no h3, where e follows h2 almost every time, also reaches track, after about 5900 words. It ended in fail (T_ADAPT ran out) before the train shift grew on each turn. Both cases allow the CTLE code one change in 4000 words of tracking. They passed while tracking kept the three-in-four vote, and now that it does not, the null at 8.4 gives two changes; both stand as listed misses of `tests/rtl`.
+The training case on the stand-in (`tests/rtl/tb_ctrl_sequence.sv`, no noise) has h0 = 90 mV and h1 = 30 mV with a 2 mV threshold step and slicer offsets of +16, −37 and +20 mV. It ends with trims of +6, −13 and +7, h1 at 16 and dlev at 44 (expected 15 and 45), and the CTLE code at the h2 null of 9, after about 1300 words of adaptation. In `tests/rtl/tb_ctle_null.sv` the stand-in has h0 = 135 mV and h1 = −28 mV (the tt cursors near CTLE code 8), a 1.82 mV step, 0.8 mV of noise, h3 = 1 mV and the h2 null at 8.4 codes. Training from CTLE code 4 reaches track after about 4900 words at CTLE code 8 with h1 at −16 (−15.4 expected), and when h1 drifts to −20 mV and the null to 9.6 codes, tracking follows to h1 = −11 and CTLE code 9 within 5000 words. The same case with the null at 8.5, 0.3 mV of noise and no h3, where e follows h2 almost every time, also reaches track, after about 7700 words. It ended in fail (T_ADAPT ran out) before the train shift grew on each turn. Both cases allow the CTLE code one change in 4000 words of tracking. They passed while tracking kept the three-in-four vote, and now that it does not, the null at 8.4 gives two changes and the null at 8.5 four, so both stand as listed misses of `tests/rtl`.
 
-Yosys maps `rx_ctrl` to about 5400 generic cells, 650 of them flip-flops. With `abc` on the asap7 TT Liberty files the logic comes to about 4000 cells, flip-flops included.
+Yosys maps `rx_ctrl` to about 5600 generic cells, 680 of them flip-flops. With `abc` on the asap7 TT Liberty files the logic comes to about 4000 cells, flip-flops included.

@@ -21,7 +21,7 @@ The tracking figure is the margin to the thresholds that the codes set, 2·min(m
 
 ## Harness
 
-`tests/logic/tb_lane.sv` makes the 2 GHz clock and serialises one 16-bit data word and one error word per word clock into rx_ctrl's nibble inputs, aligned with rx_deser4's word slots. `tests/logic/lane_driver.py` is a cocotb test that, at every falling edge of wck, reads every output of rx_ctrl, steps the model and writes the next word. It runs a list of scenarios in one simulation, each from a reset, so a whole bench pays once for starting Icarus and Python. `model/train.py` builds rx_ctrl with cocotb's runner into `build/logic/` and gives:
+`tests/logic/tb_lane.sv` makes the 2 GHz clock and serialises one 16-bit data word and one error word per word clock into rx_ctrl's nibble inputs, aligned with rx_deser4's word slots. `tests/logic/lane_driver.py` is a cocotb test that, at every falling edge of wck, reads every output of rx_ctrl, steps the model and writes the next word. It reads the codes back from the enable lines with the rule of the interface (`thr_p_enn` carries a positive code, `thr_p_enp` a negative one, the CTLE lines a thermometer) and counts every set of lines that is no code. It also watches each stretch of `precharge` with the `code_load` toggles inside it, and counts a toggle whose code lines moved on its own word or the word before. It runs a list of scenarios in one simulation, each from a reset, so a whole bench pays once for starting Icarus and Python. `model/train.py` builds rx_ctrl with cocotb's runner into `build/logic/` and gives:
 
 | Function | Use |
 |---|---|
@@ -46,6 +46,9 @@ The checker locks on the second whole word of a replay and counts from the third
 | dr2_rail | slicer input scaled so that the level of 11 is 230 mV, error-slicer offset 0, +60 and -60 mV | h1 within 2 codes of the offset-free run, rail_dlev set, h1, dlev and ctle off their rails, h1 within 2 codes over 2000 track words |
 | dr5_signs | a fixed pulse (h0 130 mV, h1 -28 mV), training started from h1 = 20 and dlev = 30 | h1 and dlev within 2 codes of the pulse's (with the error slicer's trim residual) |
 | dr9_blanking | the file's latency L and L + 4 with blanking on and off, against the least latency with blanking | h1 with blanking within 1 code of the reference at both, h1 without blanking more than 1 code away at L + 4 |
+| sequence | training from reset, a start in track, then a reset with a start written inside the precharge | precharge after each reset only, the restart running states 1 to 5 without it, calibration starting as the second precharge ends |
 | drift_tracking | training at -40 °C, 12000 words of drift to 105 °C in track, fresh training at 105 °C; again with h1_freeze, and with the DAC step growing by 20 % along the drift | never out of track, no PRBS7 error, at least 80 % of the fresh margin, h1_freeze at least 5 points lower |
 
-The bench exits with 2 when Icarus is missing and 1 when a case crashes. It took 42 CPU seconds with the four corner files (`benches/logic.py` on this machine).
+Every case also checks each of its scenarios against the load and precharge rules (RR-3, RR-9): each reset is followed within 8 words by one precharge of exactly 500 words (T_PRECHARGE's reset value, which no case writes) with exactly one `code_load` toggle inside it, there is no other precharge, the code lines never move on the word of a toggle or the word before it, and they always hold a valid code.
+
+The bench exits with 2 when Icarus is missing and 1 when a case crashes. It took 120 CPU seconds with the four corner files (`benches/logic.py` on this machine).
