@@ -150,7 +150,13 @@ def register_state(codes, vdd, instance="xlane.xreg"):
     loaded. Without these the operating point would leave them in whichever state it finds.
     """
     pins = logic_pins(codes)
-    return "\n".join(f".ic v({instance}.x{pin[1:]}.s)={pins[pin] * vdd:.4g}" for pin in REGISTERED)
+    lines = []
+    for pin in REGISTERED:
+        latch, level = f"{instance}.x{pin[1:]}", pins[pin]
+        lines.append(f".ic v({latch}.s)={level * vdd:.4g}")
+        # the rest of the loop as a guess: with the storage node alone the operating point failed at ff_cold
+        lines.append(f".nodeset v({latch}.sb)={(1 - level) * vdd:.4g} v({latch}.q)={level * vdd:.4g}")
+    return "\n".join(lines)
 
 
 # the supplies stay among the first 99 ports (see rx_lane)

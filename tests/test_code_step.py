@@ -183,9 +183,14 @@ def test_targets_are_the_isolated_bits_after_the_longest_runs():
 def test_register_state_sets_every_latch_to_its_line():
     from model import lanedeck
     codes = {"ctle": 3, "thr_p": 5, "thr_m": -6, "thr_e": 100, "trim_p": 0, "trim_m": 0, "trim_e": 0}
-    lines = lanedeck.register_state(codes, 0.7).splitlines()
-    assert len(lines) == 43
+    text = lanedeck.register_state(codes, 0.7).splitlines()
+    lines = [line for line in text if line.startswith(".ic ")]
+    guesses = [line for line in text if line.startswith(".nodeset ")]
+    assert len(lines) == 43 and len(guesses) == 43
     levels = dict(line[len(".ic v(xlane.xreg.x"):].split(".s)=") for line in lines)
+    # the inverted node and the output guessed on the same side as the storage node
+    assert guesses[0] == ".nodeset v(xlane.xreg.xct0.sb)=0 v(xlane.xreg.xct0.q)=0.7"
+    assert guesses[3] == ".nodeset v(xlane.xreg.xct3.sb)=0.7 v(xlane.xreg.xct3.q)=0"
     assert [float(levels[f"ct{i}"]) for i in range(15)] == [0.7] * 3 + [0.0] * 12
     assert [float(levels[f"pn{i}"]) for i in range(7)] == [0.7, 0, 0.7, 0, 0, 0, 0]
     assert [float(levels[f"mp{i}"]) for i in range(7)] == [0, 0.7, 0.7, 0, 0, 0, 0]

@@ -5,46 +5,47 @@ cieq is the coax receiver lane of an automotive camera deserialiser, on the ASAP
 ```
  bench driver     coax 10 m,        rx_frontend              ctle_stage x2          slicers + DFE                deser_1to4     rx_ctrl (rtl/)
  50 ohm, 600 mVpp two connectors  pad -+- 25 ohm           inp -> [CML, Rs, Cs] -> +h1 SA, thr+trim DAC -+         d[k] -> 1:4 -> dout[3:0] -> 16-bit words, PRBS7 check
- 25 ps edges  --------------->   200f  +- tap -> 1.6 pF -> inn -> [4-bit Cs bank]-+ -h1 SA, thr+trim DAC -+-> dfe_sel                      calibration, adaptation,
+ 25 ps edges  --------------->   200f  +- tap -> 1.6 pF -> inn -> [15-unit Cs  ]-+ -h1 SA, thr+trim DAC -+-> dfe_sel                      calibration, adaptation,
                                        +- 25 ohm  replica 1M/2p ^                 + err SA, thr+trim DAC --> dfe_sel -> e[k] -> 1:4 -> eout[3:0] -> training, registers
-                                                  mute switches                     ^ ck 8 GHz (bench) -> clk_buf -> clk_div /2, /4 -> ck2g
-                                                       codes (ctle, thr_p, thr_m, thr_e, trims, sel_mode, mute) <------------------------------+
+                                                  mute, precharge                   ^ ck 8 GHz (bench) -> clk_buf -> clk_div /2, /4 -> ck2g
+                                  code_reg (±h1 enables, CTLE lines, loaded in the reset phase) <- decoded codes, code_load, precharge, mute <-+
 ```
 
 ## Results
 
-Transistor figures come from the schematic (pre-layout netlists with wire loads and junction areas), model figures from the statistical model built from that corner's own block runs. Every figure comes from `signoff run signoff/cieq.toml` as `.ci/run` ran it on a fresh clone, from the bench in the last column. The lane is a transistor simulation of PRBS7 over 156 compared bits a corner and proves no low error rate. Its codes were found by rx_ctrl, trained in Icarus on the model at that corner and temperature, and its clock sits at the model's eye centre.
+Transistor figures come from the schematic (pre-layout netlists with wire loads and junction areas), model figures from the statistical model built from that corner's own block runs. Unless a row says otherwise, every figure comes from `signoff run signoff/cieq.toml` as `.ci/run` ran it on a fresh clone of the commit that added the code register bank, from the bench in the last column. In that run the lane at ff_cold stopped at its operating point, which the next commit mends (the register's latch guesses); its ff_cold figures are from `signoff sim signoff/cieq.toml lane --corner ff_cold` on the mended tree. The lane is a transistor simulation of PRBS7 over 156 compared bits a corner and proves no low error rate. Its codes were found by rx_ctrl, trained in Icarus on the model at that corner and temperature, and its clock sits at the model's eye centre.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source, run |
 |---|---|---|---|---|---|---|
-| Codes found by the logic: ctle, thr_p, thr_m, thr_e | | 7, −2, 2, 56 | 6, 1, −1, 57 | 5, −5, 5, 91 | 9, −5, 5, 53 | model, lane |
-| Trims found by the logic: p, m, e | | 1, 1, 1 | 1, 1, −1 | −1, 1, −1 | 1, 1, 1 | model, lane |
-| PRBS7 errors, whole lane | 0 | 0 | 0 | 0 | 0 | schematic, lane |
-| Bits compared | at least 127 | 156 | 156 | 156 | 156 | schematic, lane |
-| Conditional eye, +h1 slicer input (mV) | at least 40 | 185 | 163 | 249 | 197 | schematic, lane |
-| Conditional eye, −h1 slicer input (mV) | at least 40 | 194 | 170 | 255 | 204 | schematic, lane |
-| Energy (pJ/bit, clock buffers included) | at most 1.5 at tt | 0.178 | 0.161 | 0.155 | 0.200 | schematic, lane |
-| Model eyes, +h1 / −h1 (mV) | | 179 / 189 | 157 / 164 | 233 / 246 | 195 / 202 | model, lane |
-| Model against transistors, eye (%) | at most 20 | 3.4 | 3.8 | 6.3 | 1.2 | lane |
-| Error stream offset against data (bits) | 0 | 0 | 0 | 0 | 0 | schematic, lane |
-| rx_ctrl's PRBS7 checker on the lane's nibbles, errors over bits | agrees with the bench | 0 / 112 | 0 / 112 | 0 / 112 | 0 / 112 | schematic into Icarus, lane |
-| Tracking, −40 to 105 °C, against a fresh training at 105 °C (%) | at least 80 | 103.2 | 94.1 | 94.1 | 104.3 | model, model |
-| Estimated vertical margin at 1e-12, 105 °C (mV) | at least 10 (stretch) | 120 | 137 | 137 | 98 | model (estimate, 0.8 mV rms noise, 1 ps rms jitter), model |
+| Codes found by the logic: ctle, thr_p, thr_m, thr_e | | 7, −2, 2, 58 | 6, 2, −2, 52 | 5, −5, 5, 88 | FFCODES | model, lane |
+| PRBS7 errors, whole lane | 0 | 0 | 0 | 0 | FFERR | schematic, lane |
+| Bits compared | at least 127 | 156 | 156 | 156 | FFBITS | schematic, lane |
+| Conditional eye, +h1 slicer input (mV) | at least 40 | 185 | 163 | 249 | FFEP | schematic, lane |
+| Conditional eye, −h1 slicer input (mV) | at least 40 | 194 | 169 | 255 | FFEM | schematic, lane |
+| Energy (pJ/bit, clock buffers included) | at most 1.5 at tt | 0.182 | 0.164 | 0.159 | FFEN | schematic, lane |
+| Model against transistors, eye (%) | at most 20 | 3.0 | 3.5 | 6.0 | FFAG | lane |
+| Error stream offset against data (bits) | 0 | 0 | −4 (not met) | 0 | FFOFF | schematic, lane |
+| rx_ctrl's PRBS7 checker on the lane's nibbles, disagreements | 0 | 0 | 0 | 0 | FFREP | schematic into Icarus, lane |
+| Tracking, −40 to 105 °C, against a fresh training at 105 °C (%) | at least 80 | 112.3 | 91.0 | 91.0 | 112.6 | model, model |
+| Estimated vertical margin at 1e-12, 105 °C (mV) | at least 10 (stretch) | 111 | 129 | 129 | 87 | model (estimate, 0.8 mV rms noise, 1 ps rms jitter), model |
 | Errors over the 19 dB channel at 105 °C, bits counted | 0 (stretch) | 0 / 31952 | 0 / 31952 | 0 / 31952 | 0 / 31952 | model with rx_ctrl's checker, model |
-| Model against the front end and CTLE transient, worst bit (mV) | at most 25 | 13.4 | 12.2 | 18.6 | 8.6 | schematic against model, fe_ctle |
-| Eye centre, model against that transient (ps) | at most 5 | 0.0 | 2.0 | 2.0 | 2.0 | schematic against model, fe_ctle |
+| Model against the front end and CTLE transient, worst bit (mV) | at most 25 | 13.2 | 11.8 | 18.6 | 8.4 | schematic against model, fe_ctle |
+| Slicer offset after trim, worst of 60 slicers (mV) | at most 12 | 6.5 | 7.2 | 4.9 | 10.0 | schematic, 20 fixed seeds, slicer |
+| Slicer offset before trim, worst (mV) | reported | 57.7 | 51.2 | 47.5 | 64.2 | schematic, slicer |
 | CTLE boost at code 15 (dB) | at least 11 | 17.3 | 16.3 | 19.4 | 17.0 | schematic, ctle |
 | S11 at the pad, worst 10 MHz to 4 GHz (dB) | at most −12 | −17.7 | −15.2 | −15.2 | −17.7 | schematic, frontend |
-| Channel loss at 4 GHz, SPICE view (dB) | 13.0 to 13.5 cold, 16.0 to 16.5 hot | 14.58 | 16.23 | 13.22 | 13.22 | channel |
-| Threshold DAC step (mV) | 1.558 to 2.336 | 1.947 | 2.001 | 1.451 | 1.952 | schematic, dac |
-| Threshold DAC worst DNL (LSB) | at most 1 | 4.38 | 3.25 | 1.61 | 4.38 | schematic, dac |
+| Channel loss at 4 GHz, SPICE view (dB) | 13.0 to 13.5 cold, 16.0 to 16.5 hot | not run at tt | 16.24 | 13.22 | 13.22 | channel |
+| Threshold DAC step (mV) | 1.558 to 2.336 | 2.030 | 2.095 | 1.510 | 2.027 | schematic, dac |
+| Threshold DAC worst DNL (LSB) | at most 1 | 5.22 | 3.89 | 1.54 | 5.92 | schematic, dac |
 | Threshold DAC monotonic to ±127 | yes | yes | yes | no | yes | schematic, dac |
 | CTLE stage 1 range with gain within 10 % (mV) | at least 300 | 325 | 289 | 252 | 341 | schematic, ctle_dc |
-| High-pass corner of the front end (kHz) | at most 1000 | 539 | 410 | 412 | 743 | schematic, frontend |
-| Baseline wander on inp − inn (mV) | at most 2.4 | 1.10 | 0.91 | 0.88 | 1.34 | schematic, frontend_wander |
-| Logic bench failures over cases, reset test unknown outputs | 0, at least 4 cases, 0 | 0 of 9, 0 | | | | RTL in Icarus against the model, logic and reset |
+| inp and inn against vcm after release of mute, from empty capacitors (mV) | at most 5 | 0.08 | 0.05 | 0.03 | 0.12 | schematic, startup |
+| DFE loop margin / master-slave race margin, wire loads doubled (ps) | at least 0 | 74.2 / 20.3 | 48.8 / 28.0 | 59.2 / 26.0 | 90.4 / 14.5 | schematic, dfe_loop |
+| code_reg: decisions off both codes, lines wrong, enable lines settled before ck_s (ps) | 0, 0, at least 10 | | 0, 0, 34.7 | | | schematic, code_step |
+| Lane errors while code_reg steps h1 15 ↔ 16 and the CTLE 7 ↔ 8 | 0 | 0 / 156 | 0 / 156 | | | schematic, code_step_lane |
+| Logic bench failures over cases, reset test unknown outputs | 0, at least 4 cases, 0 | 0 of 10, 0 | | | | RTL in Icarus against the model, logic and reset |
 
-The tracking figure reads the same at ss_hot and ss_cold, because both run ss at 0.665 V from −40 to 105 °C. It read 78.9 % there with a drift over 12000 words, because the CTLE code, stepping at its track shift, lagged one code behind. The drift now runs over 40000 words (80 µs), still about a million times faster than a cable warming over minutes. The rows that are not met, and every part not built yet (the slicer mismatch run, the code registers and precharge, the wire-load study, the flow, two circuit faults and the datasheet), stand in `signoff/pending` with their figures and reasons. The DAC misses its DNL at every corner and its step and monotonicity at ss_cold, and CTLE stage 1 misses its input range at ss_hot and ss_cold. The lane is error-free at every corner on those DAC and CTLE figures. `doc/crossings.md` gives every block bench at the crossings of process, supply, temperature and passive spread that no corner holds.
+The wire-load study (`make wire-study`, `doc/wire_loads.md`) reruns the benches with every wire load doubled. The DFE loop keeps at least 48.8 ps (ss_hot) of loop margin and 14.5 ps (ff_cold) of race margin with doubled wire loads, and with the feedback loads at twice that again it fails first at ss_hot (`dfe_loop`, schematic). The lane at ss_hot and ff_cold with doubled wire loads stays error-free over 156 bits, with eyes of 164/169 mV and 183/192 mV and 0.225 pJ/bit at ff_cold, but the error stream's offset reads −3 at ss_hot there. The rows that are not met, and every part not built yet (the flow, the layout fault and the datasheet), stand in `signoff/pending` with their figures and reasons. The DAC misses its DNL at every corner and its step and monotonicity at ss_cold, CTLE stage 1 misses its input range at ss_hot and ss_cold, and the error stream's offset read −4 at ss_hot in the sign-off run. The lane is error-free at every corner on those figures. `doc/crossings.md` gives every block bench at the crossings of process, supply, temperature and passive spread that no corner holds.
 
 ![slicer input around the sampling instants, tt](doc/plots/eye_tt.png) ![training trace, tt](doc/plots/training_tt.png) ![channel loss](doc/plots/channel_loss.png)
 
@@ -58,14 +59,14 @@ The model's eye centre is held to the front end and CTLE transient with the slic
 
 ## Performance
 
-CPU time of one thread, from the benches' own counts in the sign-off run of `.ci/run` on this 8-core machine, with every bench sharing the cores. The model bench costs 284 to 307 s a corner at ss_hot, ss_cold and ff_cold and 419 s at tt, which simulates the blocks at a third temperature, against the plan's 4 minutes; most of it is the DAC search (about 130 s a temperature on an idle machine). The lane's transistor transient costs 364 to 397 s a corner against the plan's 5 minutes. The first lane's transient took about 20 minutes at tt. The DAC rework removed 102 devices, and it now takes 311 s at tt when run alone (`make lane`). The logic bench takes 45 s against its 2 minutes. The whole of `.ci/run` took 16 to 17 minutes over two runs, of which the spec check took 873 to 920 s and the logic fault 36 to 37 s.
+CPU time of one thread, from the benches' own counts in the sign-off run of `.ci/run` on this 8-core machine, with every bench sharing the cores. The lane's transient costs 724 to 726 s a corner with code_reg on transistors (1091 transistors), against 604 s at tt with the decode inside the DACs (911) and 491 s with the decode in the logic and no register (727), both on a shared machine. The model part costs 302 to 465 s a corner, most of it the DAC search at each temperature. The lane with code steps costs 963 to 970 s of transient a corner at tt and ss_hot, code_step 718 s at ss_hot, the slicer mismatch bench about 9 to 11 minutes a corner (20 seeds of three slicers) and the logic bench 137 s. All of these are over the plan's budgets (lane 5 minutes, model 4, slicer 5, logic 2), and the spec check of `.ci/run` took 3420 s, so the whole of CI runs at about CITOTAL minutes against the aim of 30. These stand in `signoff/pending`.
 
 ## Commands
 
     make lane     # installs the Python packages, runs the model, training and transistor lane at tt, writes doc/plots/eye_tt.png
     make test     # unit tests, then `signoff run signoff/cieq.toml` whole, then prints signoff/pending
 
-`make model` runs the model bench alone, `make train` trains rx_ctrl on the committed parameter file of a corner and draws the training trace, `make crossings` runs the block benches at the crossed corners, `make lane-behavioural` runs the lane on behavioural stand-ins of the blocks, and `make lane-bulk` runs the tt lane with the line's whole bulk delay (design review DR-10). `CORNER=ss_hot` (or any corner) selects the corner. Both main commands create a virtual environment in `.venv` from `requirements.txt` on first use, with cocotb pinned there. They need these tools on the machine, which the project does not install:
+`make model` runs the model bench alone, `make wire-study` reruns every bench at wire = 2 against the last sign-off run and writes `doc/wire_loads.md`, `make train` trains rx_ctrl on the committed parameter file of a corner and draws the training trace, `make crossings` runs the block benches at the crossed corners, `make lane-behavioural` runs the lane on behavioural stand-ins of the blocks, and `make lane-bulk` runs the tt lane with the line's whole bulk delay (design review DR-10). `CORNER=ss_hot` (or any corner) selects the corner. Both main commands create a virtual environment in `.venv` from `requirements.txt` on first use, with cocotb pinned there. They need these tools on the machine, which the project does not install:
 
 | Tool | Use |
 |---|---|
@@ -88,4 +89,4 @@ CPU time of one thread, from the benches' own counts in the sign-off run of `.ci
 | `model/` | channel and driver, block runs, the large-signal and statistical model, the bit model and the training runner, the measurements |
 | `signoff/` | `cieq.toml`, the locked `cieq.limits.toml` and `pending`, the list of what is not built or not met |
 | `doc/` | design review, design notes, the logic, the model, the crossed corners, plots |
-| `tests/` | unit tests of the model, the measurements and the RTL; the cocotb driver in `tests/logic/`; parameter files and codes in `tests/cases/`; the logic fault in `tests/faults/` |
+| `tests/` | unit tests of the model, the measurements and the RTL; the cocotb driver in `tests/logic/`; parameter files and codes in `tests/cases/`; the planted faults (logic, code register, slicer) in `tests/faults/` |

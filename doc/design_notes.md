@@ -56,6 +56,10 @@ Each design failure met on the way, with its cause and its fix. Every figure is 
 
 **Mismatch bench read the first decision after a code change.** The slicer bench runs three slicers a seed in one transient and changes codes and inputs in the reset phase between cycles. Reading the decision right after a trim code change gave a trim full scale of 105.2 mV at tt against 103.4 mV from settled decisions, and one walk stopped a code early. The bench now drops one decision after each code change, as rx_offset_cal waits for settle words after a code load. With that, a seed costs about 35 clock cycles of three slicers at 0.9 s of CPU each, and the 20 seeds take 9.7 to 10.8 CPU minutes a corner against the 5 minutes planned for the slicer bench. Half of the cycles are the walk itself, which needs two cycles a code.
 
+**Slicer memory at large threshold codes.** At code 127 at tt, with the input held 0.27 mV under threshold, decisions alternate 1, 0, 1, 0: ip − in at the start of evaluation reads 2.04 mV after a 1 and 2.74 mV after a 0, because the reset does not clear the DAC's differential charge. The `slicer_memory` row measures at code 0, where it reads 0.0 mV, so it does not see this. A search that takes successive decisions in one transient therefore read thresholds up to 0.59 mV off at ±127, and the dac bench keeps one short transient a decision. No circuit fix was made.
+
+**Operating point of the DAC decks.** The direct solution never converges with the output latch at its midpoint, so the decks go straight to gmin stepping (`noopiter`), 157 iterations in place of 258 at tt with every threshold unchanged. A 4 ps maximum time step failed with "timestep too small" at tt and moved thresholds by up to 0.59 mV at ss_cold, so the step stays at 2 ps.
+
 **Code register bank timing.** The first code_reg, with its load gates on ck_s, 1-fin pass gates and 2 to 4 fin line drivers, let the lines leave 32 ps after ck_s fell and settle 10 ps after the next rise at ss_hot, so the first decision after a load went wrong (`code_step`, enable margin −10.3 ps, 4 disagreements). An early clock through two inverters from ck_in left 1.7 ps at ss_hot, because small inverters slow down more there than the four-stage buffer. The gates now take ck_in through 8 kΩ, the enable latch and the toggle flip-flops run on that early clock, and the lines leave 5 to 8 ps after ck_s falls and settle 34.7 ps before it rises at ss_hot. With 3 kΩ they left right at the falling edge. The enable latch first drove all 27 fins of gate inputs from its own loop inverter, and its keeper pulled it back before the pulse formed; a 1-fin loop with a 100 kΩ keeper and a separate 3-fin gate driver fixed it.
 
 **Floating masters in the register's flip-flops.** The falling-edge flip-flops hold their master through the low phase of ck_s at the operating point, and without a keeper gmin stepping failed (source stepping took 24 to 40 s). A clocked keeper in those masters fixed it.
