@@ -196,6 +196,9 @@ def parse_limit(text):
     """(min, max) of a limit as signoff prints it: 'at least 11', 'at most -12' or both."""
     low = re.search(rf"at least ({NUMBER})", text)
     high = re.search(rf"at most ({NUMBER})", text)
+    # a stretch row that is only reported prints "no limit"
+    if text.strip() == "no limit":
+        return (None, None)
     if text.strip() and not (low or high):
         raise StudyError(f"unreadable limit '{text}'")
     return (float(low.group(1)) if low else None, float(high.group(1)) if high else None)

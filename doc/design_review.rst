@@ -175,7 +175,7 @@ Review of the first lane
      - dfe_sel's pass gates leave a master-slave overlap of one inverter, 22 ps of loop delay at ff_cold.
      - risk
      - Measured in the wire-load study, with the feedback loads swept on their own.
-     - ``benches/dfe_loop.py``: three slicers with their DACs, both dfe_sel cells and clk_buf from a 530 Ω source. The loop margin is the next ck_s edge less the time the select settles within 10 % of vdd, and the race margin is the time the master's input first moves 10 % after the local inverse clock is under 10 %. At wire = 2 the worst are 48.8 ps (ss_hot) and 14.5 ps (ff_cold) (rows ``dfe_loop_margin`` and ``dfe_race_margin``, schematic); at wire = 1 the race margin is 11.8 ps at ff_cold. With the feedback loads at 2 times on top of wire = 2 the loop fails at ss_hot, where the slicer's q rises too slowly into 8 fF. The sweep is in ``doc/wire_loads.md``.
+     - ``benches/dfe_loop.py``: three slicers with their DACs, both dfe_sel cells and clk_buf from a 530 Ω source. The loop margin is the next ck_s edge less the time the select settles within 10 % of vdd, and the race margin is the time the master's input first moves 10 % after the local inverse clock is under 10 %. At wire = 2 the worst are 48.8 ps (ss_hot) and 14.5 ps (ff_cold) (rows ``dfe_loop_margin`` and ``dfe_race_margin``, schematic); at wire = 1 the race margin is 11.8 ps at ff_cold. With the feedback loads at 2 times on top of wire = 2 the loop fails at ss_hot, where the slicer's q rises too slowly into 8 fF. With wire = 2 the first failing multiplier of the feedback loads is 2 at ss_hot, 3 at ss_cold and 4 at tt, and none of 1 to 4 fails at ff_cold (``first_fail_multiplier`` of the sign-off run).
    * - LR-6
      - The deserialisers stop at ss_hot when wire loads double.
      - binding

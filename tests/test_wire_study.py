@@ -387,3 +387,9 @@ exit 1
     assert run.figures == {(("tt", ()), 2.0): {"boost_db": 10.5}}
     assert run.values["boost"][(("tt", ()), 2.0)][0] == 10.5
     assert "exit 1" in (tmp_path / "wire2" / "ctle.log").read_text()
+
+
+def test_reported_row_has_no_limit():
+    assert wire_study.parse_limit("no limit") == (None, None)
+    with pytest.raises(wire_study.StudyError):
+        wire_study.parse_limit("no limits at all")

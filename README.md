@@ -17,15 +17,15 @@ Transistor figures come from the schematic (pre-layout netlists with wire loads 
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source, run |
 |---|---|---|---|---|---|---|
-| Codes found by the logic: ctle, thr_p, thr_m, thr_e | | 7, −2, 2, 58 | 6, 2, −2, 52 | 5, −5, 5, 88 | FFCODES | model, lane |
-| PRBS7 errors, whole lane | 0 | 0 | 0 | 0 | FFERR | schematic, lane |
-| Bits compared | at least 127 | 156 | 156 | 156 | FFBITS | schematic, lane |
-| Conditional eye, +h1 slicer input (mV) | at least 40 | 185 | 163 | 249 | FFEP | schematic, lane |
-| Conditional eye, −h1 slicer input (mV) | at least 40 | 194 | 169 | 255 | FFEM | schematic, lane |
-| Energy (pJ/bit, clock buffers included) | at most 1.5 at tt | 0.182 | 0.164 | 0.159 | FFEN | schematic, lane |
-| Model against transistors, eye (%) | at most 20 | 3.0 | 3.5 | 6.0 | FFAG | lane |
-| Error stream offset against data (bits) | 0 | 0 | −4 (not met) | 0 | FFOFF | schematic, lane |
-| rx_ctrl's PRBS7 checker on the lane's nibbles, disagreements | 0 | 0 | 0 | 0 | FFREP | schematic into Icarus, lane |
+| Codes found by the logic: ctle, thr_p, thr_m, thr_e | | 7, −2, 2, 58 | 6, 2, −2, 52 | 5, −5, 5, 88 | 8, −5, 5, 53 | model, lane |
+| PRBS7 errors, whole lane | 0 | 0 | 0 | 0 | 0 | schematic, lane |
+| Bits compared | at least 127 | 156 | 156 | 156 | 156 | schematic, lane |
+| Conditional eye, +h1 slicer input (mV) | at least 40 | 185 | 163 | 249 | 183 | schematic, lane |
+| Conditional eye, −h1 slicer input (mV) | at least 40 | 194 | 169 | 255 | 193 | schematic, lane |
+| Energy (pJ/bit, clock buffers included) | at most 1.5 at tt | 0.182 | 0.164 | 0.159 | 0.203 | schematic, lane |
+| Model against transistors, eye (%) | at most 20 | 3.0 | 3.5 | 6.0 | 1.5 | lane |
+| Error stream offset against data (bits) | 0 | 0 | −4 (not met) | 0 | 0 | schematic, lane |
+| rx_ctrl's PRBS7 checker on the lane's nibbles, disagreements | 0 | 0 | 0 | 0 | 0 | schematic into Icarus, lane |
 | Tracking, −40 to 105 °C, against a fresh training at 105 °C (%) | at least 80 | 112.3 | 91.0 | 91.0 | 112.6 | model, model |
 | Estimated vertical margin at 1e-12, 105 °C (mV) | at least 10 (stretch) | 111 | 129 | 129 | 87 | model (estimate, 0.8 mV rms noise, 1 ps rms jitter), model |
 | Errors over the 19 dB channel at 105 °C, bits counted | 0 (stretch) | 0 / 31952 | 0 / 31952 | 0 / 31952 | 0 / 31952 | model with rx_ctrl's checker, model |
@@ -59,7 +59,7 @@ The model's eye centre is held to the front end and CTLE transient with the slic
 
 ## Performance
 
-CPU time of one thread, from the benches' own counts in the sign-off run of `.ci/run` on this 8-core machine, with every bench sharing the cores. The lane's transient costs 724 to 726 s a corner with code_reg on transistors (1091 transistors), against 604 s at tt with the decode inside the DACs (911) and 491 s with the decode in the logic and no register (727), both on a shared machine. The model part costs 302 to 465 s a corner, most of it the DAC search at each temperature. The lane with code steps costs 963 to 970 s of transient a corner at tt and ss_hot, code_step 718 s at ss_hot, the slicer mismatch bench about 9 to 11 minutes a corner (20 seeds of three slicers) and the logic bench 137 s. All of these are over the plan's budgets (lane 5 minutes, model 4, slicer 5, logic 2), and the spec check of `.ci/run` took 3420 s, so the whole of CI runs at about CITOTAL minutes against the aim of 30. These stand in `signoff/pending`.
+CPU time of one thread, from the benches' own counts in the sign-off run of `.ci/run` on this 8-core machine, with every bench sharing the cores. The lane's transient costs 724 to 726 s a corner with code_reg on transistors (1091 transistors), against 604 s at tt with the decode inside the DACs (911) and 491 s with the decode in the logic and no register (727), both on a shared machine. The model part costs 302 to 465 s a corner, most of it the DAC search at each temperature. The lane with code steps costs 963 to 970 s of transient a corner at tt and ss_hot, code_step 718 s at ss_hot, the slicer mismatch bench about 9 to 11 minutes a corner (20 seeds of three slicers) and the logic bench 137 s. All of these are over the plan's budgets (lane 5 minutes, model 4, slicer 5, logic 2), and the spec check of `.ci/run` took 3420 s and the whole run 4462 s (74 minutes, with a wire-load study running beside it for part of the time) against the aim of 30. These stand in `signoff/pending`.
 
 ## Commands
 
