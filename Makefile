@@ -39,7 +39,8 @@ crossings: venv
 	    --corner ff_hot_low,ff_hot_low_highrc,ss_hot_lowrc,ss_cold_lowrc,ff_cold_highrc -j 2
 
 # every bench with corners at wire = 2 against the last sign-off run, into doc/wire_loads.md
-# (about two sign-off runs of CPU; run make signoff first)
+# (about two sign-off runs of CPU; run make signoff first). WIRE_JOBS is the cores to fill, and a bench
+# whose last log is complete and whose inputs are unchanged is reused, so a stopped study resumes.
 wire-study: venv
 	$(PYTHON) benches/wire_study.py -j $(WIRE_JOBS)
 

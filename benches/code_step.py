@@ -29,9 +29,13 @@ START_CODE = 15
 # load would cost 4 minutes of CPU a corner; --hold-words runs the logic's own two words.
 HOLD = 2 * UI
 LOAD_SPAN = 1.3e-9 + 3 * UI     # request to the end of counting, 3 UI past the latest pulse
-# Static runs step the input from 26 LSB under the dac bench's threshold to 4 LSB over it, one LSB a
-# UI. In this deck the thresholds of codes 63 and 64 lie up to 15 LSB under the dac bench's (ff_cold),
-# whose enables are ideal levels and whose clock is a two-inverter stand-in.
+# Static runs step the input from under the dac bench's threshold to 4 LSB over it, one LSB a UI. In
+# this deck the thresholds lie 11 to 13 % under the dac bench's at ss_hot and up to 15 LSB under at
+# codes 63 and 64 at ff_cold, whose enables are ideal levels and whose clock is a two-inverter
+# stand-in. Each ramp starts 30 % of its code's step from code 0 plus 4 LSB under its guess, at most
+# 26 LSB; a threshold outside the ramp fails the run.
+RAMP_SHARE = 0.3
+RAMP_MARGIN = 4
 RAMP_BELOW = 26
 RAMP_ABOVE = 4
 CLOCK_DELAY = 40e-12
@@ -147,6 +151,12 @@ def step_program(loads):
     return program, windows
 
 
+def ramp_levels(span, lsb):
+    """Input levels of one static ramp in LSB from its guess, for a guess span above code 0's."""
+    below = min(RAMP_BELOW, int(np.ceil(RAMP_SHARE * abs(span) / lsb)) + RAMP_MARGIN)
+    return np.arange(-below, RAMP_ABOVE + 0.5)
+
+
 def static_program(codes, guesses, lsb):
     """Each code loaded in turn and the input stepped up through its guess, one level a UI.
 
@@ -154,8 +164,8 @@ def static_program(codes, guesses, lsb):
     """
     bus, requests, inputs, ramps = [], [], [], []
     t = on_grid(FIRST_TOGGLE + LOAD_SPAN)
-    levels = np.arange(-RAMP_BELOW, RAMP_ABOVE + 0.5)
     for k, code in enumerate(codes):
+        levels = ramp_levels(guesses[code] - guesses[0], lsb)
         if k > 0:
             bus.append((t, code, CTLE_CODES[0]))
             requests.append(on_grid(t + HOLD))

@@ -193,7 +193,7 @@ def main(argv=None):
     delay = lane.LINE_DELAY
 
     start = lane.cpu_seconds()
-    model = lane.model_stage(corner, corner.run_dir)
+    model = lane.lane_stage(corner, corner.run_dir)
     codes = model["codes"]
     figures = {"model_cpu_s": lane.cpu_seconds() - start}
     clock_delay = blocks.clock_source_delay(model["centre"], model["path_delay"], lane.T_FIRST)

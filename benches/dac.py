@@ -37,6 +37,8 @@ CTLE_DROP = 0.16        # load drop of the CTLE that sets the slicer input commo
 MAX_STEP = 2e-12
 SWITCH_AT = CLOCK_DELAY + 70e-12    # input step after the first decision, before the second
 PRIOR = 0.1             # first-cycle input of the memory test, V
+MIRROR_PROBE = 0.2e-3   # probes either side of the threshold mirrored from the code of the other sign
+MEMORY_PROBE = 0.1e-3   # probes either side of the code-0 threshold in the memory test
 
 
 class DacError(RuntimeError):
@@ -87,6 +89,38 @@ def find_threshold(decide, guess, step, resolution=RESOLUTION, limit=INPUT_LIMIT
         else:
             lo = mid
     return 0.5 * (lo + hi)
+
+
+class KnownDecisions:
+    """decide() that answers from earlier decisions where they settle the level.
+
+    The slicer calls every level above one it called high high, and every level below one
+    it called low low, so those levels need no transient. A search through this gives the
+    same answer as through decide() itself, with fewer transients when probes near the
+    threshold came first. This relies on the decision being monotonic in the input.
+    """
+
+    def __init__(self, decide):
+        self.decide = decide
+        self.low = -np.inf
+        self.high = np.inf
+
+    def __call__(self, v):
+        if v >= self.high:
+            return 1
+        if v <= self.low:
+            return 0
+        d = self.decide(v)
+        if d == 1:
+            self.high = v
+        elif d == 0:
+            self.low = v
+        return d
+
+    def probe(self, centre, half):
+        """Decisions at centre - half and centre + half, for a threshold expected near centre."""
+        for v in (centre - half, centre + half):
+            self(v)
 
 
 # Figures from thresholds
@@ -296,17 +330,24 @@ def search_window(found, code, nominal_step):
     return found[nearest] + (code - nearest) * step, step * (1 + 0.05 * distance)
 
 
-def sweep(bench, codes, which, nominal_step, record=None):
-    """Thresholds of codes, found outward from code 0 so that each search starts near its answer."""
+def sweep(bench, codes, which, nominal_step, record=None, known=None):
+    """Thresholds of codes, found outward from code 0 so that each search starts near its answer.
+
+    known holds the decisions of each (thr, trim) pair; the trim sweep's code 0 is the thr
+    sweep's code 0 again when both sweeps share it.
+    """
     found = {}
+    known = {} if known is None else known
     for code in sorted(codes, key=lambda c: (abs(c), c)):
-        if which == "thr":
-            bench.set_codes(code, 0)
-        else:
-            bench.set_codes(0, code)
+        pair = (code, 0) if which == "thr" else (0, code)
+        bench.set_codes(*pair)
         guess, width = search_window(found, code, nominal_step)
+        decide = known.setdefault(pair, KnownDecisions(bench.decide))
+        if -code in found and 0 in found:
+            # code -c mirrors code c about code 0 to within about 0.15 mV at every corner
+            decide.probe(2 * found[0] - found[-code], MIRROR_PROBE)
         try:
-            found[code] = find_threshold(bench.decide, guess, max(width, 1e-3))
+            found[code] = find_threshold(decide, guess, max(width, 1e-3))
         except DacError as err:
             raise DacError(f"{which} code {code}: {err}") from None
         if record is not None:
@@ -315,18 +356,27 @@ def sweep(bench, codes, which, nominal_step, record=None):
     return [found[c] for c in codes]
 
 
-def measure_dac(corner, run_dir, temp=None, thr_codes=THR_CODES, trim_codes=TRIM_CODES):
-    if 0 not in thr_codes:
+def memory_thresholds(bench, threshold):
+    """Code-0 thresholds after a high and after a low first decision."""
+    bench.set_codes(0, 0)
+    after = []
+    for prior in (PRIOR, -PRIOR):
+        decide = KnownDecisions(lambda v, p=prior: bench.decide(v, p))
+        decide.probe(threshold, MEMORY_PROBE)
+        after.append(find_threshold(decide, threshold, 1e-3))
+    return after
+
+
+def measure_dac(corner, run_dir, temp=None, thr_codes=THR_CODES, trim_codes=TRIM_CODES, memory=True):
+    if memory and 0 not in thr_codes:
         raise DacError("code 0 is needed for the memory test")
     bench = Bench(corner, run_dir, temp)
     try:
         with open(Path(run_dir) / "thresholds.txt", "w") as record:
-            thr_v = sweep(bench, thr_codes, "thr", 2e-3, record)
-            trim_v = sweep(bench, trim_codes, "trim", 3e-3, record)
-        # memory: the code-0 threshold after a high and after a low first decision
-        bench.set_codes(0, 0)
-        after = [find_threshold(lambda v, p=prior: bench.decide(v, p), thr_v[list(thr_codes).index(0)], 1e-3)
-                 for prior in (PRIOR, -PRIOR)]
+            known = {}
+            thr_v = sweep(bench, thr_codes, "thr", 2e-3, record, known)
+            trim_v = sweep(bench, trim_codes, "trim", 3e-3, record, known)
+        after = memory_thresholds(bench, thr_v[list(thr_codes).index(0)]) if memory else None
     finally:
         bench.close()
     figures = transfer_figures(thr_codes, thr_v)
@@ -339,15 +389,17 @@ def measure_dac(corner, run_dir, temp=None, thr_codes=THR_CODES, trim_codes=TRIM
     return {"thr_codes": list(thr_codes), "thr_v": thr_v, "trim_codes": list(trim_codes), "trim_v": trim_v,
             "step_mv": figures["step"] * 1e3, "trim_step_mv": trim_step * 1e3,
             "dnl_lsb": figures["dnl_lsb"], "monotonic": figures["monotonic"],
-            "memory_mv": abs(after[0] - after[1]) * 1e3, "transients": bench.transients}
+            "memory_mv": None if after is None else abs(after[0] - after[1]) * 1e3,
+            "transients": bench.transients}
 
 
-def measure(corner, run_dir, temp=None, thr_codes=THR_CODES):
+def measure(corner, run_dir, temp=None, thr_codes=THR_CODES, memory=True):
     """Figures of the DAC bench at corner, optionally at another temperature.
 
-    thr_codes may be cut to MODEL_CODES where only the step and the largest carry are needed.
+    thr_codes may be cut to MODEL_CODES where only the step and the largest carry are needed,
+    and memory=False leaves out the memory test, whose memory_mv is then None.
     """
-    return measure_dac(corner, run_dir, temp, thr_codes=thr_codes)
+    return measure_dac(corner, run_dir, temp, thr_codes=thr_codes, memory=memory)
 
 
 def report(result):

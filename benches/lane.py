@@ -92,13 +92,8 @@ def model_stage(corner, run_dir):
     elif float(corner.temp) == HOT:
         own_step = fresh_hot
     else:
-        own = train.train(main_path, temp=float(corner.temp), writes=train.SHORT_SETTLE, prbs_words=PRBS_WORDS,
-                          build_dir=logic_dir)
-        own_step = own["steps"][0]
-        if train.reg(own_step["registers"], train.STATUS) & 15 != train.TRACK:
-            raise LaneError(f"training at {corner.temp} C ended in {train.registers_text(own_step['registers'])}")
-    codes = train.lane_codes(own_step)
-    report = stateye.eye_report(set_main, codes, float(corner.temp))
+        own_step = own_training(corner, main_path, logic_dir)
+    lane_part = lane_model(corner, set_main, main_path, own_step, runs)
 
     # vertical margin at 105 C on the codes of the fresh training there
     hot_codes = train.lane_codes(fresh_hot)
@@ -118,9 +113,6 @@ def model_stage(corner, run_dir):
         # no lock or no training counts every bit of the window as wrong
         long_errors, long_words = 16 * PRBS_WORDS, PRBS_WORDS
 
-    path_delay = float(np.interp(float(corner.temp), temps, [by_temp[t].clock_delay_s for t in temps]))
-    state = stateye.at_temperature(set_main, float(corner.temp))
-    theta = stateye.thresholds(state, codes)
     figures = {
         "tracking_pct": tracking_pct,
         "tracking_margin_mv": tracking["margin_mv"], "fresh_margin_mv": tracking["fresh_mv"],
@@ -128,15 +120,75 @@ def model_stage(corner, run_dir):
         "vmargin_mv": hot_report["stat_margin"]["worst"] * 1e3,
         "errors_19db": long_errors, "bits_19db": 16 * long_words,
         "loss_19db_db": stateye.scaled_loss_db(stateye.long_cable_scale(19.0), HOT),
+    }
+    figures.update(lane_part["figures"])
+    log(stateye.margin_text(hot_report))
+    return dict(lane_part, figures=figures)
+
+
+def own_training(corner, main_path, logic_dir, words=None):
+    """rx_ctrl trained from reset on the bit model at the corner's temperature; its first step."""
+    from model import train
+    limit = {} if words is None else {"words": words}
+    own = train.train(main_path, temp=float(corner.temp), writes=train.SHORT_SETTLE, prbs_words=PRBS_WORDS,
+                      build_dir=logic_dir, **limit)
+    own_step = own["steps"][0]
+    if train.reg(own_step["registers"], train.STATUS) & 15 != train.TRACK:
+        raise LaneError(f"training at {corner.temp} C ended in {train.registers_text(own_step['registers'])}")
+    return own_step
+
+
+def lane_model(corner, set_main, main_path, own_step, runs):
+    """Codes of a training at the corner's temperature, with the model's eye, centre and clock path on them."""
+    from model import stateye, train
+    temp = float(corner.temp)
+    codes = train.lane_codes(own_step)
+    report = stateye.eye_report(set_main, codes, temp)
+    temps = [run.temp_c for run in runs]
+    path_delay = float(np.interp(temp, temps, [run.clock_delay_s for run in runs]))
+    theta = stateye.thresholds(stateye.at_temperature(set_main, temp), codes)
+    figures = {
         "model_eye_plus_mv": report["eye_plus_v"] * 1e3, "model_eye_minus_mv": report["eye_minus_v"] * 1e3,
         "model_centre_ps": report["centre_s"] * 1e12, "clock_path_ps": path_delay * 1e12,
         "latency_words": set_main["latency_words"],
     }
     figures.update({f"code_{key}": codes[key] for key in CODE_KEYS})
-    log(stateye.margin_text(hot_report))
     return {"figures": figures, "codes": codes, "centre": report["centre_s"], "path_delay": path_delay,
             "eye_plus": report["eye_plus_v"], "eye_minus": report["eye_minus_v"], "theta_e": theta["error"],
             "params": main_path}
+
+
+def lane_stage(corner, run_dir):
+    """Codes, model eye, centre and clock path for the lane, without the model bench's other figures.
+
+    At 25 C and -40 C the blocks are simulated at the corner's temperature alone and rx_ctrl is
+    trained there. This gives the model bench's codes, because a one-temperature set holds the same
+    slice as the wider one and the first step of the model bench's drift run is the same training
+    (we keep its word limit at -40 C). At 105 C the model bench takes the fresh training after the
+    drift, which starts where the cold training and the drift left the noise and the pattern, so
+    that corner keeps both temperatures and the drift run.
+    """
+    from model import params, train
+
+    run_dir = Path(run_dir)
+    temp = float(corner.temp)
+    temps = [COLD, HOT] if temp == HOT else [temp]
+    runs = params.extract_all(corner, run_dir, temps)
+    set_main = params.assemble(corner.name, runs, params.LANE_UI, source_note="lane bench")
+    main_path = run_dir / "params.json"
+    params.write(main_path, set_main)
+    logic_dir = run_dir / "logic"
+
+    if temp == HOT:
+        fresh_hot = train.run(train.drift_spec(main_path, words=DRIFT_WORDS), logic_dir)["steps"][2]
+        if train.reg(fresh_hot["registers"], train.STATUS) & 15 != train.TRACK:
+            raise LaneError(f"fresh training at 105 C ended in {train.registers_text(fresh_hot['registers'])}")
+        own_step = fresh_hot
+    elif temp == COLD:
+        own_step = own_training(corner, main_path, logic_dir, words=train.drift_spec(main_path)["steps"][0]["words"])
+    else:
+        own_step = own_training(corner, main_path, logic_dir)
+    return lane_model(corner, set_main, main_path, own_step, runs)
 
 
 # Transient
@@ -152,6 +204,8 @@ def transient(corner, codes, delay, clock_delay, max_step=MAX_STEP):
     deck = lanedeck.bench_parts(corner, codes, channel_text(corner, delay)) + f"""
 {driver.pwl_text(bits, ui=UI, t0=T_FIRST, name="vdrv", node="drv", idle=idle)}
 {lanedeck.clock_source(clock_delay)}
+* probes only, or ngspice holds all 2850 unknowns at every step (340 MB)
+.save {" ".join(probes)}
 .tran 0.5p {t_stop:.4e} 0 {max_step:.3e}
 .control
 run
@@ -217,24 +271,89 @@ def align_samples(y, bits):
     return best[1]
 
 
-def error_stream_offset(expected, clear, received, centre, span=4):
-    """Offset of the e stream, by the fewest mismatches on samples clear of the threshold.
+def error_separation(y, e):
+    """Fewest mismatches of e = (y > threshold) over every threshold, and the threshold.
 
-    expected[k] and clear[k] are indexed by sent bit; received[i] is e for
-    sent bit offset + i. Returns (offset, mismatches, bits compared).
+    An undecided e (-1) is a mismatch at every threshold. Returns (mismatches, threshold, ones,
+    zeros); the threshold is the median of the cuts that tie for the fewest, each halfway between
+    its two samples, and infinite when calling every sample one level is as good as any cut.
     """
-    best = None
+    order = np.argsort(y, kind="stable")
+    ys, es = y[order], e[order]
+    ones = (es == 1).astype(int)
+    zeros = (es == 0).astype(int)
+    # cut j puts samples 0..j-1 below the threshold and j.. above it
+    ones_below = np.concatenate(([0], np.cumsum(ones)))
+    zeros_above = np.concatenate((np.cumsum(zeros[::-1])[::-1], [0]))
+    cuts = ones_below + zeros_above
+    # no cut between equal samples
+    cuts[1:-1][ys[1:] == ys[:-1]] = ys.size + 1
+    best = int(cuts.min())
+    tied = np.flatnonzero(cuts == best)
+    if tied[0] == 0 or tied[-1] == ys.size:
+        threshold = np.inf
+    else:
+        threshold = float(np.median(0.5 * (ys[tied - 1] + ys[tied])))
+    undecided = int(np.count_nonzero(es < 0))
+    return best + undecided, float(threshold), int(ones.sum()), int(zeros.sum())
+
+
+ERROR_MIN_PAIRS = 32        # slicer samples with an e bit, at every offset tried
+ERROR_MIN_PLACED = 2        # e decisions that the winner's threshold places beyond a constant guess
+ERROR_WINNER_SHARE = 0.5    # the winner misses at most this share of what a constant guess misses
+ERROR_RIVAL_GAP = 0.5       # and every other offset misses a share larger by this much
+
+
+def error_stream_offset(y_by_bit, received, centre, span=4):
+    """Offset of the e stream, by the best one-threshold separation of e against the slicer input.
+
+    y_by_bit[k] is the slicer input sampled for sent bit k (nan where none was taken) and
+    received[i] is e (0, 1, or -1 undecided) for sent bit offset + i. Each offset within span of
+    centre is scored by its fewest mismatches over every threshold, so the model's threshold is
+    not needed. A winner must beat a constant guess clearly while no other offset comes near it;
+    a tie or a weak minimum raises MeasureError. Returns a dict with offset, mismatches,
+    compared, threshold (V), ones and the score of every offset.
+    """
+    y_by_bit = np.asarray(y_by_bit)
+    received = np.asarray(received)
+    if y_by_bit.ndim != 1 or received.ndim != 1 or not np.issubdtype(y_by_bit.dtype, np.floating):
+        raise MeasureError("slicer samples and e must be one-dimensional, the samples in volts")
+    if not np.all(np.isin(received, (-1, 0, 1))):
+        raise MeasureError("e bits must be 0, 1 or -1")
+    if np.any(np.isinf(y_by_bit)):
+        raise MeasureError("a slicer sample is infinite")
+
+    scores = {}
     for offset in range(max(0, centre - span), centre + span + 1):
-        n = min(received.size, expected.size - offset)
-        if n <= 0:
-            continue
-        use = clear[offset:offset + n] & (received[:n] >= 0)
-        mismatches = int(np.count_nonzero(received[:n][use] != expected[offset:offset + n][use]))
-        if best is None or mismatches < best[1]:
-            best = (offset, mismatches, int(np.count_nonzero(use)))
-    if best is None or best[2] < 32:
-        raise MeasureError("too few error-slicer samples clear of the threshold")
-    return best
+        n = min(received.size, y_by_bit.size - offset)
+        y = y_by_bit[offset:offset + max(n, 0)]
+        e = received[:max(n, 0)]
+        use = ~np.isnan(y)
+        if np.count_nonzero(use) < ERROR_MIN_PAIRS:
+            raise MeasureError(f"fewer than {ERROR_MIN_PAIRS} slicer samples with an e bit at offset {offset}")
+        mismatches, threshold, ones, zeros = error_separation(y[use], e[use])
+        undecided = int(np.count_nonzero(e[use] < 0))
+        # a constant guess of the commoner level
+        constant = min(ones, zeros) + undecided
+        share = mismatches / constant if constant else 1.0
+        scores[offset] = {"offset": offset, "mismatches": mismatches, "compared": int(np.count_nonzero(use)),
+                          "threshold": threshold, "ones": ones, "zeros": zeros, "constant": constant,
+                          "share": share}
+
+    ranked = sorted(scores.values(), key=lambda s: s["mismatches"] / s["compared"])
+    best, rival = ranked[0], ranked[1] if len(ranked) > 1 else None
+    table = ", ".join(f"{s['offset']}: {s['mismatches']}/{s['compared']}" for s in scores.values())
+    if rival is not None and rival["mismatches"] * best["compared"] == best["mismatches"] * rival["compared"]:
+        raise MeasureError(f"e stream offsets {best['offset']} and {rival['offset']} tie ({table})")
+    if best["constant"] - best["mismatches"] < ERROR_MIN_PLACED:
+        raise MeasureError(f"e holds {best['ones']} ones and {best['zeros']} zeros at offset {best['offset']}, "
+                           f"too few of one level to place it ({table})")
+    if best["share"] > ERROR_WINNER_SHARE:
+        raise MeasureError(f"no offset separates e by the slicer input ({table})")
+    close = [s["offset"] for s in ranked[1:] if s["share"] < best["share"] + ERROR_RIVAL_GAP]
+    if close:
+        raise MeasureError(f"e stream offset {best['offset']} has rivals at {close} ({table})")
+    return dict(best, scores=scores)
 
 
 def eye_centre_scan(t, y, edges, bits, first, steps=64, flat=0.02):
@@ -274,10 +393,16 @@ def measure_lane(corner, bits, data, model, delay, with_energy=True):
     centre, edge = eye_centre_scan(data["time"], data["v(xlane.outp)"] - data["v(xlane.outn)"], times, bits, first)
 
     # error slicer: e[k] must leave in the same nibble slot as d[k]
-    theta = model["theta_e"]
-    expected_e = (np.nan_to_num(y_by_bit, nan=theta) > theta).astype(int)
-    clear = sampled & (np.abs(np.nan_to_num(y_by_bit, nan=theta) - theta) > 14e-3)
-    offset_e, e_mismatch, e_compared = error_stream_offset(expected_e, clear, received["eout"], offset_d)
+    # Its threshold is found from e itself, because the model's can sit several mV off the lane's.
+    # A stream that singles out no offset leaves the row without a figure, which fails it.
+    try:
+        e_stream = error_stream_offset(y_by_bit, received["eout"], offset_d)
+    except MeasureError as err:
+        log(f"lane: e stream against the slicer input: {err}")
+        e_stream = {"offset": None, "mismatches": None, "compared": None, "threshold": None, "ones": None}
+    else:
+        log("e stream mismatches by offset from d: " + ", ".join(
+            f"{offset - offset_d:+d}: {s['mismatches']}/{s['compared']}" for offset, s in e_stream["scores"].items()))
 
     energy = None
     if with_energy:
@@ -294,8 +419,11 @@ def measure_lane(corner, bits, data, model, delay, with_energy=True):
         "eye_plus_mv": eye_plus * 1e3, "eye_minus_mv": eye_minus * 1e3,
         "energy_pj": energy,
         "agreement_pct": agreement_pct(model["eye_plus"], model["eye_minus"], eye_plus, eye_minus),
-        "error_offset_bits": offset_e - offset_d, "error_mismatches": e_mismatch,
-        "error_bits_compared": e_compared,
+        "error_offset_bits": None if e_stream["offset"] is None else e_stream["offset"] - offset_d,
+        "error_mismatches": e_stream["mismatches"], "error_bits_compared": e_stream["compared"],
+        "error_ones": e_stream["ones"],
+        "error_threshold_mv": None if e_stream["threshold"] is None else e_stream["threshold"] * 1e3,
+        "model_theta_e_mv": model["theta_e"] * 1e3,
         "lane_centre_ps": centre * 1e12, "lane_edge_ps": edge * 1e12,
         "centre_difference_ps": (model_centre - centre) * 1e12,
     }
@@ -377,6 +505,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", help="corner when run outside signoff")
     parser.add_argument("--model-only", action="store_true", help="the model bench: stop before the transistor lane")
+    parser.add_argument("--stage-only", action="store_true",
+                        help="the lane's own model stage at the corner's temperature, without the transient")
     parser.add_argument("--behavioural", action="store_true",
                         help="behavioural stand-ins in place of the cells, on the codes of tests/cases")
     parser.add_argument("--bulk", action="store_true", help="whole bulk delay of the line in place of 0.5 ns")
@@ -390,7 +520,8 @@ def main(argv=None):
         args.max_step = default_step
     corner = lanedeck.corner_from_signoff()
     if corner is None:
-        tag = (args.corner + ("_model" if args.model_only else "") + ("_behavioural" if args.behavioural else "")
+        tag = (args.corner + ("_model" if args.model_only else "") + ("_stage" if args.stage_only else "")
+               + ("_behavioural" if args.behavioural else "")
                + ("_bulk" if args.bulk else "")
                + ("" if args.max_step == default_step else f"_step{args.max_step * 1e12:g}"))
         corner = lanedeck.corner_standalone(args.corner, ROOT / "build" / "lane" / tag, args.behavioural)
@@ -404,11 +535,11 @@ def main(argv=None):
         model = behavioural_model(corner, codes, delay)
         figures = {}
     else:
-        model = model_stage(corner, corner.run_dir)
+        model = (model_stage if args.model_only else lane_stage)(corner, corner.run_dir)
         codes = model["codes"]
         figures = dict(model["figures"])
     figures["model_cpu_s"] = cpu_seconds() - start
-    if args.model_only:
+    if args.model_only or args.stage_only:
         print_figures(figures)
         return 0
 

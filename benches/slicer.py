@@ -36,6 +36,7 @@ THR_FULL = dac.THR_FULL
 TRIM_RAIL = dac.TRIM_FULL
 
 RESOLUTION = 0.4e-3     # bisection stops at this bracket
+KNOWN_MARGIN = 0.4e-3   # least distance from a known decision to a level that it answers
 OFFSET_STEP = 8e-3      # first half-width of the untrimmed search
 INPUT_LIMIT = dac.INPUT_LIMIT
 THR_STEP_GUESS = 1.8e-3
@@ -47,6 +48,7 @@ MAX_STEP = dac.MAX_STEP
 PAUSE_AT = 0.9 * UI     # after CLOCK_DELAY: the slicer has decided and is in reset at every corner
 DECIDED_AFTER = 60e-12  # least time from the slicer's clock edge to the pause
 MAX_CYCLES = 120        # clock cycles of one transient
+RESTART_AFTER = 80      # cycles after which the queue starts a new transient
 SETTLE_CYCLES = 1       # decisions not used after a code change
 IDLE = (0, 0, 0.0)
 EARLY = "early"         # setting flag: read the first decision after a code change
@@ -90,6 +92,18 @@ def subckt_devices(netlist_text, name):
 
 def instances(slicer):
     return dict(zip(MISMATCHED, (f"xsl{slicer}", f"xthr{slicer}", f"xtrim{slicer}")))
+
+
+def moved(values, slicer, slot):
+    """The delvtrand values of one slicer, as drawn, renamed onto the devices of the slicer in slot."""
+    found = {}
+    for cell, instance in instances(slicer).items():
+        prefix = f"n.{instance}."
+        target = f"n.{instances(slot)[cell]}."
+        found |= {target + name[len(prefix):]: value for name, value in values.items() if name.startswith(prefix)}
+    if not found:
+        raise SlicerError(f"no delvtrand drawn for slicer {slicer}")
+    return found
 
 
 def draw_mismatch(seed, devices, slicers=SLICERS, sigma_fin=SIGMA_FIN):
@@ -180,7 +194,7 @@ def early(setting):
     return len(setting) > 3 and setting[3] == EARLY
 
 
-def settled_walk(rail=TRIM_RAIL):
+def settled_walk(rail=TRIM_RAIL, first_early=False):
     """calibration_walk on settled decisions, most of them read early; yields settings.
 
     The first decision after a one-code step of the trim DAC is off by a few percent of the
@@ -188,12 +202,13 @@ def settled_walk(rail=TRIM_RAIL):
     that close to zero, which is where the walk ends. An early read that keeps the first side
     is taken as it is, and one that changes side is read again, settled. Returns
     calibration_walk's result and whether the code before the end was read settled; if it was
-    read early only, it may hide the end, which walk_back checks.
+    read early only, it may hide the end, which walk_back checks. With first_early the read at
+    code 0 is early too, and the caller must check it.
     """
     def at(code, read_early=False):
         return (0, code, 0.0, EARLY) if read_early else (0, code, 0.0)
 
-    first = yield at(0)
+    first = yield at(0, read_early=first_early)
     decisions = [first]
     if first is None:
         return (0, False, decisions), True
@@ -261,14 +276,29 @@ def drive(search, decide):
         return stop.value
 
 
-def at_setting(search, setting):
-    """The search with each level turned into a (thr, trim, input) setting."""
+def at_setting(search, setting, known=None, first_early=False):
+    """The search with each level turned into a (thr, trim, input) setting.
+
+    known is a (level, decision) read earlier at the same codes. A level at least KNOWN_MARGIN
+    beyond it on the side of that decision takes the same decision without a clock cycle, since
+    the slicer's decision only rises with its input. With first_early the first read is early,
+    and the search returns its result with that read as (level, decision), or None.
+    """
+    reads = []
     try:
         level = next(search)
         while True:
-            decision = yield setting(level)
+            if known is not None and known[1] is not None and \
+                    (level - known[0]) * (1 if known[1] else -1) >= KNOWN_MARGIN:
+                decision = known[1]
+            else:
+                chosen = setting(level)
+                decision = yield chosen[:3] + (EARLY,) if first_early and not reads else chosen
+                reads.append((level, decision))
             level = search.send(decision)
     except StopIteration as stop:
+        if first_early:
+            return stop.value, (reads[0] if reads else None)
         return stop.value
 
 
@@ -362,9 +392,41 @@ rck ckgen ck_in 100
 """
 
 
+def read_columns(path):
+    """Real vectors of a wrdata file written with wr_singlescale and wr_vecnames, by name.
+
+    The file holds every point of the transient so far, so it is parsed in one numpy call
+    rather than row by row.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    header, _, body = path.read_text().partition("\n")
+    names = header.split()
+    if not names or len(set(names)) != len(names):
+        raise MeasureError(f"{path}: header {header[:60]!r} is not one name a column")
+    try:
+        float(names[0])
+    except ValueError:
+        pass
+    else:
+        raise MeasureError(f"{path}: no header line (set wr_vecnames before wrdata)")
+    rows = [line for line in body.splitlines() if line.strip()]
+    if len(rows) < 2 or any(len(row.split()) != len(names) for row in (rows[0], rows[-1])):
+        raise MeasureError(f"{path}: no data rows, or rows of another width than the {len(names)} names")
+    try:
+        values = np.array(body.split(), dtype=float)
+    except ValueError as err:
+        raise MeasureError(f"{path}: unparsed data row ({err})") from None
+    if values.size != len(rows) * len(names):
+        raise MeasureError(f"{path}: {values.size} values in {len(rows)} rows of {len(names)}")
+    table = values.reshape(len(rows), len(names))
+    return {name: table[:, i] for i, name in enumerate(names)}
+
+
 def read_decisions(path, slicers, vdd, cycle, stop):
     """Each slicer's decision of the given clock cycle, from q at the pause that follows it."""
-    vectors = waves.read_wrdata(path)
+    vectors = read_columns(path)
     t = waves.vector(vectors, "time", "slicer cycle")
     if t.size < 20 or not stop <= t[-1] <= stop + 2 * MAX_STEP:
         raise SlicerError(f"cycle {cycle}: transient paused at {t[-1]:.4e} s with {t.size} points, "
@@ -388,8 +450,8 @@ class Bench(dac.Bench):
     """One interactive ngspice process holding three slicers.
 
     Each clock cycle gives one decision a slicer. The transient pauses in the reset phase after
-    each decision, where codes and inputs change by alter, and resumes, so the operating point
-    is found once a seed. Mismatch is altered between seeds.
+    each decision, where codes, inputs and a slicer's mismatch change by alter, and resumes, so
+    the operating point is found once a transient of many jobs.
     """
 
     def __init__(self, corner, run_dir, slicers=SLICERS):
@@ -473,6 +535,11 @@ class Bench(dac.Bench):
                 raise SlicerError(f"no read-back of {name}'s delvtrand")
             if abs(float(found[-1].group(1)) - values[name]) > 1e-9 + 1e-5 * abs(values[name]):
                 raise SlicerError(f"{name}: delvtrand reads {found[-1].group(1)}, set {values[name]:.6e}")
+
+    def load(self, slot, key, values):
+        """Set one slicer's delvtrand for the job key and note it in the cycle trace."""
+        self.set_mismatch(values)
+        self.trace.write(f"# slicer {slot} takes {key}\n")
 
     def step(self, settings, start=False):
         """One clock cycle with each slicer at its (thr, trim, input); the decisions of all slicers.
@@ -560,8 +627,85 @@ def run_programs(bench, programs, settle=SETTLE_CYCLES):
     return results
 
 
-def search(guess, width, setting, resolution=RESOLUTION, limit=INPUT_LIMIT):
-    return at_setting(threshold_search(guess, width, resolution, limit), setting)
+def run_queue(bench, jobs, settle=SETTLE_CYCLES, restart_after=RESTART_AFTER):
+    """Run jobs on the bench's slicers, each slicer taking the next job as soon as its own has ended.
+
+    A job is (key, slicer, values, program): the delvtrand values of every drawn slicer, the one
+    of them that the job measures, and its program. The values go onto whichever slicer of the
+    deck takes the job, so no slicer idles until the queue is empty. That slicer then waits
+    settle decisions, as after a code change, unless the program's first setting asks for an
+    early read. Every restart_after cycles a new transient bounds the stored waveforms, and
+    each running program waits settle decisions after its operating point. Returns {key: result}.
+    """
+    jobs = iter(jobs)
+    slots = bench.slicers
+    programs = [None] * slots
+    keys = [None] * slots
+    settings = [IDLE] * slots
+    waiting = [0] * slots
+    results = {}
+
+    def take(k):
+        job = next(jobs, None)
+        if job is None:
+            programs[k] = None
+            return
+        key, slicer, values, program = job
+        if key in results or key in keys:
+            raise SlicerError(f"job {key} queued twice")
+        bench.load(k + 1, key, moved(values, slicer, k + 1))
+        programs[k], keys[k] = program, key
+        settings[k] = next(program)
+        waiting[k] = 0 if early(settings[k]) else settle
+
+    for k in range(slots):
+        take(k)
+    start = True
+    while any(program is not None for program in programs):
+        if start:
+            waiting = [max(w, settle) if programs[k] is not None else 0 for k, w in enumerate(waiting)]
+        decisions = bench.step(settings, start=start)
+        start = False
+        for k in range(slots):
+            if programs[k] is None:
+                continue
+            if waiting[k] > 0:
+                waiting[k] -= 1
+                continue
+            previous = settings[k]
+            try:
+                settings[k] = programs[k].send(decisions[k])
+            except StopIteration as stop:
+                results[keys[k]] = stop.value
+                keys[k] = None
+                take(k)
+                continue
+            if settings[k][:2] != previous[:2] and not early(settings[k]):
+                waiting[k] = settle
+        if bench.cycle + 1 >= restart_after and any(program is not None for program in programs):
+            bench.reset()
+            start = True
+    bench.reset()
+    return results
+
+
+def search(guess, width, setting, resolution=RESOLUTION, limit=INPUT_LIMIT, known=None):
+    return at_setting(threshold_search(guess, width, resolution, limit), setting, known)
+
+
+def checked_search(guess, width, setting, known=None):
+    """search() whose first read comes right after a code change, without a settling cycle.
+
+    A wrong early decision leaves every later read on the other side of its level, so that
+    level ends as an end of the last bracket. Only then is it read again, settled, and if
+    the two differ the search runs again on settled reads.
+    """
+    result, first = yield from at_setting(threshold_search(guess, width), setting, known, first_early=True)
+    if first is None or abs(first[0] - result) > RESOLUTION:
+        return result
+    if (yield setting(first[0])) == first[1]:
+        return result
+    return (yield from search(guess, width, setting, known=known))
 
 
 def trimmed_search(trim, failed, decisions, trim_step):
@@ -574,14 +718,19 @@ def trimmed_search(trim, failed, decisions, trim_step):
         guess, width = 0.0, trim_step * (4 if failed else 1)
     else:
         guess, width = direction * trim_step / 2, 0.75 * trim_step
-    return (yield from search(guess, width, lambda v: (0, trim, v), limit=INPUT_LIMIT))
+    # the walk's settled read at this code, with the input at zero, answers the near end of the bracket
+    return (yield from search(guess, width, lambda v: (0, trim, v), limit=INPUT_LIMIT, known=(0.0, last)))
 
 
-def slicer_program(trim_step):
-    """Walk, trimmed threshold and untrimmed threshold of one slicer."""
+def slicer_program(trim_step, first_early=False):
+    """Walk, trimmed threshold and untrimmed threshold of one slicer.
+
+    first_early reads code 0 right after the slicer's mismatch is set, without a settling
+    cycle, and checks that read against the untrimmed threshold at the end.
+    """
     # one decision a trim code stands for the majority over CAL_WORDS words, since the
     # transient has no noise and every word at a code would decide the same
-    (trim, failed, decisions), before_settled = yield from settled_walk()
+    (trim, failed, decisions), before_settled = yield from settled_walk(first_early=first_early)
     first = decisions[0]
     direction = 0 if first is None else (1 if first else -1)
     trimmed = yield from trimmed_search(trim, failed, decisions, trim_step)
@@ -599,7 +748,15 @@ def slicer_program(trim_step):
     # untrimmed, from the walk's bracket; the trim DAC's own mismatch widens it
     guess = -(trim - direction / 2) * trim_step if direction else 0.0
     width = trim_step * (0.75 + 0.1 * abs(trim))
-    untrimmed = yield from search(guess, width, lambda v: (0, 0, v))
+    untrimmed = yield from checked_search(guess, width, lambda v: (0, 0, v),
+                                          known=None if first_early else (0.0, first))
+
+    # a settled read of code 0 at zero input follows from the untrimmed threshold unless that lies
+    # within RESOLUTION of zero, where it is read; a walk that began on a wrong early read runs again
+    if first_early:
+        settled = int(untrimmed < 0) if abs(untrimmed) > RESOLUTION else (yield (0, 0, 0.0))
+        if settled != first:
+            return (yield from slicer_program(trim_step))
     return {"untrimmed": untrimmed, "trim": trim, "failed": failed, "walk": len(decisions),
             "trimmed": trimmed}
 
@@ -633,9 +790,14 @@ def full_scales(bench, settle=SETTLE_CYCLES):
     return thr_half, trim_half, systematic
 
 
-def measure_seed(bench, trim_step, settle=SETTLE_CYCLES):
-    """Untrimmed threshold, calibration walk and trimmed threshold of each slicer in the deck."""
-    return run_programs(bench, [slicer_program(trim_step) for _ in range(bench.slicers)], settle)
+def seed_jobs(seeds, devices, trim_step, run_dir, slicers=SLICERS):
+    """One job a slicer of each seed, in seed order; each seed's draw is recorded as it is made."""
+    for seed in seeds:
+        values = draw_mismatch(seed, devices, slicers)
+        Path(run_dir, f"mismatch_{seed}.txt").write_text(
+            "".join(f"alter @{name}[delvtrand] = {value:.6e}\n" for name, value in values.items()))
+        for k in range(1, slicers + 1):
+            yield (seed, k), k, values, slicer_program(trim_step, first_early=True)
 
 
 def measure(corner, run_dir, seeds=SEEDS, settle=SETTLE_CYCLES):
@@ -646,18 +808,18 @@ def measure(corner, run_dir, seeds=SEEDS, settle=SETTLE_CYCLES):
     try:
         thr_half, trim_half, systematic = full_scales(bench, settle)
         trim_step = trim_half / TRIM_RAIL
-        with open(Path(run_dir) / "samples.txt", "w") as record:
-            record.write("# seed slicer untrimmed_mv trim failed walk trimmed_mv\n")
-            for seed in seeds:
-                bench.set_mismatch(draw_mismatch(seed, devices), Path(run_dir) / f"mismatch_{seed}.txt")
-                for k, sample in enumerate(measure_seed(bench, trim_step, settle), 1):
-                    sample |= {"seed": seed, "slicer": k}
-                    samples.append(sample)
-                    record.write(f"{seed} {k} {sample['untrimmed'] * 1e3:.3f} {sample['trim']} "
-                                 f"{int(sample['failed'])} {sample['walk']} {sample['trimmed'] * 1e3:.3f}\n")
-                    record.flush()
+        results = run_queue(bench, seed_jobs(seeds, devices, trim_step, run_dir, bench.slicers), settle)
     finally:
         bench.close()
+    with open(Path(run_dir) / "samples.txt", "w") as record:
+        record.write("# seed slicer untrimmed_mv trim failed walk trimmed_mv\n")
+        for (seed, k), sample in sorted(results.items()):
+            sample |= {"seed": seed, "slicer": k}
+            samples.append(sample)
+            record.write(f"{seed} {k} {sample['untrimmed'] * 1e3:.3f} {sample['trim']} "
+                         f"{int(sample['failed'])} {sample['walk']} {sample['trimmed'] * 1e3:.3f}\n")
+    if len(samples) != len(seeds) * bench.slicers:
+        raise SlicerError(f"{len(samples)} samples of {len(seeds) * bench.slicers}")
     return {"samples": samples, "thr_full_scale": thr_half, "trim_full_scale": trim_half,
             "systematic": systematic, "transients": bench.transients, "cycles": bench.cycles}
 

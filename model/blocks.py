@@ -404,7 +404,7 @@ def dac_thresholds(corner, run_dir, temp_c, stand_in=False):
     finally:
         sys.path.pop(0)
     # the step, the largest carry and full scale; the other codes are interpolated
-    result = dac.measure(corner, Path(run_dir) / "dac", temp=temp_c, thr_codes=dac.MODEL_CODES)
+    result = dac.measure(corner, Path(run_dir) / "dac", temp=temp_c, thr_codes=dac.MODEL_CODES, memory=False)
     thr = _dac_table(result, "thr", thr_codes)
     trim = _dac_table(result, "trim", trim_codes)
     # both sweeps include the slicer's own offset; the model adds the two tables, so the trim

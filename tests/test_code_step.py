@@ -228,3 +228,24 @@ def test_lines_wrong_counts_an_undecided_line_and_fails_on_missing_lines():
         code_step.lines_wrong(t, {"a": half}, [{"b": 1}], [0.5e-9], vdd)
     with pytest.raises(code_step.MeasureError):
         code_step.lines_wrong(t, {"a": half}, [], [], vdd)
+
+
+@pytest.mark.parametrize("span, below", [(32e-3, 9), (-32e-3, 9), (128e-3, 24), (0.0, 4), (200e-3, 26)])
+def test_ramp_starts_under_its_guess_by_a_share_of_the_code_step(span, below):
+    levels = code_step.ramp_levels(span, 2e-3)
+    assert levels[0] == -below and levels[-1] == code_step.RAMP_ABOVE
+    assert np.all(np.diff(levels) == 1)
+
+
+def test_static_program_ramps_each_code_from_its_own_start():
+    lsb = 2e-3
+    guesses = {0: 1e-3, 15: 31e-3, 63: 127e-3}
+    program, ramps = code_step.static_program([15, 63], guesses, lsb)
+    (code_a, times_a, values_a), (code_b, times_b, values_b) = ramps
+    assert (code_a, code_b) == (15, 63)
+    # 30 % of 15 LSB is 4.5, so 5 + 4 LSB under; 30 % of 63 LSB is 18.9, so 19 + 4
+    assert values_a[0] == pytest.approx(31e-3 - 9 * lsb) and values_a.size == 14
+    assert values_b[0] == pytest.approx(127e-3 - 23 * lsb) and values_b.size == 28
+    assert values_a[-1] == pytest.approx(31e-3 + 4 * lsb)
+    assert np.allclose(np.diff(times_a), UI) and times_b[0] > times_a[-1]
+    assert len(program.requests) == 1 and program.stop > times_b[-1]

@@ -257,3 +257,97 @@ def test_deck_temperature_follows_the_header(tmp_path):
     # the cells come from the netlist that the corner names, with a bench clock through 100 ohm
     assert f".include {corner.netlist}" in lines
     assert "rck ckgen ck_in 100" in lines
+
+
+# Decisions known from earlier ones
+
+@pytest.mark.parametrize("threshold", [0.10012, 0.09951, 0.1013, -0.0042])
+def test_probes_leave_the_answer_unchanged(threshold):
+    plain = dac.find_threshold(comparator(threshold), 0.1, 2e-3)
+    log = []
+    known = dac.KnownDecisions(comparator(threshold, log))
+    known.probe(0.1, 0.2e-3)
+    assert dac.find_threshold(known, 0.1, 2e-3) == plain
+    # every level simulated lies between the closest low and high decisions so far
+    assert len(log) == len(set(log))
+
+
+def test_probes_close_to_the_threshold_save_decisions():
+    full, probed = [], []
+    dac.find_threshold(comparator(0.10012, full), 0.095, 8e-3)
+    known = dac.KnownDecisions(comparator(0.10012, probed))
+    known.probe(0.1001, 0.2e-3)
+    dac.find_threshold(known, 0.095, 8e-3)
+    assert len(probed) <= len(full) - 4
+
+
+def test_known_decisions_answer_without_a_transient():
+    log = []
+    known = dac.KnownDecisions(comparator(0.05, log))
+    assert known(0.06) == 1 and known(0.04) == 0
+    assert known(0.07) == 1 and known(0.03) == 0
+    assert log == [0.06, 0.04]
+
+
+def test_undecided_probe_is_not_kept():
+    calls = []
+
+    def decide(v):
+        calls.append(v)
+        return None if abs(v - 0.05) < 1e-6 else int(v > 0.05)
+    known = dac.KnownDecisions(decide)
+    assert known(0.05) is None
+    assert known(0.05) is None
+    assert calls == [0.05, 0.05]
+
+
+def test_mirrored_codes_give_the_same_thresholds(monkeypatch, tmp_path):
+    class Skewed(LinearSlicer):
+        # an asymmetric DAC with a large carry step, so the mirror guesses miss by a little
+        def decide(self, v, prior=None):
+            self.transients += 1
+            code = self.codes[0]
+            level = code * 2e-3 + 0.4e-3 + (7e-3 if code >= 64 else 0) - (7e-3 if code <= -64 else 0)
+            return int(v > level + 0.13e-3 * (code > 0))
+
+    class Plain(Skewed):
+        pass
+
+    monkeypatch.setattr(dac, "KnownDecisions", lambda decide: type("Bare", (), {
+        "__call__": staticmethod(decide), "probe": staticmethod(lambda c, h: None)})())
+    plain = Plain(None, None)
+    expected = dac.sweep(plain, dac.THR_CODES, "thr", 2e-3)
+    monkeypatch.undo()
+    probed = Skewed(None, None)
+    assert dac.sweep(probed, dac.THR_CODES, "thr", 2e-3) == expected
+    assert probed.transients < 0.85 * plain.transients
+
+
+def test_model_run_leaves_the_memory_test_out(monkeypatch, tmp_path):
+    made = []
+
+    class Counted(LinearSlicer):
+        def __init__(self, *args):
+            super().__init__(*args)
+            made.append(self)
+    monkeypatch.setattr(dac, "Bench", Counted)
+    with_memory = dac.measure(None, tmp_path, thr_codes=dac.MODEL_CODES)
+    without = dac.measure(None, tmp_path, thr_codes=dac.MODEL_CODES, memory=False)
+    assert without["memory_mv"] is None
+    assert without["thr_v"] == with_memory["thr_v"] and without["trim_v"] == with_memory["trim_v"]
+    assert made[1].transients < made[0].transients
+
+
+def test_trim_code_zero_reuses_the_thr_decisions():
+    alone = LinearSlicer(None, None)
+    expected = dac.sweep(alone, [0], "trim", 3e-3)
+    shared = LinearSlicer(None, None)
+    known = {}
+    dac.sweep(shared, [-1, 0, 1], "thr", 2e-3, known=known)
+    before = shared.transients
+    assert dac.sweep(shared, [0], "trim", 3e-3, known=known) == expected
+    assert shared.transients - before <= 2 < alone.transients
+    # another trim code is a circuit of its own
+    before = shared.transients
+    dac.sweep(shared, [5], "trim", 3e-3, known=known)
+    assert shared.transients - before >= 5

@@ -119,18 +119,110 @@ def test_align_samples_finds_the_offset():
         lane.align_samples(np.zeros(150), bits)
 
 
-def test_error_stream_offset_pairs_e_with_d():
-    rng = np.random.default_rng(3)
-    expected = rng.integers(0, 2, 180)
-    clear = np.ones(180, dtype=bool)
-    clear[::5] = False
-    received = expected[20:170].copy()
-    assert lane.error_stream_offset(expected, clear, received, centre=20)[:2] == (20, 0)
-    # one bit ahead is found as such, not as aligned
-    ahead = expected[21:171].copy()
-    assert lane.error_stream_offset(expected, clear, ahead, centre=20)[0] == 21
-    with pytest.raises(MeasureError, match="clear"):
-        lane.error_stream_offset(expected, np.zeros(180, dtype=bool), received, centre=20)
+def _slicer_input(seed=5, noise=0.03):
+    """Slicer input of a PRBS7 stream with one post-cursor and noise, by sent bit."""
+    bits = _prbs(180)
+    symbols = 2.0 * bits - 1
+    rng = np.random.default_rng(seed)
+    return 0.15 * symbols + 0.04 * np.concatenate(([0.0], symbols[:-1])) + rng.normal(0, noise, bits.size)
+
+
+def test_error_separation_known_answer():
+    y = np.array([0.10, 0.20, 0.30, 0.40])
+    assert lane.error_separation(y, np.array([0, 0, 1, 1])) == (0, pytest.approx(0.25), 2, 2)
+    # a one below the cut and a zero above it cost one each, and undecided bits always count
+    assert lane.error_separation(y, np.array([0, 1, 0, 1]))[0] == 1
+    assert lane.error_separation(y, np.array([1, 0, 0, 1]))[0] == 1
+    assert lane.error_separation(y, np.array([0, 0, -1, 1]))[0] == 1
+    # ones under the zeros are the wrong polarity, which no cut separates
+    assert lane.error_separation(y, np.array([1, 1, 0, 0]))[0] == 2
+
+
+def test_error_separation_ignores_sample_order():
+    y = _slicer_input()
+    e = (y > 0.17).astype(int)
+    forward = lane.error_separation(y, e)
+    assert forward[0] == 0 and forward[1] == pytest.approx(0.17, abs=5e-3)
+    assert lane.error_separation(y[::-1], e[::-1]) == forward
+    order = np.random.default_rng(1).permutation(y.size)
+    assert lane.error_separation(y[order], e[order]) == forward
+
+
+@pytest.mark.parametrize("true_offset", [17, 20, 23])
+def test_error_stream_offset_finds_a_threshold_away_from_the_model(true_offset):
+    # the slicer decides at 170 mV where the model would say 150 mV; both sides of the centre
+    y = _slicer_input()
+    e = (y > 0.17).astype(int)
+    found = lane.error_stream_offset(y, e[true_offset:true_offset + 150], centre=20)
+    assert (found["offset"], found["mismatches"], found["compared"]) == (true_offset, 0, 150)
+    assert found["threshold"] == pytest.approx(0.17, abs=5e-3)
+    assert found["ones"] == int(e[true_offset:true_offset + 150].sum())
+
+
+def test_error_stream_offset_places_a_sparse_stream():
+    # a few ones at the top of the input, as the lane gives when its threshold sits above the model's;
+    # the first offset tried is never taken on a tie
+    y = _slicer_input()
+    e = (y > 0.22).astype(int)
+    assert 2 <= e[20:170].sum() <= 4
+    found = lane.error_stream_offset(y, e[20:170], centre=20)
+    assert (found["offset"], found["mismatches"]) == (20, 0)
+    assert found["threshold"] > 0.19
+
+
+def test_error_stream_offset_counts_stray_and_undecided_bits():
+    y = _slicer_input()
+    received = (y > 0.17).astype(int)[20:170]
+    received[[5, 60]] = 1 - received[[5, 60]]
+    received[90] = -1
+    found = lane.error_stream_offset(y, received, centre=20)
+    assert (found["offset"], found["mismatches"], found["compared"]) == (20, 3, 150)
+
+
+def test_error_stream_offset_fails_without_a_clear_winner():
+    y = _slicer_input()
+    e = (y > 0.17).astype(int)
+    # e that follows no offset
+    noise = np.random.default_rng(2).integers(0, 2, 150)
+    with pytest.raises(MeasureError, match="no offset"):
+        lane.error_stream_offset(y, noise, centre=20)
+    # the right offset, but with half its ones moved to random bits
+    weak = e[20:170].copy()
+    ones = np.flatnonzero(weak)
+    weak[ones[::2]] = 0
+    weak[np.random.default_rng(4).choice(np.flatnonzero(weak == 0), ones[::2].size, replace=False)] = 1
+    with pytest.raises(MeasureError):
+        lane.error_stream_offset(y, weak, centre=20)
+    # a slicer input that repeats every two bits fits every other offset equally
+    repeating = np.tile([0.2, -0.1], 90)
+    with pytest.raises(MeasureError, match="tie"):
+        lane.error_stream_offset(repeating, (repeating > 0.0).astype(int)[20:170], centre=20)
+    # a stream that follows its own bit seven times in ten and the next bit otherwise
+    mixed = np.where(np.random.default_rng(8).random(150) < 0.7, e[20:170], e[21:171])
+    with pytest.raises(MeasureError, match="rivals at \\[21\\]"):
+        lane.error_stream_offset(y, mixed, centre=20)
+    # a single one cannot place the stream
+    single = np.zeros(150, dtype=int)
+    single[np.argmax(y[20:170])] = 1
+    with pytest.raises(MeasureError, match="too few"):
+        lane.error_stream_offset(y, single, centre=20)
+
+
+def test_error_stream_offset_fails_on_missing_or_garbled_input():
+    y = _slicer_input()
+    received = (y > 0.17).astype(int)[20:170]
+    with pytest.raises(MeasureError, match="0, 1 or -1"):
+        lane.error_stream_offset(y, np.where(received == 1, 2, 0), centre=20)
+    with pytest.raises(MeasureError):
+        lane.error_stream_offset(y, received.astype(float) * np.nan, centre=20)
+    with pytest.raises(MeasureError, match="one-dimensional"):
+        lane.error_stream_offset(y.reshape(2, 90), received, centre=20)
+    with pytest.raises(MeasureError, match="fewer than"):
+        lane.error_stream_offset(np.full(180, np.nan), received, centre=20)
+    with pytest.raises(MeasureError, match="fewer than"):
+        lane.error_stream_offset(y, received[:20], centre=20)
+    with pytest.raises(MeasureError, match="infinite"):
+        lane.error_stream_offset(np.where(np.arange(180) == 50, np.inf, y), received, centre=20)
 
 
 # Nibbles, agreement and the transistor eye centre
@@ -183,3 +275,90 @@ def test_replay_figures_compare_with_the_bench(monkeypatch, tmp_path):
     monkeypatch.setattr(train, "replay", lambda dout, eout, build_dir: {"lock": False, "errors": 0, "words": 0})
     with pytest.raises(LaneError):
         lane.replay_figures(nibbles, 0, tmp_path)
+
+
+# The lane's own model stage
+
+class _Run:
+    def __init__(self, temp_c):
+        self.temp_c = temp_c
+        self.clock_delay_s = (30.0 + temp_c / 10) * 1e-12
+
+
+def _stage(monkeypatch, tmp_path, temp, status=5):
+    from types import SimpleNamespace
+
+    from model import params, train
+    calls = {}
+
+    def extract_all(corner, run_dir, temps):
+        calls["temps"] = list(temps)
+        return [_Run(t) for t in temps]
+
+    def step(name):
+        return {"name": name, "registers": {str(train.STATUS): status}}
+
+    def run_training(path, build_dir, **scenario):
+        calls["train"] = scenario
+        return {"steps": [step("train"), step("prbs")]}
+
+    def run_spec(spec, build_dir):
+        calls["run"] = spec
+        return {"steps": [step("train"), step("drift"), step("fresh")]}
+
+    monkeypatch.setattr(params, "extract_all", extract_all)
+    monkeypatch.setattr(params, "assemble", lambda name, runs, lane_ui, source_note: {})
+    monkeypatch.setattr(params, "write", lambda path, values: None)
+    monkeypatch.setattr(train, "train", run_training)
+    monkeypatch.setattr(train, "run", run_spec)
+    monkeypatch.setattr(lane, "lane_model", lambda corner, set_main, main_path, own_step, runs:
+                        {"step": own_step["name"], "temps": [run.temp_c for run in runs]})
+    return lane.lane_stage(SimpleNamespace(name="tt", temp=temp), tmp_path), calls
+
+
+def test_lane_stage_trains_at_the_corner_temperature_alone(monkeypatch, tmp_path):
+    result, calls = _stage(monkeypatch, tmp_path, 25)
+    assert result == {"step": "train", "temps": [25.0]}
+    assert calls["train"]["temp"] == 25.0 and "words" not in calls["train"] and "run" not in calls
+
+
+def test_lane_stage_at_the_cold_end_keeps_the_drift_training_limit(monkeypatch, tmp_path):
+    from model import train
+    result, calls = _stage(monkeypatch, tmp_path, -40)
+    assert result == {"step": "train", "temps": [-40.0]}
+    assert calls["train"]["temp"] == -40.0
+    assert calls["train"]["words"] == train.drift_spec("p.json")["steps"][0]["words"]
+
+
+def test_lane_stage_at_the_hot_end_takes_the_fresh_training_after_the_drift(monkeypatch, tmp_path):
+    result, calls = _stage(monkeypatch, tmp_path, 105)
+    assert result == {"step": "fresh", "temps": [-40.0, 105.0]}
+    assert calls["run"]["steps"][1]["words"] == lane.DRIFT_WORDS and "train" not in calls
+
+
+@pytest.mark.parametrize("temp", [25, -40, 105])
+def test_lane_stage_fails_when_the_training_does_not_track(monkeypatch, tmp_path, temp):
+    with pytest.raises(LaneError):
+        _stage(monkeypatch, tmp_path, temp, status=15)
+
+
+def test_one_temperature_set_gives_the_wider_set_at_that_temperature():
+    import json
+
+    from model import bitmodel, stateye
+    base = json.loads((ROOT / "tests" / "cases" / "params" / "synthetic.json").read_text())
+    keys = ("y_v", "dydt_v_per_s", "centre_s", "thr_v", "trim_v")
+    wide = dict(base, temps_c=[-40.0, 25.0, 105.0])
+    for key in keys:
+        cold, hot = (np.asarray(table) for table in base[key])
+        wide[key] = [cold.tolist(), (0.3 * cold + 0.9 * hot).tolist(), hot.tolist()]
+    for index, temp in enumerate(wide["temps_c"]):
+        one = dict(wide, temps_c=[temp], **{key: [wide[key][index]] for key in keys})
+        full, alone = stateye.at_temperature(wide, temp), stateye.at_temperature(one, temp)
+        for key in keys:
+            assert np.array_equal(full[key], alone[key])
+        full, alone = (bitmodel.at_temperature(bitmodel.parse_params(p), temp) for p in (wide, one))
+        for name in ("y", "dydt", "thr_v", "trim_v"):
+            assert np.array_equal(getattr(full, name), getattr(alone, name))
+    # between two temperatures the wider set differs from either end
+    assert not np.array_equal(stateye.at_temperature(wide, 60.0)["y_v"], stateye.at_temperature(wide, 105.0)["y_v"])

@@ -146,12 +146,226 @@ def test_rail_is_read_settled():
     assert stop.value.value[0][:2] == (31, True)
 
 
+# Queue of jobs over the slicers of one deck
+
+class QueueSlicers:
+    """Slicers whose threshold is their nin1 delvtrand plus trim * 3 mV, in place of ngspice.
+
+    The first decision after a transient starts is inverted. The first after a slicer takes a
+    job sees its threshold moved by after_load, and the first after a trim step overshoots by
+    overshoot times the step, so that a decision read without its settling cycle shows.
+    """
+
+    def __init__(self, slicers=3, overshoot=0.05, after_load=0.3e-3):
+        self.slicers = slicers
+        self.overshoot = overshoot
+        self.after_load = after_load
+        self.offset = [None] * slicers
+        self.trim = [0] * slicers
+        self.loaded = [False] * slicers
+        self.fresh = [True] * slicers
+        self.cycle = None
+        self.cycles = 0
+        self.transients = 0
+        self.taken = []
+
+    def load(self, slot, key, values):
+        assert {name.split(".")[1][-1] for name in values} == {str(slot)}
+        self.offset[slot - 1] = values[f"n.xsl{slot}.nin1"]
+        self.loaded[slot - 1] = True
+        self.taken.append((slot, key))
+
+    def step(self, settings, start=False):
+        assert len(settings) == self.slicers
+        if start:
+            self.cycle = 0
+            self.transients += 1
+            self.fresh = [True] * self.slicers
+        else:
+            self.cycle += 1
+        self.cycles += 1
+        decisions = []
+        for k, setting in enumerate(settings):
+            _, trim, v = setting[:3]
+            if self.offset[k] is None:
+                decisions.append(0)
+                continue
+            seen = trim + self.overshoot * (trim - self.trim[k])
+            threshold = self.offset[k] + seen * 3e-3 + (self.after_load if self.loaded[k] else 0.0)
+            decision = int(v > threshold)
+            decisions.append(1 - decision if self.fresh[k] else decision)
+            self.trim[k] = trim
+            self.fresh[k] = self.loaded[k] = False
+        return decisions
+
+    def reset(self):
+        pass
+
+
+def drawn(offsets):
+    """delvtrand values of one seed: each slicer's nin1 carries its offset."""
+    values = {}
+    for k, offset in enumerate(offsets, 1):
+        values |= {f"n.xsl{k}.nin1": offset, f"n.xthr{k}.n1": 0.0, f"n.xtrim{k}.n2": 0.0}
+    return values
+
+
+# 0.05 and -0.2 mV read wrong right after a load of either sign
+OFFSETS = {7301: (12.05e-3, -40.1e-3, 1e-3), 7302: (-3.3e-3, 0.05e-3, 25.2e-3), 7303: (-11.95e-3, 6.4e-3, -0.2e-3)}
+
+
+def queue_jobs(first_early=True):
+    for seed, offsets in OFFSETS.items():
+        for k in range(1, 4):
+            yield (seed, k), k, drawn(offsets), slicer.slicer_program(3e-3, first_early)
+
+
+@pytest.mark.parametrize("restart_after", [slicer.RESTART_AFTER, 7])
+@pytest.mark.parametrize("overshoot, after_load", [(0.05, 0.3e-3), (-0.05, -0.3e-3), (0.05, -0.3e-3)])
+@pytest.mark.parametrize("first_early", [True, False])
+def test_queue_measures_each_job_on_its_own_offset(restart_after, overshoot, after_load, first_early):
+    bench = QueueSlicers(overshoot=overshoot, after_load=after_load)
+    results = slicer.run_queue(bench, queue_jobs(first_early), restart_after=restart_after)
+    assert sorted(results) == [(seed, k) for seed in OFFSETS for k in range(1, 4)]
+    for (seed, k), result in results.items():
+        offset = OFFSETS[seed][k - 1]
+        assert (result["trim"], result["failed"]) == settled_end(offset)
+        assert abs(result["untrimmed"] - offset) <= slicer.RESOLUTION
+        assert abs(result["trimmed"] - (offset + result["trim"] * 3e-3)) <= slicer.RESOLUTION
+    if restart_after == 7:
+        assert bench.transients > 3
+    else:
+        assert bench.transients == 1
+
+
+@pytest.mark.parametrize("offset", [-13.4e-3, 22.1e-3])
+def test_early_read_after_a_load_saves_its_settling_cycle(offset):
+    cycles = []
+    for first_early in (True, False):
+        bench = QueueSlicers(slicers=1, after_load=0.0, overshoot=0.0)
+        # the first job follows the operating point and waits in either case
+        slicer.run_queue(bench, [((seed, 1), 1, drawn((offset,)), slicer.slicer_program(3e-3, first_early))
+                                 for seed in (1, 2)])
+        cycles.append(bench.cycles)
+    assert cycles[0] == cycles[1] - 1
+
+
+def test_wrong_early_first_read_runs_the_walk_again():
+    # -0.2 mV reads 0 at zero input after a load that raises the threshold by 0.3 mV, 1 settled
+    bench = QueueSlicers(slicers=1, after_load=0.3e-3, overshoot=0.0)
+    results = slicer.run_queue(bench, [((1, 1), 1, drawn((-0.2e-3,)), slicer.slicer_program(3e-3, True))])
+    assert results[(1, 1)]["trim"] == settled_end(-0.2e-3)[0] == 1
+    bench = QueueSlicers(slicers=1, after_load=0.0, overshoot=0.0)
+    plain = slicer.run_queue(bench, [((1, 1), 1, drawn((-0.2e-3,)), slicer.slicer_program(3e-3, True))])
+    assert plain == results
+
+
+def test_queue_gives_each_slicer_its_next_job_when_its_own_ends():
+    bench = QueueSlicers(after_load=0.0, overshoot=0.0)
+    slicer.run_queue(bench, queue_jobs())
+    assert len(bench.taken) == 9
+    assert sorted(slot for slot, _ in bench.taken[:3]) == [1, 2, 3]
+    # the short jobs of 7301 slicers 1 and 3 free their slicers before slicer 2's long walk ends
+    assert [key for slot, key in bench.taken if slot == 2][0] == (7301, 2)
+    assert len([key for slot, key in bench.taken if slot == 2]) < 3
+    # no slicer idles until the queue is empty: far fewer cycles than one seed after another
+    lockstep = QueueSlicers(after_load=0.0, overshoot=0.0)
+    for seed in OFFSETS:
+        slicer.run_queue(lockstep, [((seed, k), k, drawn(OFFSETS[seed]), slicer.slicer_program(3e-3))
+                                    for k in range(1, 4)])
+    assert bench.cycles < lockstep.cycles - 10
+
+
+def test_queue_without_a_settling_cycle_after_a_job_goes_wrong():
+    bench = QueueSlicers()
+    results = slicer.run_queue(bench, queue_jobs(first_early=False), settle=0)
+    assert any(abs(r["untrimmed"] - OFFSETS[seed][k - 1]) > slicer.RESOLUTION or
+               (r["trim"], r["failed"]) != settled_end(OFFSETS[seed][k - 1])
+               for (seed, k), r in results.items())
+
+
+def test_job_queued_twice_fails():
+    jobs = list(queue_jobs())
+    with pytest.raises(slicer.SlicerError):
+        slicer.run_queue(QueueSlicers(), jobs[:2] + [jobs[0]])
+
+
+def test_values_move_to_the_slicer_that_takes_the_job():
+    values = drawn((1e-3, 2e-3, 3e-3))
+    assert slicer.moved(values, 3, 1) == {"n.xsl1.nin1": 3e-3, "n.xthr1.n1": 0.0, "n.xtrim1.n2": 0.0}
+    assert slicer.moved(values, 1, 2) == {"n.xsl2.nin1": 1e-3, "n.xthr2.n1": 0.0, "n.xtrim2.n2": 0.0}
+    with pytest.raises(slicer.SlicerError):
+        slicer.moved(values, 4, 1)
+
+
 # Threshold search
 
 @pytest.mark.parametrize("threshold", [0.0123, -0.0371, 0.2031])
 def test_search_finds_a_threshold(threshold):
     found = slicer.drive(slicer.threshold_search(0.0, 8e-3), lambda v: int(v > threshold))
     assert abs(found - threshold) <= slicer.RESOLUTION
+
+
+def counted(threshold):
+    levels = []
+
+    def decide(setting):
+        levels.append(setting[2])
+        return int(setting[2] > threshold)
+    return decide, levels
+
+
+@pytest.mark.parametrize("threshold, known", [(2.1e-3, (0.0, 0)), (-2.1e-3, (0.0, 1))])
+def test_known_decision_answers_the_far_levels_only(threshold, known):
+    plain, plain_levels = counted(threshold)
+    found = slicer.drive(slicer.search(0.0, 4e-3, lambda v: (0, 0, v)), plain)
+    decide, levels = counted(threshold)
+    assert slicer.drive(slicer.search(0.0, 4e-3, lambda v: (0, 0, v), known=known), decide) == found
+    answered = [v for v in plain_levels if v not in levels]
+    assert answered == [-4e-3 if known[1] == 0 else 4e-3]
+    assert all(abs(v - known[0]) < slicer.KNOWN_MARGIN or (v > known[0]) != bool(known[1]) for v in levels)
+
+
+def wrong_first(threshold):
+    """Decisions at threshold, the first of them inverted."""
+    decide, levels = counted(threshold)
+
+    def first_wrong(setting):
+        d = decide(setting)
+        return 1 - d if len(levels) == 1 else d
+    return first_wrong, levels
+
+
+@pytest.mark.parametrize("threshold", [-3.7e-3, 3.7e-3, 1.1e-3])
+def test_wrong_early_read_is_found_and_read_again(threshold):
+    decide, levels = wrong_first(threshold)
+    found = slicer.drive(slicer.checked_search(0.0, 4e-3, lambda v: (0, 0, v)), decide)
+    assert abs(found - threshold) <= slicer.RESOLUTION / 2
+    assert levels.count(levels[0]) >= 2
+
+
+@pytest.mark.parametrize("threshold", [-2.1e-3, 0.3e-3])
+def test_right_early_read_away_from_the_threshold_is_not_read_again(threshold):
+    plain, plain_levels = counted(threshold)
+    expected = slicer.drive(slicer.search(0.0, 4e-3, lambda v: (0, 0, v)), plain)
+    decide, levels = counted(threshold)
+    assert slicer.drive(slicer.checked_search(0.0, 4e-3, lambda v: (0, 0, v)), decide) == expected
+    assert levels == plain_levels
+
+
+def test_early_read_comes_first_and_only_first():
+    search = slicer.checked_search(0.0, 4e-3, lambda v: (0, 0, v))
+    assert slicer.early(next(search))
+    assert not slicer.early(search.send(0))
+
+
+def test_known_decision_within_its_margin_is_read_again():
+    decide, levels = counted(0.1e-3)
+    slicer.drive(slicer.search(0.0, 0.3e-3, lambda v: (0, 0, v), known=(0.0, 0)), decide)
+    assert levels[:2] == [-0.3e-3, 0.3e-3]
+    decide, levels = counted(0.1e-3)
+    slicer.drive(slicer.search(0.0, 0.3e-3, lambda v: (0, 0, v), known=(0.0, None)), decide)
+    assert levels[:2] == [-0.3e-3, 0.3e-3]
 
 
 @pytest.mark.parametrize("decide", [lambda v: 1, lambda v: 0, lambda v: int(v < 0.01)])
@@ -286,6 +500,32 @@ def test_garbled_output_fails(tmp_path):
     write(path, "\n".join(lines) + "\n")
     with pytest.raises(MeasureError):
         slicer.read_decisions(path, 3, 0.7, 0, stop)
+
+
+@pytest.mark.parametrize("row", [40, 1, 400])
+def test_row_of_another_width_fails(tmp_path, row):
+    path, stop = cycle_file(tmp_path, [1.0, 0.0, 1.0])
+    lines = path.read_text().splitlines()
+    lines[row] = lines[row].rsplit(" ", 1)[0]
+    write(path, "\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        slicer.read_decisions(path, 3, 0.7, 0, stop)
+
+
+def test_output_without_its_header_fails(tmp_path):
+    path, stop = cycle_file(tmp_path, [1.0, 0.0, 1.0])
+    write(path, "\n".join(path.read_text().splitlines()[1:]) + "\n")
+    with pytest.raises(MeasureError):
+        slicer.read_decisions(path, 3, 0.7, 0, stop)
+
+
+def test_columns_read_as_written(tmp_path):
+    path, _ = cycle_file(tmp_path, [1.0, 0.0, 0.5])
+    columns = slicer.read_columns(path)
+    assert list(columns) == ["time", "v(q1)", "v(ck1)", "v(q2)", "v(ck2)", "v(q3)", "v(ck3)"]
+    assert columns["time"].size == 400
+    assert columns["v(q1)"][-1] == pytest.approx(0.7) and columns["v(q2)"][-1] == 0.0
+    assert columns["v(q3)"][0] == pytest.approx(0.35)
 
 
 def test_output_missing_a_slicer_fails(tmp_path):

@@ -54,9 +54,13 @@ Each design failure met on the way, with its cause and its fix. Every figure is 
 
 **Memory from the integration capacitors.** Without capacitance on ip and in, bit 0 changed sign at ss_hot. 8 fF then gave a 14 mV offset at code 0 at ss_hot with 6-fin resets, and 4 fF gave 1.2 mV of memory. 4 fF with 10-fin resets brings the memory under 0.1 mV (`memory_mv` of the dac bench). The cost is the decision time at ss_cold, 46.3 ps against 36.7 ps before, from a ±10 mV alternating input.
 
-**Mismatch bench read the first decision after a code change.** The slicer bench runs three slicers a seed in one transient and changes codes and inputs in the reset phase between cycles. Reading the decision right after a trim code change gave a trim full scale of 105.2 mV at tt against 103.4 mV from settled decisions, and one walk stopped a code early. The bench now drops one decision after each code change, as rx_offset_cal waits for settle words after a code load. With that, a seed costs about 35 clock cycles of three slicers at 0.9 s of CPU each, and the 20 seeds take 9.7 to 10.8 CPU minutes a corner against the 5 minutes planned for the slicer bench. Half of the cycles are the walk itself, which needs two cycles a code.
+**Mismatch bench read the first decision after a code change.** The slicer bench runs three slicers a seed in one transient and changes codes and inputs in the reset phase between cycles. Reading the decision right after a trim code change gave a trim full scale of 105.2 mV at tt against 103.4 mV from settled decisions, and one walk stopped a code early. The bench now drops one decision after each code change, as rx_offset_cal waits for settle words after a code load. With that, a seed cost about 35 clock cycles of three slicers at 0.9 s of CPU each, and the 20 seeds took 9.7 to 10.8 CPU minutes a corner against the 5 minutes planned for the slicer bench.
+
+**Slicers idled behind the longest walk.** With the three slicers of a seed in lockstep, 17 % of slicer-cycles waited for the longest walk of the seed, and every seed paid an operating point. The 60 slicer samples now go to whichever of the three slicers is free, with its delvtrand set by alter in the reset pause (a delvtrand alter during a paused transient takes effect on resume, checked against a fresh operating point), and a new transient every 80 cycles. Levels already decided by the walk's settled read at zero input are not asked again, and the first read after a mismatch load or after the return to code 0 is taken early and checked against a settled read wherever it decides the result. This gives 454 cycles and 7 transients at tt against 589 and 21, with every sample's trim code unchanged and the worst figures equal to the printed digit at four corners (slicer bench, schematic). The CPU fell from 434 to 337 s at tt and from 451 to 350 s at ff_cold (runs side by side on a shared machine), still over 5 minutes. A 3 ps step cut a further third but moved the trim full scale from 103.36 to 100.55 mV, and KLU or a `.save` of the read vectors changed nothing, because device evaluation takes about 90 % of the time.
 
 **Slicer memory at large threshold codes.** At code 127 at tt, with the input held 0.27 mV under threshold, decisions alternate 1, 0, 1, 0: ip − in at the start of evaluation reads 2.04 mV after a 1 and 2.74 mV after a 0, because the reset does not clear the DAC's differential charge. The `slicer_memory` row measures at code 0, where it reads 0.0 mV, so it does not see this. A search that takes successive decisions in one transient therefore read thresholds up to 0.59 mV off at ±127, and the dac bench keeps one short transient a decision. No circuit fix was made.
+
+**DAC searches asked what was already known.** A bisection decision costs a short transient, and the searches asked for levels whose answer followed from earlier decisions. The dac bench now keeps the highest level called low and the lowest called high, starts each positive code 0.2 mV either side of the mirror of its negative code (they differ by at most 0.15 mV), starts the memory test beside the code-0 threshold, and reuses code 0 of the thr sweep for the trim sweep. Every threshold is unchanged, and the transients fall from 295 to 228 at tt (246 to 175 s of CPU). The model's DAC search leaves the memory test out and takes 71 in place of 115 transients a temperature. At a 3 ps step the thresholds move by 3.2 mV and at 4 ps the run stops, so the step stays at 2 ps, where the thresholds sit about 0.15 mV from their 1 ps values.
 
 **Operating point of the DAC decks.** The direct solution never converges with the output latch at its midpoint, so the decks go straight to gmin stepping (`noopiter`), 157 iterations in place of 258 at tt with every threshold unchanged. A 4 ps maximum time step failed with "timestep too small" at tt and moved thresholds by up to 0.59 mV at ss_cold, so the step stays at 2 ps.
 
@@ -64,7 +68,11 @@ Each design failure met on the way, with its cause and its fix. Every figure is 
 
 **Floating masters in the register's flip-flops.** The falling-edge flip-flops hold their master through the low phase of ck_s at the operating point, and without a keeper gmin stepping failed (source stepping took 24 to 40 s). A clocked keeper in those masters fixed it.
 
-**DAC thresholds depend on what drives the enables.** With DC sources on the enables every DAC bit came out about 4 % stronger than with the old pass-gate decode, whose enables sagged through the steering gates' Cgd, and DNL rose to 5.2 LSB at tt. In code_step, with code_reg's line drivers and the clock through clk_buf, the thresholds sit lower again (103.5 against 118.6 mV at code 63 at ss_hot, 24.3 against 27.3 mV at code 15). The model takes its thresholds from the dac bench, so large h1 codes in the lane may sit 10 to 20 % under what the model assumes. Which of the two differences causes it was not separated.
+**DAC thresholds depend on what drives the enables.** With DC sources on the enables every DAC bit came out about 4 % stronger than with the old pass-gate decode, whose enables sagged through the steering gates' Cgd, and DNL rose to 5.2 LSB at tt.
+
+**DAC thresholds follow the clock edge.** At ss_hot a slicer's threshold at a given code moves by about 1.5 % for each ps of ck_s rise time (10 to 90 %), because a slower edge leaves the DAC current longer to act before the latch regenerates. The dac bench clocks its slicer with a 28.0 ps edge at ss_hot, the lane's clk_buf with its real load gives 32.4 ps, and code_step's lighter ck_s load 19.8 ps. So thr code 52 with trim +1 reads 101.1 mV on the dac bench, 107.0 to 107.4 mV behind clk_buf with the lane's load, and 108.8 mV in the lane itself (the remaining 1.4 mV from the input moving around the sampling instant), and code_step's 103.5 against 118.6 mV at code 63 is its light clock load, not code_reg's drivers (the enables stay within 14 mV of vdd around each ck_s edge there). The model takes its thresholds from the dac bench, so in the lane the error slicer sits 6 to 22 mV above the model's theta_e and fires on only 2 to 6 of 77 one-bits at tt, ss_hot and ff_cold. The fix is to clock the dac bench's slicer through clk_buf with the lane's ck_s load; it is not made yet and is listed as pending (dac_clock_edge). At tt and ff_cold part of the gap also comes from the decision instant, 10 to 14 ps before the ck_s crossing where the lane samples its input.
+
+**Error stream offset read −4 at ss_hot.** The lane bench compared e with the slicer input against the model's theta_e, leaving out samples within 14 mV of it. With the real threshold 7.7 mV above theta_e no sample above the band was left, offsets −4, −1 and 0 all tied at no mismatch, and the search took the first. The offset is now found by separating e by the slicer input at each offset, with the threshold taken from e itself, and a tie or a weak minimum fails the measure. On the kept waveforms of the sign-off run it reads 0 at tt, ss_hot and ss_cold, and 0 at ss_hot with wire = 2 where the old measure read −3.
 
 **A lane port renamed by ngspice.** With 106 ports on rx_lane, ngspice 45 renamed every port from the 100th on that shares its name with a `.param`, so `vdd` became `{vdd}` and the lane ran unpowered. vdd and vss now come before the code lines, and a unit test keeps vdd among the first 99 ports.
 
