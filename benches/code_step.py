@@ -47,6 +47,13 @@ BUS_SKEW = 100e-12      # spread of the logic's flop outputs
 LOGIC_R = 1e3           # output resistance of the logic's drivers
 SETTLED = 0.1           # a line is settled within this fraction of vdd of its final level
 MAX_STEP = 2e-12
+# A stepped level clears each code's static bracket (last level read 0, first read 1) by 2 LSB and a
+# share of the threshold. At the 2 ps step the threshold moves with the phase of the time grid against
+# the ck_s edge, by 4.4 % over four phases at codes 16 and 64 at ff_cold, and the toggle request's
+# breakpoint 9 ps before an edge is enough to shift the grid. A level 2 LSB from the middle of the
+# bracket read one decision wrong there.
+MARGIN_LSB = 2
+GRID_SHARE = 0.05
 
 
 class CodeStepError(RuntimeError):
@@ -180,23 +187,48 @@ def static_program(codes, guesses, lsb):
     return program, ramps
 
 
-def build_loads(theta, lsb):
-    """Code steps and inputs: each case twice, below both static thresholds and above both."""
+def guard(bracket, lsb):
+    """Least distance of a stepped level from one code's static bracket (last 0, first 1)."""
+    below, above = bracket
+    if not (np.isfinite(below) and np.isfinite(above) and below < above) or not lsb > 0:
+        raise CodeStepError(f"static bracket {below!r} to {above!r} with LSB {lsb!r} is not a threshold")
+    return MARGIN_LSB * lsb + GRID_SHARE * 0.5 * abs(below + above)
+
+
+def level_beyond(brackets, side, lsb):
+    """An input level under every bracket by its guard ("low") or over every one ("high")."""
+    if side == "low":
+        return min(b[0] - guard(b, lsb) for b in brackets)
+    if side == "high":
+        return max(b[1] + guard(b, lsb) for b in brackets)
+    raise CodeStepError(f"no side {side!r}")
+
+
+def clears(level, bracket, lsb):
+    """Whether level lies outside bracket by its guard, so its static decision is not in doubt."""
+    margin = guard(bracket, lsb)
+    return level <= bracket[0] - margin or level >= bracket[1] + margin
+
+
+def build_loads(brackets, lsb):
+    """Code steps and inputs: each case twice, below both static brackets and above both."""
+    missing = {START_CODE, *STATIC_CODES} - set(brackets)
+    if missing:
+        raise CodeStepError(f"no static threshold for codes {sorted(missing)}")
     loads = []
     code = START_CODE
     ctle = CTLE_CODES[0]
 
     def add(old, new, side):
         nonlocal ctle
-        # theta_old - 2 LSB and theta_new + 2 LSB for a rising threshold; where the carry runs
-        # backwards or is wider than an LSB, 2 LSB beyond the outer of the two
-        t_old, t_new = theta[old], theta[new]
-        if side == "low":
-            level = min(t_old, t_new) - 2 * lsb
-        elif side == "high":
-            level = max(t_old, t_new) + 2 * lsb
+        # where the carry runs backwards or is wider than an LSB, beyond the outer of the two
+        pair = (brackets[old], brackets[new])
+        if side == "between":
+            level = 0.25 * sum(pair[0] + pair[1])
+            if not all(clears(level, b, lsb) for b in pair):
+                raise CodeStepError(f"codes {old} and {new} lie too close for a level between them")
         else:
-            level = 0.5 * (t_old + t_new)
+            level = level_beyond(pair, side, lsb)
         ctle_new = CTLE_CODES[1] if ctle == CTLE_CODES[0] else CTLE_CODES[0]
         loads.append(Load(old, new, ctle, ctle_new, level))
         ctle = ctle_new
@@ -468,8 +500,8 @@ def sync_margins(t, q1, csd, vdd):
 STATIC_CODES = sorted({c for case in CASES for c in case})
 
 
-def ramp_threshold(values, levels):
-    """Input between the last 0 and the first 1 of a rising staircase, whose decisions must turn once."""
+def ramp_bracket(values, levels):
+    """Inputs of the last 0 and the first 1 of a rising staircase, whose decisions must turn once."""
     values = np.asarray(values, dtype=float)
     levels = np.asarray(levels)
     if values.size != levels.size or values.size < 3 or np.any(np.diff(values) <= 0):
@@ -480,11 +512,16 @@ def ramp_threshold(values, levels):
     if turns.size != 1 or levels[0] != 0:
         raise MeasureError(f"static decisions do not turn once from 0 to 1: {''.join(map(str, levels))}")
     k = turns[0]
-    return 0.5 * (values[k] + values[k + 1])
+    return float(values[k]), float(values[k + 1])
+
+
+def ramp_threshold(values, levels):
+    """Input between the last 0 and the first 1 of a rising staircase."""
+    return 0.5 * sum(ramp_bracket(values, levels))
 
 
 def static_thresholds(corner, run_dir):
-    """Thresholds of the cases' codes in this bench's own circuit, and the LSB.
+    """Thresholds of the cases' codes in this bench's own circuit, their brackets and the LSB.
 
     The dac bench's static search gives the guesses; a run of this bench then loads each code
     through the register and steps the input through its guess in whole LSBs.
@@ -504,15 +541,16 @@ def static_thresholds(corner, run_dir):
     t = waves.vector(data, "time", "static")
     edges, levels = decisions(t, waves.vector(data, "v(qp)", "static"), waves.vector(data, "v(ck_s)", "static"),
                               corner.vdd)
-    theta = {}
+    brackets = {}
     for code, times, values in ramps:
         # each level is read at the first ck_s rising edge after it steps in
         read = [levels[np.searchsorted(edges, time)] for time in times]
-        theta[code] = ramp_threshold(values, read)
+        brackets[code] = ramp_bracket(values, read)
+    theta = {code: 0.5 * sum(pair) for code, pair in brackets.items()}
     lsb = (theta[63] + theta[64] - theta[15] - theta[16]) / (2 * 48)
     if lsb <= 0:
         raise CodeStepError("static thresholds do not grow with the code")
-    return theta, lsb, guesses
+    return theta, brackets, lsb, guesses
 
 
 def simulate(corner, run_dir, program, bypass=False, name="code_step"):
@@ -604,8 +642,8 @@ def measure_run(data, corner, loads, windows, theta, bypass=False):
 
 def run(corner, run_dir, bypass=False):
     run_dir = Path(run_dir)
-    theta, lsb, guesses = static_thresholds(corner, run_dir)
-    loads = build_loads(theta, lsb)
+    theta, brackets, lsb, guesses = static_thresholds(corner, run_dir)
+    loads = build_loads(brackets, lsb)
     program, windows = step_program(loads)
     data = simulate(corner, run_dir, program, bypass)
     figures = measure_run(data, corner, loads, windows, theta, bypass)

@@ -235,7 +235,7 @@ The plan changed for this step: the decode of every code moved out of the DACs, 
      - A code-step run over about 127 PRBS bits can pass with the faults it should find.
      - binding
      - A block bench with the input held just beyond both static thresholds, counting decisions around each load that agree with neither code, for h1 15 ↔ 16 and 63 ↔ 64; every line is read back after every load.
-     - ``code_step`` at ss_hot (rows ``code_step_disagree``, ``code_step_lines`` and ``code_step_enable_margin``). With the lines wired straight from a skewed bus the count is 17 of 144 at ss_hot (a run, not a switch in the product). The planted fault ``code_reg_pulse_phase`` (pulse gates on the inverse clock) is caught by ``code_step_lines``. With the input 2 LSB beyond both thresholds a load in the high phase flipped no decision, so the disagreement count alone does not catch that fault.
+     - ``code_step`` at ss_hot (rows ``code_step_disagree``, ``code_step_lines`` and ``code_step_enable_margin``). With the lines wired straight from a skewed bus the count is 17 of 144 at ss_hot (a run, not a switch in the product). The planted fault ``code_reg_pulse_phase`` (pulse gates on the inverse clock) is caught by ``code_step_lines``. With the input 2 LSB beyond both thresholds a load in the high phase flipped no decision, so the disagreement count alone does not catch that fault. The levels now clear each code's static bracket by 2 LSB plus 5 % of the threshold, because the threshold moves by about 4.4 % with the phase of the 2 ps time grid against ck_s, and a source corner 9 ps before an edge shifted that phase and turned one ff_cold decision (see the design notes, Slicer and DACs).
    * - RR-8
      - In mute inp and inn are tied to vcm, so a figure read at release is 0 whatever the precharge did. The bench must also reach the hot end.
      - binding

@@ -135,22 +135,76 @@ def test_ramp_threshold_fails_unless_decisions_turn_once_upward(levels):
         code_step.ramp_threshold(np.arange(5) * 1e-3, levels)
 
 
-def test_levels_lie_outside_both_static_thresholds():
+def test_ramp_bracket_is_the_last_0_and_the_first_1():
+    values = np.arange(9) * 1e-3
+    assert code_step.ramp_bracket(values, [0, 0, 0, 1, 1, 1, 1, 1, 1]) == (pytest.approx(2e-3), pytest.approx(3e-3))
+    with pytest.raises(MeasureError):
+        code_step.ramp_bracket(values[::-1], [0, 0, 0, 1, 1, 1, 1, 1, 1])
+
+
+# 63 to 64 goes backwards here
+BRACKETS = {15: (29e-3, 31e-3), 16: (31e-3, 33e-3), 63: (125e-3, 127e-3), 64: (119e-3, 121e-3)}
+
+
+def test_guard_is_two_lsb_and_a_share_of_the_threshold():
+    # 2 LSB of 2 mV and 5 % of 30 mV; 5 % of 120 mV at code 64
+    assert code_step.guard((29e-3, 31e-3), 2e-3) == pytest.approx(5.5e-3)
+    assert code_step.guard((119e-3, 121e-3), 2e-3) == pytest.approx(10e-3)
+
+
+@pytest.mark.parametrize("bracket, lsb", [((31e-3, 29e-3), 2e-3), ((30e-3, 30e-3), 2e-3), ((np.nan, 31e-3), 2e-3),
+                                          ((29e-3, 31e-3), 0.0), ((29e-3, 31e-3), -2e-3)])
+def test_guard_fails_on_a_garbled_bracket(bracket, lsb):
+    with pytest.raises(code_step.CodeStepError):
+        code_step.guard(bracket, lsb)
+
+
+def test_level_beyond_takes_the_outer_bracket_in_either_order():
     lsb = 2e-3
-    theta = {15: 30e-3, 16: 32e-3, 63: 126e-3, 64: 120e-3}   # 63 to 64 goes backwards here
-    loads = code_step.build_loads(theta, lsb)
+    pair = (BRACKETS[15], BRACKETS[16])
+    # under 15 by 5.5 mV, over 16 by 5.6 mV
+    assert code_step.level_beyond(pair, "low", lsb) == pytest.approx(23.5e-3)
+    assert code_step.level_beyond(pair[::-1], "low", lsb) == pytest.approx(23.5e-3)
+    assert code_step.level_beyond(pair, "high", lsb) == pytest.approx(38.6e-3)
+    assert code_step.level_beyond(pair[::-1], "high", lsb) == pytest.approx(38.6e-3)
+    # backwards carry: 64 sets the low level, 63 the high one
+    pair = (BRACKETS[63], BRACKETS[64])
+    assert code_step.level_beyond(pair, "low", lsb) == pytest.approx(109e-3)
+    assert code_step.level_beyond(pair[::-1], "high", lsb) == pytest.approx(137.3e-3)
+    with pytest.raises(code_step.CodeStepError):
+        code_step.level_beyond(pair, "middle", lsb)
+
+
+def test_clears_needs_the_whole_guard_on_either_side():
+    lsb = 2e-3
+    assert code_step.clears(23.5e-3, BRACKETS[15], lsb) and code_step.clears(36.5e-3, BRACKETS[15], lsb)
+    assert not code_step.clears(23.6e-3, BRACKETS[15], lsb)
+    assert not code_step.clears(36.4e-3, BRACKETS[15], lsb)
+    assert not code_step.clears(30e-3, BRACKETS[15], lsb)
+
+
+def test_levels_lie_outside_both_static_brackets():
+    lsb = 2e-3
+    loads = code_step.build_loads(BRACKETS, lsb)
     assert [(x.p_old, x.p_new) for x in loads] == [(15, 16), (16, 15), (15, 16), (16, 15), (15, 63),
                                                    (63, 64), (64, 63), (63, 64), (64, 63)]
     up_low, down_low, up_high, down_high = loads[:4]
-    assert up_low.v_p == pytest.approx(26e-3) and up_high.v_p == pytest.approx(36e-3)
-    assert down_low.v_p == pytest.approx(26e-3) and down_high.v_p == pytest.approx(36e-3)
-    for load in loads[5:]:
-        below = load.v_p < min(theta[load.p_old], theta[load.p_new]) - 1.9 * lsb
-        above = load.v_p > max(theta[load.p_old], theta[load.p_new]) + 1.9 * lsb
-        assert below or above
+    assert up_low.v_p == pytest.approx(23.5e-3) and up_high.v_p == pytest.approx(38.6e-3)
+    assert down_low.v_p == pytest.approx(23.5e-3) and down_high.v_p == pytest.approx(38.6e-3)
+    for load in loads[:4] + loads[5:]:
+        assert code_step.clears(load.v_p, BRACKETS[load.p_old], lsb)
+        assert code_step.clears(load.v_p, BRACKETS[load.p_new], lsb)
     # the step between the cases sits between its codes and can agree with one of them only
-    assert theta[15] < loads[4].v_p < theta[63]
+    assert loads[4].v_p == pytest.approx(78e-3)
     assert [x.ctle_new for x in loads[:3]] == [8, 7, 8]
+
+
+def test_build_loads_fails_on_a_missing_code_or_codes_too_close():
+    with pytest.raises(code_step.CodeStepError):
+        code_step.build_loads({k: v for k, v in BRACKETS.items() if k != 64}, 2e-3)
+    close = {**BRACKETS, 63: (35e-3, 37e-3), 64: (37e-3, 39e-3)}
+    with pytest.raises(code_step.CodeStepError):
+        code_step.build_loads(close, 2e-3)
 
 
 def test_requests_stay_on_the_clock_grid():

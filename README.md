@@ -51,9 +51,9 @@ The wire-load study (`make wire-study`, `doc/wire_loads.md`) reruns the benches 
 
 ## How the lane bench works
 
-`benches/lane.py` is one script for `make lane`, for signoff's `lane` bench and, with `--model-only`, for its `model` bench. At each corner it first simulates the blocks that the model needs at the corner's process and supply, at −40 °C, at 105 °C and at the corner's own temperature: the front end, both CTLE stages and the slicer loads in AC at all 16 codes, the stages' DC transfers, the clock path and the DAC thresholds (`model/blocks.py`). From these the model drives one PRBS7 period through the channel's SPICE view, the pad and a circuit model of each CTLE stage (`model/stateye.py`, described in `doc/model.md`) and writes the bit model's parameter file. rx_ctrl is then trained on that bit model in Icarus (`model/train.py`): at −40 °C, through a drift to 105 °C with tracking on, afresh at 105 °C, and at the corner's own temperature. The statistical figures come from the same parameter set.
+`benches/lane.py` is one script for `make lane`, for signoff's `lane` bench and, with `--model-only`, for its `model` bench. At each corner it first simulates the blocks that the model needs at the corner's process and supply, at −40 °C, at 105 °C and at the corner's own temperature: the front end, both CTLE stages and the slicer loads in AC at all 16 codes, the stages' DC transfers, the clock path and the DAC thresholds (`model/blocks.py`). From these the model drives one PRBS7 period through the channel's SPICE view, the pad and a circuit model of each CTLE stage (`model/stateye.py`, described in `doc/model.md`) and writes the bit model's parameter file. rx_ctrl is then trained on that bit model in Icarus (`model/train.py`): at −40 °C, through a drift to 105 °C with tracking on, afresh at 105 °C, and at the corner's own temperature. The statistical figures come from the same parameter set. The `lane` bench needs only the codes at its own temperature, so it simulates the blocks there alone and trains there, which gives the model bench's codes exactly; at 105 °C it keeps the cold blocks and the drift, because the model bench's fresh training there continues from them.
 
-The transient then carries 176 bits of PRBS7 from the 50 Ω driver (600 mVpp launched, 25 ps edges, idling at the period's mean) through the SPICE channel (a vector fit with a 0.5 ns lossless line in place of the 50 ns bulk delay) into the pad, on the codes that rx_ctrl found at the corner's temperature, with the bench clock's ck_s edge placed at the model's eye centre. Nibbles are read at the rising edges of ck2g with q0 the oldest bit and compared with the sent bits over every offset. The same nibbles are replayed into rx_ctrl, whose own PRBS7 checker must agree. The conditional eyes are read at the ck_s rising edges, and the error stream is checked against the error slicer's threshold for the same bit.
+The transient then carries 176 bits of PRBS7 from the 50 Ω driver (600 mVpp launched, 25 ps edges, idling at the period's mean) through the SPICE channel (a vector fit with a 0.5 ns lossless line in place of the 50 ns bulk delay) into the pad, on the codes that rx_ctrl found at the corner's temperature, with the bench clock's ck_s edge placed at the model's eye centre. Nibbles are read at the rising edges of ck2g with q0 the oldest bit and compared with the sent bits over every offset. The same nibbles are replayed into rx_ctrl, whose own PRBS7 checker must agree. The conditional eyes are read at the ck_s rising edges. The error stream's offset against the data is the one at which a single threshold on the slicer input separates e best, with the threshold taken from e itself, because the lane's error slicer sits 6 to 22 mV above the model's theta_e (dac_clock_edge in `signoff/pending`); a tie or a weak winner fails the row.
 
 The model's eye centre is held to the front end and CTLE transient with the slicers in reset (`benches/fe_ctle.py`), within 2.0 ps at every corner. The clocked lane's own phase scan reads 5.7 to 7.7 ps earlier than the model's centre (`centre_difference_ps` of the lane bench), because the three StrongARMs' kickback at each clock edge cuts its eye short just after the edge.
 

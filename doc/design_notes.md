@@ -62,6 +62,8 @@ Each design failure met on the way, with its cause and its fix. Every figure is 
 
 **DAC searches asked what was already known.** A bisection decision costs a short transient, and the searches asked for levels whose answer followed from earlier decisions. The dac bench now keeps the highest level called low and the lowest called high, starts each positive code 0.2 mV either side of the mirror of its negative code (they differ by at most 0.15 mV), starts the memory test beside the code-0 threshold, and reuses code 0 of the thr sweep for the trim sweep. Every threshold is unchanged, and the transients fall from 295 to 228 at tt (246 to 175 s of CPU). The model's DAC search leaves the memory test out and takes 71 in place of 115 transients a temperature. At a 3 ps step the thresholds move by 3.2 mV and at 4 ps the run stops, so the step stays at 2 ps, where the thresholds sit about 0.15 mV from their 1 ps values.
 
+**code_step read one decision wrong at ff_cold.** The +h1 slicer read 0 at the edge 29 ps after the last toggle request, with 105.8 mV in and code 64 in force, whose static bracket runs from 101.6 to 103.7 mV. The register was not at fault: the lines, ck_s and code_load matched the cycle before to 0.5 mV. The request source's corner 9 ps before the edge had shifted the 2 ps time grid by 1.4 ps through the slicer's evaluation, and on that grid code 64's threshold reads 107.5 to 108.0 mV. A source tied to nothing but a resistor, with the same corners, gave the same wrong decision at four other edges, and over four grid phases the threshold moved by about 4.4 % of itself at codes 16 and 64 (code_step decks at ff_cold, schematic). The stepped levels now clear each static bracket edge by 2 LSB plus 5 % of the threshold, and a level between codes 15 and 63 that cannot clear both fails the run. The same grid effect is one of the things to separate when the dac bench is clocked through clk_buf (dac_clock_edge).
+
 **Operating point of the DAC decks.** The direct solution never converges with the output latch at its midpoint, so the decks go straight to gmin stepping (`noopiter`), 157 iterations in place of 258 at tt with every threshold unchanged. A 4 ps maximum time step failed with "timestep too small" at tt and moved thresholds by up to 0.59 mV at ss_cold, so the step stays at 2 ps.
 
 **Code register bank timing.** The first code_reg, with its load gates on ck_s, 1-fin pass gates and 2 to 4 fin line drivers, let the lines leave 32 ps after ck_s fell and settle 10 ps after the next rise at ss_hot, so the first decision after a load went wrong (`code_step`, enable margin −10.3 ps, 4 disagreements). An early clock through two inverters from ck_in left 1.7 ps at ss_hot, because small inverters slow down more there than the four-stage buffer. The gates now take ck_in through 8 kΩ, the enable latch and the toggle flip-flops run on that early clock, and the lines leave 5 to 8 ps after ck_s falls and settle 34.7 ps before it rises at ss_hot. With 3 kΩ they left right at the falling edge. The enable latch first drove all 27 fins of gate inputs from its own loop inverter, and its keeper pulled it back before the pulse formed; a 1-fin loop with a 100 kΩ keeper and a separate 3-fin gate driver fixed it.
@@ -111,6 +113,10 @@ Each design failure met on the way, with its cause and its fix. Every figure is 
 **CTLE code from the widest raw eye was over-equalised.** The widest conditional eye in the small-signal model came at code 15, with h1 = −67 mV and h2 = −28 mV, because the eye grows with high-frequency gain. The code is now the one where h2 crosses zero, which is where the logic's CTLE loop on e[k]·d[k−2] settles.
 
 **Lane run far over its CPU budget.** The first tt lane took 24 minutes, against 6. Of its 960 BSIM-CMG devices, 530 were in the six DACs, whose static code decoding used about ten gates a bit. The operating point alone took 30 s.
+
+**The lane ran the whole model bench first.** Each lane run simulated the blocks at −40 °C, 105 °C and its own temperature and ran the 40000-word drift before its own training, although it needs only the codes at its own temperature. It now simulates the blocks at its own temperature and trains there, which gives the model bench's codes exactly at tt, ss_cold and ff_cold (a one-temperature parameter set holds the same slice, and the first step of the drift run is the same training with the same word limit). At 105 °C a plain training gave thr_e 54 and trims 1, 1, 0 against the model bench's 52 and −1, 0, 1, because the model bench's fresh training there continues the noise and pattern of the cold training and the drift, so the ss_hot lane keeps both temperatures and the drift. The lane's model part fell from 302 to 465 s of CPU to 113 to 141 s at 25 °C and −40 °C corners and about 216 s at ss_hot (runs outside sign-off).
+
+**Transient step and solver.** The lane transient spends 87 % of its 725 s in device evaluation, at 3.65 Newton iterations for each of its 14325 time points, nearly all at the 2 ps maximum step. A 4 ps step cut the CPU by 41 % at tt and moved the eyes by 0.3 mV, but stopped at ff_cold with timestep too small at iref at 190 ps, and 5 and 6 ps stopped at tt. Neither a 20 fF capacitor on iref nor Gear integration helped (ff_cold stopped at 190 and 72 ps). The KLU solver matched the default to 0.5 µV at tt but gave NaN at iref in the ss_hot operating point. The step stays at 2 ps. A `.save` of the probed vectors keeps every figure and cuts the run's memory from 343 to 32 MB.
 
 **Eye read inside the kickback.** With the sampling instant taken 4 ps after the ck_s edge, where the slicer bench places its decision, the tt conditional eyes read 169 and 179 mV against 200 and 210 mV at the edge itself (lane bench, tt), and the model disagreed by 44 %. By then the three StrongARMs' kickback is already on the CTLE output they share. We set the clock phase and read the eye at the ck_s 50 % crossing.
 
