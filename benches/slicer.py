@@ -596,7 +596,8 @@ def run_programs(bench, programs, settle=SETTLE_CYCLES):
     A program is a generator of (thr, trim, input) settings that takes the decision at each.
     After the operating point and after a change of a slicer's codes, its next settle
     decisions are not used, as the logic waits for settle words after a code load, unless
-    the setting asks for an early read (a fourth item EARLY). A slicer whose program has
+    the setting asks for an early read (a fourth item EARLY). An undecided output is read
+    again at the same setting before the program takes it. A slicer whose program has
     ended keeps its last setting.
     """
     active = {k: p for k, p in enumerate(programs) if p is not None}
@@ -605,6 +606,7 @@ def run_programs(bench, programs, settle=SETTLE_CYCLES):
     for k, program in active.items():
         settings[k] = next(program)
     waiting = {k: settle for k in active}
+    again = set()
     previous = list(settings)
     start = True
     while active:
@@ -614,6 +616,13 @@ def run_programs(bench, programs, settle=SETTLE_CYCLES):
             if waiting[k] > 0:
                 waiting[k] -= 1
                 continue
+            # q can still be on its way at the pause after a change of side, when its load is
+            # heavy, so an output between the levels counts only if the next cycle repeats it
+            if decisions[k] is None and k not in again:
+                again.add(k)
+                settings[k] = settings[k][:3]
+                continue
+            again.discard(k)
             try:
                 settings[k] = program.send(decisions[k])
             except StopIteration as stop:
@@ -634,8 +643,9 @@ def run_queue(bench, jobs, settle=SETTLE_CYCLES, restart_after=RESTART_AFTER):
     of them that the job measures, and its program. The values go onto whichever slicer of the
     deck takes the job, so no slicer idles until the queue is empty. That slicer then waits
     settle decisions, as after a code change, unless the program's first setting asks for an
-    early read. Every restart_after cycles a new transient bounds the stored waveforms, and
-    each running program waits settle decisions after its operating point. Returns {key: result}.
+    early read. An undecided output is read again at the same setting, as in run_programs. Every
+    restart_after cycles a new transient bounds the stored waveforms, and each running program
+    waits settle decisions after its operating point. Returns {key: result}.
     """
     jobs = iter(jobs)
     slots = bench.slicers
@@ -643,6 +653,7 @@ def run_queue(bench, jobs, settle=SETTLE_CYCLES, restart_after=RESTART_AFTER):
     keys = [None] * slots
     settings = [IDLE] * slots
     waiting = [0] * slots
+    again = [False] * slots
     results = {}
 
     def take(k):
@@ -656,6 +667,7 @@ def run_queue(bench, jobs, settle=SETTLE_CYCLES, restart_after=RESTART_AFTER):
         bench.load(k + 1, key, moved(values, slicer, k + 1))
         programs[k], keys[k] = program, key
         settings[k] = next(program)
+        again[k] = False
         waiting[k] = 0 if early(settings[k]) else settle
 
     for k in range(slots):
@@ -672,6 +684,11 @@ def run_queue(bench, jobs, settle=SETTLE_CYCLES, restart_after=RESTART_AFTER):
             if waiting[k] > 0:
                 waiting[k] -= 1
                 continue
+            if decisions[k] is None and not again[k]:
+                again[k] = True
+                settings[k] = settings[k][:3]
+                continue
+            again[k] = False
             previous = settings[k]
             try:
                 settings[k] = programs[k].send(decisions[k])

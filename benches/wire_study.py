@@ -80,6 +80,7 @@ class Report:
     limits: dict
     changed_inputs: list
     folder: Path = None
+    run: str = ""
 
 
 @dataclass
@@ -843,7 +844,7 @@ def missed_rows(rows, report, runs, corners, wire, logged1):
             where = signoff_where(text)
             if where is None or where in own:
                 missed.append(f"- {row.name}{stretch}: {status} at wire = {wire:g}, {text}")
-        elif not status.startswith(("met", "missed")) and not any(line.value2 is None for line in lines):
+        elif not status.startswith(("met", "missed", "measured")) and not any(line.value2 is None for line in lines):
             blank.append(f"- {row.name}: {status} at wire = {wire:g}" + (f", {text}" if text else ""))
     return missed, blank
 
@@ -933,7 +934,8 @@ def write_document(path, config, report, runs, corners, wire, skipped, partial, 
         out += [f"This is a partial study: {partial}. Rows of other benches are not listed.", ""]
     out += ["## Runs", "",
             f"The wire = 1 figures come from `{shown(report.path)}` "
-            f"of configuration {report.name}, verdict {report.verdict}. The report holds no date, so the time given "
+            f"of configuration {report.name}, verdict {report.verdict}"
+            + (f", made by {report.run}" if report.run else "") + ". The report holds no date, so the time given "
             f"is the file's own, {report.written:%Y-%m-%d %H:%M}. Its per-corner values are those of "
             "spec/values.csv beside it, and where signoff left a row out of that file because one of its runs "
             "gave no value, the figures that each run of a command bench printed in its own command.log.", ""]
@@ -1059,6 +1061,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", default="signoff/cieq.toml")
     parser.add_argument("--report", default="build/signoff/cieq/report.json", help="report.json of a signoff run")
+    parser.add_argument("--report-run", default="",
+                        help="words naming the run that made the report, for the page")
     parser.add_argument("--out", default="doc/wire_loads.md")
     parser.add_argument("--runs", default="build/wirestudy/wire2", help="folder for the signoff sim runs")
     parser.add_argument("-j", "--jobs", type=int, default=4,
@@ -1080,6 +1084,7 @@ def main(argv=None):
             raise StudyError(f"rows {abouts[row.about]} and {row.name} share one 'about', which table.md names them by")
         abouts[row.about] = row.name
     report = read_report(ROOT / args.report)
+    report.run = args.report_run
     if report.name != config.name:
         raise StudyError(f"{args.report} is a run of {report.name}, not of {config.name}")
 

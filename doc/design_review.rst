@@ -84,7 +84,7 @@ Second review
      - Error bits reached their deserialiser one bit ahead of the data bits, so each nibble slot paired d[k] with e[k+1], and h1 and dlev would adapt on the wrong samples.
      - binding
      - A second dfe_sel, with both inputs on the error slicer, retimes e on the same ck_l edge as d.
-     - The lane bench compares eout with the error bits expected for the same d[k] and prints ``error_offset_bits`` (row ``error_alignment``, must be 0): 0 at tt, ss_cold and ff_cold. At ss_hot the tt threshold codes leave the error stream matching at no offset, so the row stands in pending until the logic finds codes at each corner.
+     - The lane bench places eout against the slicer input sampled for each d[k]: at every offset within four bits it finds the fewest mismatches over every threshold, and prints ``error_offset_bits`` (row ``error_alignment``, must be 0), failing on a tie or a weak winner. 0 at all four corners in the sign-off run of commit 86ad84f. The earlier measure judged e against the model's theta_e, which sits 6 to 22 mV under the lane's error slicer, and read −4 at ss_hot, where no sample was left clear of the threshold.
    * - SR-2
      - Binary codes that change during data can pass through 0 or full scale for a moment.
      - binding

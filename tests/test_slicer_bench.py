@@ -298,6 +298,62 @@ def test_values_move_to_the_slicer_that_takes_the_job():
         slicer.moved(values, 4, 1)
 
 
+
+# Output still on its way at the pause
+
+class SlowSlicers(QueueSlicers):
+    """QueueSlicers whose q is still between the levels at the pause after every change of side.
+
+    With undecided set, q also stays between the levels at every input within 0.1 mV of the
+    threshold, as a slicer that has not resolved.
+    """
+
+    def __init__(self, undecided=False, **kwargs):
+        super().__init__(**kwargs)
+        self.undecided = undecided
+        self.last = [None] * self.slicers
+        self.reads = []
+
+    def step(self, settings, start=False):
+        decisions = super().step(settings, start)
+        seen = []
+        for k, (setting, decision) in enumerate(zip(settings, decisions)):
+            self.reads.append((k, setting[2]))
+            changed = self.last[k] is not None and decision != self.last[k]
+            near = self.offset[k] is not None and abs(setting[2] - self.offset[k] - setting[1] * 3e-3) < 0.1e-3
+            seen.append(None if changed or (self.undecided and near) else decision)
+            self.last[k] = decision
+        return seen
+
+
+@pytest.mark.parametrize("first_early", [True, False])
+def test_queue_reads_an_output_on_its_way_again(first_early):
+    bench = SlowSlicers(after_load=0.0, overshoot=0.0)
+    results = slicer.run_queue(bench, queue_jobs(first_early))
+    for (seed, k), result in results.items():
+        offset = OFFSETS[seed][k - 1]
+        assert (result["trim"], result["failed"]) == settled_end(offset)
+        assert abs(result["untrimmed"] - offset) <= slicer.RESOLUTION
+        assert abs(result["trimmed"] - (offset + result["trim"] * 3e-3)) <= slicer.RESOLUTION
+
+
+@pytest.mark.parametrize("threshold", [12.3e-3, -37.1e-3])
+def test_search_reads_an_output_on_its_way_again(threshold):
+    bench = SlowSlicers(slicers=1)
+    bench.offset[0] = threshold
+    found, = slicer.run_programs(bench, [slicer.search(0.0, 8e-3, lambda v: (0, 0, v))])
+    assert abs(found - threshold) <= slicer.RESOLUTION
+
+
+def test_output_that_stays_undecided_places_the_threshold():
+    # 0 is the first bisection level of the bracket -8 to 8 mV, read twice and taken as the threshold
+    bench = SlowSlicers(slicers=1, undecided=True, overshoot=0.0, after_load=0.0)
+    bench.offset[0] = 0.0
+    found, = slicer.run_programs(bench, [slicer.search(0.0, 8e-3, lambda v: (0, 0, v))])
+    assert found == 0.0
+    assert [v for _, v in bench.reads].count(0.0) == 2
+
+
 # Threshold search
 
 @pytest.mark.parametrize("threshold", [0.0123, -0.0371, 0.2031])

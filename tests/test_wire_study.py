@@ -831,3 +831,18 @@ def test_a_bench_that_cannot_start_is_an_error_not_a_pass(tmp_path, monkeypatch)
                                 2.0, 2, tmp_path / "wire2", say=lambda text: None)
     assert "did not start" in runs["ctle"].error
     assert not (tmp_path / "wire2" / "ctle.inputs.json").exists()
+
+
+def test_a_reported_row_with_figures_is_not_listed_as_without_one(tmp_path):
+    sim_log = SIM_LOG.replace("row s11, met on the schematic", "row s11, measured on the schematic")
+    assert wire_study.main(project(tmp_path, sim_log=sim_log)) == 0
+    text = missed_section((tmp_path / "wire_loads.md").read_text())
+    assert "- s11" not in text
+    assert "no figure at wire = 2" not in text
+
+
+def test_the_run_behind_the_report_is_named_on_the_page(tmp_path):
+    args = project(tmp_path) + ["--report-run", "a test run of commit abc1234"]
+    assert wire_study.main(args) == 0
+    text = (tmp_path / "wire_loads.md").read_text()
+    assert ", made by a test run of commit abc1234. The report holds no date" in text

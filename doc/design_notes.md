@@ -58,6 +58,8 @@ Each design failure met on the way, with its cause and its fix. Every figure is 
 
 **Slicers idled behind the longest walk.** With the three slicers of a seed in lockstep, 17 % of slicer-cycles waited for the longest walk of the seed, and every seed paid an operating point. The 60 slicer samples now go to whichever of the three slicers is free, with its delvtrand set by alter in the reset pause (a delvtrand alter during a paused transient takes effect on resume, checked against a fresh operating point), and a new transient every 80 cycles. Levels already decided by the walk's settled read at zero input are not asked again, and the first read after a mismatch load or after the return to code 0 is taken early and checked against a settled read wherever it decides the result. This gives 454 cycles and 7 transients at tt against 589 and 21, with every sample's trim code unchanged and the worst figures equal to the printed digit at four corners (slicer bench, schematic). The CPU fell from 434 to 337 s at tt and from 451 to 350 s at ff_cold (runs side by side on a shared machine), still over 5 minutes. A 3 ps step cut a further third but moved the trim full scale from 103.36 to 100.55 mV, and KLU or a `.save` of the read vectors changed nothing, because device evaluation takes about 90 % of the time.
 
+**Mismatch bench took a slow output for the threshold.** In the wire-load study the slicer bench read a trimmed offset of 51.7 mV at ss_hot and 19.3 mV at ss_cold with no calibration failure. The bench reads q 0.9 UI into the cycle and counts a level between 0.3 and 0.7 vdd as undecided, and the search takes an undecided read as the threshold itself. At ss_hot with every wire load doubled q needs about 83 ps to swing after a change of side (57 ps at wire = 1), so it sat at 0.375 V at the pause although the latch had decided 30 ps earlier, and every search stopped at the first change of side. The previous engine gave the same wrong figures, so the queue was not the cause. An undecided read now counts only when the next cycle at the same setting repeats it, which gives 4.97 mV at ss_hot and 4.71 mV at ss_cold with wire = 2 and leaves the sign-off figures at ss_hot and ff_cold unchanged (two samples moved by 0.15 mV). Within about 1 mV of its threshold the latch at ss_hot with wire = 2 alternates its decision at a fixed input, which fits the 1.06 mV that the dac bench reads as slicer_memory there; its cause was not traced.
+
 **Slicer memory at large threshold codes.** At code 127 at tt, with the input held 0.27 mV under threshold, decisions alternate 1, 0, 1, 0: ip − in at the start of evaluation reads 2.04 mV after a 1 and 2.74 mV after a 0, because the reset does not clear the DAC's differential charge. The `slicer_memory` row measures at code 0, where it reads 0.0 mV, so it does not see this. A search that takes successive decisions in one transient therefore read thresholds up to 0.59 mV off at ±127, and the dac bench keeps one short transient a decision. No circuit fix was made.
 
 **DAC searches asked what was already known.** A bisection decision costs a short transient, and the searches asked for levels whose answer followed from earlier decisions. The dac bench now keeps the highest level called low and the lowest called high, starts each positive code 0.2 mV either side of the mirror of its negative code (they differ by at most 0.15 mV), starts the memory test beside the code-0 threshold, and reuses code 0 of the thr sweep for the trim sweep. Every threshold is unchanged, and the transients fall from 295 to 228 at tt (246 to 175 s of CPU). The model's DAC search leaves the memory test out and takes 71 in place of 115 transients a temperature. At a 3 ps step the thresholds move by 3.2 mV and at 4 ps the run stops, so the step stays at 2 ps, where the thresholds sit about 0.15 mV from their 1 ps values.
@@ -67,6 +69,8 @@ Each design failure met on the way, with its cause and its fix. Every figure is 
 **Operating point of the DAC decks.** The direct solution never converges with the output latch at its midpoint, so the decks go straight to gmin stepping (`noopiter`), 157 iterations in place of 258 at tt with every threshold unchanged. A 4 ps maximum time step failed with "timestep too small" at tt and moved thresholds by up to 0.59 mV at ss_cold, so the step stays at 2 ps.
 
 **Code register bank timing.** The first code_reg, with its load gates on ck_s, 1-fin pass gates and 2 to 4 fin line drivers, let the lines leave 32 ps after ck_s fell and settle 10 ps after the next rise at ss_hot, so the first decision after a load went wrong (`code_step`, enable margin −10.3 ps, 4 disagreements). An early clock through two inverters from ck_in left 1.7 ps at ss_hot, because small inverters slow down more there than the four-stage buffer. The gates now take ck_in through 8 kΩ, the enable latch and the toggle flip-flops run on that early clock, and the lines leave 5 to 8 ps after ck_s falls and settle 34.7 ps before it rises at ss_hot. With 3 kΩ they left right at the falling edge. The enable latch first drove all 27 fins of gate inputs from its own loop inverter, and its keeper pulled it back before the pulse formed; a 1-fin loop with a 100 kΩ keeper and a separate 3-fin gate driver fixed it.
+
+**code_reg with doubled wire loads.** In the wire-load study code_reg loaded only 1 of 9 steps at ss_hot. The flip-flops on ce's falling edge write q4b through a 1-fin inverter and pass gate into 0.69 fF of wire at wire = 2, so the slave closes with q4b at 0.48 V when ce rises, x rises 109 ps after ce falls (67 ps at wire = 1) and the 1-fin enable latch reaches only 0.364 V before ce falls again. Even at wire = 1 x rises 5 ps into ce's high phase at ss_hot, and the latch settles 22 ps before ce falls. ce itself was not slower. q1 into xsync also keeps only 1.9 to 4.3 ps of setup there, because ck2g comes 32 ps later. The proposed fix, two fins in the write path and output of the ce-domain flip-flops and a 2-fin latch pass gate, is not simulated yet (probe decks at ss_hot, wire = 1 and 2, about 71 s of CPU each). At ss_cold every step loaded, and the bench stopped only because its last window ends before the 653 ps CTLE edge there reaches 90 %.
 
 **Floating masters in the register's flip-flops.** The falling-edge flip-flops hold their master through the low phase of ck_s at the operating point, and without a keeper gmin stepping failed (source stepping took 24 to 40 s). A clocked keeper in those masters fixed it.
 
