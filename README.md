@@ -13,7 +13,7 @@ cieq is the coax receiver lane of an automotive camera deserialiser, on the ASAP
 
 ## Results
 
-Transistor figures come from the schematic (pre-layout netlists with wire loads and junction areas), model figures from the statistical model built from that corner's own block runs. Unless a row says otherwise, every figure comes from `signoff run signoff/cieq.toml` as `.ci/run` ran it on a fresh clone of commit 86ad84f (verdict SIGNOFF OPEN), from the bench in the last column. The lane is a transistor simulation of PRBS7 over 156 compared bits a corner and proves no low error rate. Its codes were found by rx_ctrl, trained in Icarus on the model at that corner and temperature, and its clock sits at the model's eye centre.
+Transistor figures come from the schematic (pre-layout netlists with wire loads and junction areas), model figures from the statistical model built from that corner's own block runs. Unless a row says otherwise, every figure comes from `signoff run signoff/cieq.toml` as `.ci/run` ran it on a fresh clone of commit 89b4eaa (verdict SIGNOFF OPEN; the run of 86ad84f before it gave the same figures), from the bench in the last column. The lane is a transistor simulation of PRBS7 over 156 compared bits a corner and proves no low error rate. Its codes were found by rx_ctrl, trained in Icarus on the model at that corner and temperature, and its clock sits at the model's eye centre.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source, run |
 |---|---|---|---|---|---|---|
@@ -45,7 +45,7 @@ Transistor figures come from the schematic (pre-layout netlists with wire loads 
 | Lane errors while code_reg steps h1 15 ↔ 16 and the CTLE 7 ↔ 8 | 0 | 0 / 156 | 0 / 156 | | | schematic, code_step_lane |
 | Logic bench failures over cases, reset test unknown outputs | 0, at least 4 cases, 0 | 0 of 10, 0 | | | | RTL in Icarus against the model, logic and reset |
 
-The wire-load study (`make wire-study`, `doc/wire_loads.md`) reruns every bench at every corner with every wire load doubled. The DFE loop keeps at least 48.8 ps (ss_hot) of loop margin and 14.5 ps (ff_cold) of race margin with doubled wire loads, and with the feedback loads at twice that again it fails first at ss_hot (`dfe_loop`, schematic). The lane with doubled wire loads stays error-free over 156 bits at all four corners, with eyes of 184.5/193.2, 163.6/168.7, 247.2/253.1 and 183.4/191.7 mV. Three blocks miss there. code_reg loads only 1 of 9 code steps at ss_hot, because the slaves of its flip-flops on the early clock's falling edge are too weak for the doubled wire (code_reg_wire2 in `signoff/pending`). The trimmed slicer offset reads 51.7 mV at ss_hot and 19.3 mV at ss_cold against 12, and slicer_memory reads 1.06 mV at ss_hot. At tt the error slicer fires on no bit at all, so the error stream's offset cannot be placed (dac_clock_edge).
+The wire-load study (`make wire-study`, `doc/wire_loads.md`) reruns every bench at every corner with every wire load doubled. The DFE loop keeps at least 48.8 ps (ss_hot) of loop margin and 14.5 ps (ff_cold) of race margin with doubled wire loads, and with the feedback loads at twice that again it fails first at ss_hot (`dfe_loop`, schematic). The lane with doubled wire loads stays error-free over 156 bits at all four corners, with eyes of 184.5/193.2, 163.6/168.7, 247.2/253.1 and 183.4/191.7 mV. code_reg loads only 1 of 9 code steps at ss_hot there, because the slaves of its flip-flops on the early clock's falling edge are too weak for the doubled wire (code_reg_wire2 in `signoff/pending`). slicer_memory reads 1.06 mV at ss_hot, the divider's start check 21 at ss_hot, and the DAC loses monotonicity at tt and ss_hot as well. The trimmed slicer offset stays at 4.7 to 9.1 mV. At tt the error slicer fires on no bit at all, so the error stream's offset cannot be placed (dac_clock_edge).
 
 The rows that are not met, and every part not built yet (the flow, the layout fault and the datasheet), stand in `signoff/pending` with their figures and reasons. The DAC misses its DNL at every corner and its step and monotonicity at ss_cold, and CTLE stage 1 misses its input range at ss_hot and ss_cold. The lane is error-free at every corner on those figures. The model's DAC thresholds are taken with a sharper clock edge than the lane's clk_buf gives, so the lane's error slicer sits 6 to 22 mV above the model's threshold and fires on only 2 to 6 of 77 one-bits at tt, ss_hot and ff_cold (dac_clock_edge). `doc/crossings.md` gives every block bench at the crossings of process, supply, temperature and passive spread that no corner holds.
 
@@ -61,7 +61,7 @@ The model's eye centre is held to the front end and CTLE transient with the slic
 
 ## Performance
 
-CPU time of one thread, from the benches' own counts in the sign-off run of `.ci/run` on a fresh clone of commit 86ad84f on this 8-core machine, with every bench sharing the cores. The lane's transient costs 653 to 707 s a corner with code_reg on transistors (1091 transistors, 14325 time points at the 2 ps step, 87 % of it device evaluation), against 604 s at tt with the decode inside the DACs (911) and 491 s with the decode in the logic and no register (727), both on a shared machine. The lane's own model part costs 102 to 130 s at 25 °C and −40 °C corners and 228 s at ss_hot, where it keeps the drift, and the model bench 250 to 350 s a corner. The lane with code steps costs 1001 to 1037 s of transient a corner at tt and ss_hot, code_step 649 s at ss_hot, and the slicer mismatch bench 337 s at tt and 350 s at ff_cold (runs outside sign-off). All of these are over the plan's budgets (lane 5 minutes, model 4, slicer 5, logic 2). The spec check took 2329 s, the three faults 625 s and the whole run 3068 s (51 minutes) against the aim of 30, down from 4462 s. In that run the code-step benches started last and ended the spec check 1200 s after they started; their rows now come first, so that signoff starts them with the lane. These stand in `signoff/pending`.
+CPU time of one thread, from the benches' own counts in the sign-off run of `.ci/run` on a fresh clone of commit 86ad84f on this 8-core machine, with every bench sharing the cores. The lane's transient costs 653 to 707 s a corner with code_reg on transistors (1091 transistors, 14325 time points at the 2 ps step, 87 % of it device evaluation), against 604 s at tt with the decode inside the DACs (911) and 491 s with the decode in the logic and no register (727), both on a shared machine. The lane's own model part costs 102 to 130 s at 25 °C and −40 °C corners and 228 s at ss_hot, where it keeps the drift, and the model bench 250 to 350 s a corner. The lane with code steps costs 1001 to 1037 s of transient a corner at tt and ss_hot, code_step 649 s at ss_hot, and the slicer mismatch bench 337 s at tt and 350 s at ff_cold (runs outside sign-off). All of these are over the plan's budgets (lane 5 minutes, model 4, slicer 5, logic 2). The spec check took 2329 s, the three faults 625 s and the whole run 3068 s (51 minutes) against the aim of 30, down from 4462 s. In that run the code-step benches started last, 1126 s into the spec check. With their rows first (commit 89b4eaa) they start as soon as the slicer and model benches leave cores free, about 700 s in, and the whole run took 2734 s (spec check 1981 s, faults 612 s), still over the aim. These stand in `signoff/pending`.
 
 ## Commands
 
