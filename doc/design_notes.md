@@ -90,6 +90,10 @@ Each design failure met on the way, with its cause and its fix. Every figure is 
 
 ## Clocked digital blocks
 
+**Coarser steps in the block benches.** deser and dfe_sel ran at a 0.493 ps largest step and frontend_mute at 1 ps. At 1.493 ps every judged figure holds (divider and order errors 0, select errors 0, mute_residual within 0.4 %), and deser's eight runs fall from about 155 to 56 to 70 s of CPU each. frontend_mute at exactly 1.5 ps stopped at 16.36 ns with timestep too small at the precharge source, which its post script caught, so the step is kept off round values. frontend_wander at 1.493 ps moved wander_mv by 0.94 % and dfe_loop at 2 ps moved the race margin by 3.6 %, so both keep their steps.
+
+**Wire-load page misread its runs.** signoff sim cuts a bench's line after 30 figures, so the lane's line looked like a failure, and signoff leaves a row out of values.csv at every corner when one run gives no value, which hid good lane figures. The study generator now completes a cut line from the run's command.log, which must agree exactly, takes a left-out row's figures from the logs (marked log), and judges each row at its own corners only.
+
 **Slow first mux.** An AOI22 mux with a 2-stack pmos pull-up, the late input at the top, gave about 40 ps of mux plus setup at ss_cold. Tri-state mux branches with the select devices at the rails and 4-fin pmos gained 5 ps.
 
 **DFE loop too long.** Two clock inverters and an extra inverter before the qm select gave 50 ps at ss_cold and 56 ps at ss_hot. ck now drives the pass gates directly and the qm select comes from the slave's storage node, giving 38 and 43 ps.
