@@ -3,6 +3,7 @@
 
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -288,6 +289,23 @@ def logic_text(first_request, requests, bus_lines, vdd, ck2g="ck2g", code_load="
 
 # Deck
 
+# toggle chain of code_reg from code_load to the two ce-domain flip-flops whose xor is the enable
+CHAIN = [("xcap", "q1"), ("xsync", "q2"), ("xearly", "q3"), ("xfall1", "q4"), ("xfall2", "q5")]
+
+
+def quiet_chain(vdd, instance="xreg"):
+    """The toggle chain as a long low code_load leaves it. The operating point can otherwise leave q4
+    and q5 apart, and the enable then loads the bus before the first request."""
+    lines = []
+    for flop, q in CHAIN:
+        lines.append(f".ic v({instance}.{flop}.m1)=0 v({instance}.{flop}.m2)={vdd:.4g} "
+                     f"v({instance}.{q})=0 v({instance}.{q}b)={vdd:.4g}")
+    lines.append(f".ic v({instance}.ea)=0")
+    # the bench's toggle flip-flop has no keeper, and at ff_cold the operating point left code_load high
+    lines.append(f".ic v(xlogic.s1)={vdd:.4g}")
+    return lines
+
+
 def deck_text(corner, program, bypass=False, name="code_step"):
     ins, outs = register_ports()
     vdd = corner.vdd
@@ -311,7 +329,8 @@ def deck_text(corner, program, bypass=False, name="code_step"):
         probed = lanedeck.dac_pin_names("thr_p")
     else:
         # every latch starts opposite to its first code, so that the first toggle must move every line (RR-3)
-        ics = "\n".join(f".ic v(xreg.x{out}.s)={(1 - start[pin]) * vdd:.4g}" for pin, out in zip(ins, outs))
+        ics = "\n".join([f".ic v(xreg.x{out}.s)={(1 - start[pin]) * vdd:.4g}" for pin, out in zip(ins, outs)]
+                        + quiet_chain(vdd))
         register = f"""xreg code_load ck_in ck2g ck_s {" ".join(ins)}
 + {" ".join(outs)} vdd 0 code_reg
 ccks_reg ck_s 0 {{3f*wire*cscale}}
@@ -498,6 +517,8 @@ def sync_margins(t, q1, csd, vdd):
 # Static thresholds
 
 STATIC_CODES = sorted({c for case in CASES for c in case})
+STATIC_PARTS = [[15, 16], [63, 64]]
+SPLIT_LOAD = 4      # the four 15-16 loads; the second part begins with the load from 15 to 63
 
 
 def ramp_bracket(values, levels):
@@ -536,21 +557,54 @@ def static_thresholds(corner, run_dir):
     if lsb_guess <= 0:
         raise CodeStepError("the dac bench's thresholds do not grow with the code")
 
-    program, ramps = static_program(STATIC_CODES, guesses, lsb_guess)
-    data = simulate(corner, run_dir, program, name="static")
-    t = waves.vector(data, "time", "static")
-    edges, levels = decisions(t, waves.vector(data, "v(qp)", "static"), waves.vector(data, "v(ck_s)", "static"),
-                              corner.vdd)
+    # the small and the large codes in two decks side by side
+    parts = [static_program(codes, guesses, lsb_guess) for codes in STATIC_PARTS]
+    runs = simulate_parts(corner, run_dir, [program for program, _ in parts], "static")
     brackets = {}
-    for code, times, values in ramps:
-        # each level is read at the first ck_s rising edge after it steps in
-        read = [levels[np.searchsorted(edges, time)] for time in times]
-        brackets[code] = ramp_bracket(values, read)
+    for (_, ramps), data, name in zip(parts, runs, part_names("static", len(parts))):
+        t = waves.vector(data, "time", name)
+        edges, levels = decisions(t, waves.vector(data, "v(qp)", name), waves.vector(data, "v(ck_s)", name),
+                                  corner.vdd)
+        for code, times, values in ramps:
+            # each level is read at the first ck_s rising edge after it steps in
+            read = [levels[np.searchsorted(edges, time)] for time in times]
+            brackets[code] = ramp_bracket(values, read)
     theta = {code: 0.5 * sum(pair) for code, pair in brackets.items()}
     lsb = (theta[63] + theta[64] - theta[15] - theta[16]) / (2 * 48)
     if lsb <= 0:
         raise CodeStepError("static thresholds do not grow with the code")
     return theta, brackets, lsb, guesses
+
+
+def part_names(name, count):
+    return [f"{name}_{chr(ord('a') + k)}" for k in range(count)]
+
+
+def simulate_parts(corner, run_dir, programs, name, bypass=False):
+    """One deck a program, run side by side, each a single-threaded ngspice."""
+    names = part_names(name, len(programs))
+    with ThreadPoolExecutor(len(programs)) as pool:
+        runs = [pool.submit(simulate, corner, run_dir, program, bypass, part) for program, part in zip(programs, names)]
+        return [run.result() for run in runs]
+
+
+# how the figures of the parts of a run combine into the run's own
+COMBINE = {"disagree": sum, "decisions": sum, "first_load_errors": sum, "lines_wrong": sum,
+           "enable_start_ps": min, "enable_margin_ps": min, "enable_skew_ps": max,
+           "ctle_edge_min_ps": min, "ctle_edge_max_ps": max,
+           "sync_setup_ps": min, "sync_hold_ps": min, "early_setup_ps": min, "early_hold_ps": min}
+
+
+def combine(parts):
+    """The figures of one run from those of its parts; a figure of no known rule fails."""
+    if not parts:
+        raise MeasureError("no part of the run gave figures")
+    out = {}
+    for name in sorted({name for part in parts for name in part}):
+        if name not in COMBINE:
+            raise MeasureError(f"no rule to combine {name}")
+        out[name] = COMBINE[name](part[name] for part in parts if name in part)
+    return out
 
 
 def simulate(corner, run_dir, program, bypass=False, name="code_step"):
@@ -644,9 +698,12 @@ def run(corner, run_dir, bypass=False):
     run_dir = Path(run_dir)
     theta, brackets, lsb, guesses = static_thresholds(corner, run_dir)
     loads = build_loads(brackets, lsb)
-    program, windows = step_program(loads)
-    data = simulate(corner, run_dir, program, bypass)
-    figures = measure_run(data, corner, loads, windows, theta, bypass)
+    # the 15-16 steps and the 63-64 steps in two decks side by side, each from its own first load
+    parts = [loads[:SPLIT_LOAD], loads[SPLIT_LOAD:]]
+    programs = [step_program(part) for part in parts]
+    runs = simulate_parts(corner, run_dir, [program for program, _ in programs], "code_step", bypass)
+    figures = combine([measure_run(data, corner, part, windows, theta, bypass)
+                       for data, part, (_, windows) in zip(runs, parts, programs)])
     figures["lsb_mv"] = lsb * 1e3
     for code in STATIC_CODES:
         figures[f"thr_{code}_mv"] = theta[code] * 1e3

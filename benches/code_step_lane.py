@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""code_step_lane bench: the transistor lane with PRBS7 while code_reg loads CTLE 7-8 and h1 15-16 steps."""
+"""The transistor lane with PRBS7 while code_reg loads CTLE 7-8 and h1 15-16 steps (part of the lane bench)."""
 
 import argparse
 import sys
@@ -25,6 +25,8 @@ HOLD = 4 * UI
 PULSE_LEAD = 1.5 * UI       # load pulse this long before the target bit's sampling instant
 PULSE_AFTER_CAPTURE = 2.5 * UI  # pulse after the ck_s rising edge that ck2g captures code_load on
 DEVIATION_BITS = 12         # slicer-input deviation read over this many bits after each pulse
+TAIL_BITS = 16              # compared bits after the last target
+MIN_COMPARED = 80           # the run ends TAIL_BITS after its last target, not after a whole period
 DIVIDER_IC = {"xlane.xdiv.qa": 0.0, "xlane.xdiv.qb": 0.0}
 
 
@@ -55,6 +57,21 @@ def targets(bits, first=None, last=None):
             raise StepLaneError(f"no isolated {other} after a run of {run}s")
         found.append(best[1])
     return found
+
+
+def step_pattern():
+    """PRBS7 started where both targets come earliest after the lead, and long enough to compare TAIL_BITS
+    after the later one. Both runs of the bench send it; the lane bench's own run keeps the start of the period."""
+    first = lane.LEAD_BITS + 8
+    period = driver.prbs7(3 * driver.PRBS7_PERIOD)
+    best = None
+    for start in range(driver.PRBS7_PERIOD):
+        found = targets(period[start:start + 2 * driver.PRBS7_PERIOD], first=first,
+                        last=2 * driver.PRBS7_PERIOD - lane.LATENCY_BITS)
+        if best is None or max(found) < best[0]:
+            best = (max(found), start)
+    last, start = best
+    return period[start:start + last + TAIL_BITS + lane.LATENCY_BITS]
 
 
 def divider_ic(vdd):
@@ -108,7 +125,7 @@ def plan(bits, centre, ck_s, ck2g):
     phase = ck2g[-1] % period
     lead = float(np.median([e - ck_s[ck_s < e][-1] for e in ck2g]))
     steps = []
-    for k in targets(bits):
+    for k in sorted(targets(bits)):
         sample = lane.T_FIRST + centre + k * UI
         wanted = sample - PULSE_LEAD - PULSE_AFTER_CAPTURE + lead
         capture = phase + np.round((wanted - phase) / period) * period
@@ -118,7 +135,7 @@ def plan(bits, centre, ck_s, ck2g):
     return steps
 
 
-def deck_text(corner, codes, bits, clock_delay, steps, delay, stepping=True, stop=None):
+def deck_text(corner, codes, bits, clock_delay, steps, delay, data_file, stepping=True, stop=None):
     """The lane deck of lane.py with the registered lines and code_load driven by the bench's logic."""
     first = dict(codes, ctle=STEPS[0][0][0], thr_p=STEPS[0][0][1], thr_m=-STEPS[0][0][1])
     vdd = corner.vdd
@@ -145,29 +162,30 @@ def deck_text(corner, codes, bits, clock_delay, steps, delay, stepping=True, sto
 {divider_ic(vdd)}
 {driver.pwl_text(bits, ui=UI, t0=lane.T_FIRST, name="vdrv", node="drv", idle=idle)}
 {lanedeck.clock_source(clock_delay)}
+.save {" ".join(probes)}
 .tran 0.5p {t_stop:.4e} 0 {lane.MAX_STEP:.3e}
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata lane.txt {" ".join(probes)}
+wrdata {data_file} {" ".join(probes)}
 .endc
 .end
 """, t_stop
 
 
 def run_lane(corner, deck, name):
-    data = measure.read_wrdata(lanedeck.run_ngspice(deck[0], name, corner.run_dir, "lane.txt"))
+    data = measure.read_wrdata(lanedeck.run_ngspice(deck[0], name, corner.run_dir, f"{name}.txt"))
     t = measure.vector(data, "time", name)
     if t[-1] < deck[1] * 0.999:
         raise StepLaneError(f"{name} stopped at {t[-1]:.3e} s of {deck[1]:.3e} s")
     return data
 
 
-def deviation(step_data, static_data, start, stop):
+def deviation(step_data, static_data, start, stop, vdd):
     """Largest slicer-input difference of two runs at the step run's ck_s rising edges in [start, stop)."""
     t = step_data["time"]
-    edges = measure.rising_edges(t, measure.vector(step_data, "v(xlane.ck_s)", "step"), VDD["value"] / 2)
+    edges = measure.rising_edges(t, measure.vector(step_data, "v(xlane.ck_s)", "step"), vdd / 2)
     edges = edges[(edges >= start) & (edges < stop)]
     if edges.size == 0:
         raise MeasureError("no ck_s edge in the deviation window")
@@ -179,42 +197,34 @@ def deviation(step_data, static_data, start, stop):
     return float(np.max(np.abs(y_step - y_static)))
 
 
-VDD = {"value": 0.7}
+def run_steps(corner, model, delay, clock_delay):
+    """Figures of the lane run with code steps, next to a static run at the stepped-to codes.
 
+    The two transients run side by side, each a single-threaded ngspice.
+    """
+    from concurrent.futures import ThreadPoolExecutor
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt", help="corner when run outside signoff")
-    args = parser.parse_args(argv)
-    corner = lanedeck.corner_from_signoff()
-    if corner is None:
-        corner = lanedeck.corner_standalone(args.corner, ROOT / "build" / "code_step_lane" / args.corner)
-    VDD["value"] = corner.vdd
-    delay = lane.LINE_DELAY
-
-    start = lane.cpu_seconds()
-    model = lane.lane_stage(corner, corner.run_dir)
     codes = model["codes"]
-    figures = {"model_cpu_s": lane.cpu_seconds() - start}
-    clock_delay = blocks.clock_source_delay(model["centre"], model["path_delay"], lane.T_FIRST)
-    bits = driver.prbs7(lane.LEAD_BITS + lane.COMPARED_BITS + lane.LATENCY_BITS)
+    bits = step_pattern()
     ck_s, ck2g = clock_edges(corner, clock_delay)
-    # the clock run's edges are those of a source without the lane's delay offset removed
     steps = plan(bits, model["centre"], ck_s, ck2g)
-    lane.log(f"codes {codes}, steps {[(s['bit'], round(s['pulse'] * 1e12)) for s in steps]}")
+    lane.log(f"code steps at bits and pulse times {[(s['bit'], round(s['pulse'] * 1e12)) for s in steps]}")
 
-    lane_start = lane.cpu_seconds()
-    step_data = run_lane(corner, deck_text(corner, codes, bits, clock_delay, steps, delay), "step")
     first = steps[0]
     static_stop = first["pulse"] + (DEVIATION_BITS + 4) * UI
-    static_data = run_lane(corner, deck_text(corner, codes, bits, clock_delay, steps, delay, stepping=False,
-                                             stop=static_stop), "static")
-    figures["lane_cpu_s"] = lane.cpu_seconds() - lane_start
+    step_deck = deck_text(corner, codes, bits, clock_delay, steps, delay, "step.txt")
+    static_deck = deck_text(corner, codes, bits, clock_delay, steps, delay, "static.txt",
+                            stepping=False, stop=static_stop)
+    with ThreadPoolExecutor(2) as pool:
+        step_run = pool.submit(run_lane, corner, step_deck, "step")
+        static_run = pool.submit(run_lane, corner, static_deck, "static")
+        step_data, static_data = step_run.result(), static_run.result()
 
     # errors over the compared bits, as the lane bench counts them
-    lane_figures, _ = lane.measure_lane(corner, bits, step_data, model, delay, with_energy=False)
-    figures.update({"errors": lane_figures["errors"], "bits": lane_figures["bits"],
-                    "eye_plus_mv": lane_figures["eye_plus_mv"], "eye_minus_mv": lane_figures["eye_minus_mv"]})
+    lane_figures, _ = lane.measure_lane(corner, bits, step_data, model, delay, with_energy=False,
+                                        min_bits=MIN_COMPARED)
+    figures = {"step_errors": lane_figures["errors"], "step_bits": lane_figures["bits"],
+               "step_eye_plus_mv": lane_figures["eye_plus_mv"], "step_eye_minus_mv": lane_figures["eye_minus_mv"]}
 
     # where the CTLE line crossed half way, against the target bit's own sampling edge
     t = step_data["time"]
@@ -229,9 +239,25 @@ def main(argv=None):
         after = crossings[crossings > step["request"]]
         if after.size == 0:
             raise StepLaneError(f"step {n}: the CTLE line never moved")
-        figures[f"ctle_cross_{n}_ps"] = (after[0] - edges[k]) * 1e12
+        figures[f"step_ctle_cross_{n}_ps"] = (after[0] - edges[k]) * 1e12
     figures["ctle_step_dev_mv"] = 1e3 * deviation(step_data, static_data, first["pulse"],
-                                                  first["pulse"] + DEVIATION_BITS * UI)
+                                                  first["pulse"] + DEVIATION_BITS * UI, corner.vdd)
+    figures["step_cpu_s"] = sum(lanedeck.RUN_CPU_S.get(name, 0.0) for name in ("phase", "step", "static"))
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt", help="corner of the run")
+    args = parser.parse_args(argv)
+    corner = lanedeck.corner_standalone(args.corner, ROOT / "build" / "code_step_lane" / args.corner)
+
+    start = lane.cpu_seconds()
+    model = lane.lane_stage(corner, corner.run_dir)
+    figures = {"model_cpu_s": lane.cpu_seconds() - start}
+    clock_delay = blocks.clock_source_delay(model["centre"], model["path_delay"], lane.T_FIRST)
+    lane.log(f"codes {model['codes']}")
+    figures.update(run_steps(corner, model, lane.LINE_DELAY, clock_delay))
     figures["clock_delay_ps"] = clock_delay * 1e12
     lane.print_figures(figures)
     return 0

@@ -150,8 +150,10 @@ def main(argv=None):
         corner = lanedeck.corner_standalone(args.corner, ROOT / "build" / "model" / "fe_ctle" / tag)
     codes = load_codes(args.codes) if args.codes else dict(CODES)
 
-    # the DAC thresholds play no part in this comparison, so their stand-in saves the DAC search
-    run_blocks = blocks.extract(corner, corner.temp, corner.run_dir, dac_stand_in=True)
+    # The DAC thresholds play no part in this comparison. Under signoff the lane bench's blocks at this
+    # temperature are read from the shared run; alone, the stand-in saves the DAC search.
+    shared = blocks.shared_folder(corner) is not None
+    run_blocks = blocks.extract(corner, corner.temp, corner.run_dir, dac_stand_in=not shared)
     line = stateye.lane_channel(run_blocks.freq, corner.temp)
     eyes = stateye.code_eyes(run_blocks, line, [codes["ctle"]])[0]
     centre = eyes["centre"]

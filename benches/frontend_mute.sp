@@ -107,12 +107,13 @@ Cw_midn_ref midn_ref 0 {1f*wire*cscale}
 Cw_outp_ref outp_ref 0 {6f*wire*cscale}
 Cw_outn_ref outn_ref 0 {6f*wire*cscale}
 
-* A largest step of 1.5 ps ends on a timestep too small at 16.4 ns, so it is kept off round
-* values. 1.493 ps reads mute_residual within 0.4 % of a 1 ps step at under half the CPU.
+* The largest step is kept off round values, because 1.5 ps ends on a timestep too small at
+* 16.4 ns. At 2.993 ps mute_residual reads within 5 % of 1.493 ps (and within 0.003 mV) at
+* every corner, for 58 % of the CPU.
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p 48.2n 0 1.493p
+tran 1p 48.2n 0 2.993p
 wrdata frontend_mute_tran.txt v(mute) v(pad) v(inp) v(inn) v(inp_ref) v(inn_ref)
 .endc
 

@@ -5,12 +5,14 @@ import argparse
 import resource
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from model import channel, driver, lanedeck, measure  # noqa: E402
 from model.agreement import agreement_pct, centre_of_scan  # noqa: E402
@@ -20,7 +22,7 @@ from model.measure import MeasureError  # noqa: E402
 BEHAVIOURAL_CODES = ROOT / "tests" / "cases" / "codes_behavioural.toml"
 CODE_KEYS = ("ctle", "thr_p", "thr_m", "thr_e", "trim_p", "trim_m", "trim_e")
 LEAD_BITS = 24          # pattern history before the first compared bit
-COMPARED_BITS = 136     # at least one whole PRBS7 period
+COMPARED_BITS = 112     # 132 bits compared, at least one whole PRBS7 period
 LATENCY_BITS = 16       # slicer, selecting flip-flop and deserialiser
 T_FIRST = 0.2e-9        # idle before bit 0
 LINE_DELAY = 0.5e-9     # T line in place of the bulk delay
@@ -30,6 +32,8 @@ COLD, HOT = -40.0, 105.0
 # 12000 words the CTLE code, stepping at its track shift, lagged one code behind at ss.
 DRIFT_WORDS = 40000
 PRBS_WORDS = 2000
+# the code-step rows' corners, where the eye is smallest; the run with code steps goes beside the lane's own
+STEP_CORNERS = ("tt", "ss_hot")
 
 
 def log(text):
@@ -374,12 +378,12 @@ def eye_centre_scan(t, y, edges, bits, first, steps=64, flat=0.02):
     return edge + centre_of_scan(offsets, worse, flat), edge
 
 
-def measure_lane(corner, bits, data, model, delay, with_energy=True):
+def measure_lane(corner, bits, data, model, delay, with_energy=True, min_bits=127):
     vdd = corner.vdd
     t_from = T_FIRST + delay + LEAD_BITS * UI
     nibbles = nibble_values(data, vdd, t_from)
     received = {stream: measure.nibbles_to_bits(levels) for stream, levels in nibbles.items()}
-    errors, compared, offset_d = measure.compare_bits(bits, received["dout"], bits.size - 1, min_bits=127)
+    errors, compared, offset_d = measure.compare_bits(bits, received["dout"], bits.size - 1, min_bits=min_bits)
 
     # slicer input at each ck_s edge, by sent bit
     times, y = slicer_samples(data, vdd, t_from)
@@ -494,6 +498,18 @@ wrdata clock.txt v(xlane.ck_s)
             "eye_plus": model["eye_plus"], "eye_minus": model["eye_minus"], "theta_e": theta}
 
 
+def step_figures(corner, model, delay, clock_delay):
+    """The run with code steps beside the lane's own; a failed step run leaves its rows without figures."""
+    sys.modules.setdefault("lane", sys.modules[__name__])
+    import code_step
+    import code_step_lane
+    try:
+        return code_step_lane.run_steps(corner, model, delay, clock_delay)
+    except (code_step_lane.StepLaneError, code_step.CodeStepError, LaneError, MeasureError) as err:
+        log(f"lane: run with code steps: {err}")
+        return {}
+
+
 def print_figures(figures):
     for name, value in figures.items():
         if value is None:
@@ -512,6 +528,7 @@ def main(argv=None):
     parser.add_argument("--bulk", action="store_true", help="whole bulk delay of the line in place of 0.5 ns")
     parser.add_argument("--plot", help="write a PNG of the slicer input around the sampling instants")
     parser.add_argument("--max-step", type=float, help="largest transient step, s")
+    parser.add_argument("--no-steps", action="store_true", help="leave out the run with code steps")
     args = parser.parse_args(argv)
 
     # the behavioural flip-flops are ideal switches and need the finer step
@@ -547,9 +564,13 @@ def main(argv=None):
     clock_delay = blocks.clock_source_delay(model["centre"], model["path_delay"], T_FIRST)
     log(f"model eye centre {model['centre'] * 1e12:.1f} ps, clock path {model['path_delay'] * 1e12:.1f} ps, "
         f"clock source delay {clock_delay * 1e12:.1f} ps, codes {codes}")
-    lane_start = cpu_seconds()
-    bits, data = transient(corner, codes, delay, clock_delay, args.max_step)
-    figures["lane_cpu_s"] = cpu_seconds() - lane_start
+    steps = corner.name in STEP_CORNERS and not args.behavioural and not args.no_steps
+    with ThreadPoolExecutor(1) as pool:
+        lane_run = pool.submit(transient, corner, codes, delay, clock_delay, args.max_step)
+        if steps:
+            figures.update(step_figures(corner, model, delay, clock_delay))
+        bits, data = lane_run.result()
+    figures["lane_cpu_s"] = lanedeck.RUN_CPU_S["lane"]
     # behavioural stand-ins draw no supply current
     lane_figures, nibbles = measure_lane(corner, bits, data, model, delay, with_energy=not args.behavioural)
     figures.update(lane_figures)

@@ -31,8 +31,8 @@ DECK_SUFFIXES = (".sp", ".cir", ".spice", ".net")
 FIGURE_LINE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$")
 MORE = re.compile(r"\s+and (\d+) more$")
 
-# ngspice processes that one run of a bench starts at once (block runs of the model part)
-RUN_CORES = {"lane": 3, "model": 3, "code_step_lane": 3, "fe_ctle": 3}
+# ngspice processes that one run of a bench starts at once (block runs, the code-step decks)
+RUN_CORES = {"lane": 3, "model": 3, "fe_ctle": 3, "code_step": 2}
 # inputs of a command bench beyond its cells, the configuration and the Python that its script imports
 COMMAND_TREES = ("benches", "model", "rtl")
 COMMAND_FILES = ("requirements.txt",)

@@ -89,7 +89,7 @@ Second review
      - Binary codes that change during data can pass through 0 or full scale for a moment.
      - binding
      - The logic decodes every code (thermometer lines for the Cs bank, per-bit steering enables for the DACs) and holds new lines for two words before toggling code_load. code_reg loads the ±h1 enables and the CTLE lines in one reset phase of the slicers. See CR-2 and RR-1 to RR-7.
-     - ``tests/rtl`` (tb_code_out, tb_code_map: every code of every field against the decks' own mapping). The ``code_step`` bench and the lane with code steps (``code_step_lane``), listed under RR-7 and RR-4.
+     - ``tests/rtl`` (tb_code_out, tb_code_map: every code of every field against the decks' own mapping). The ``code_step`` bench and the lane with code steps (part of the ``lane`` bench at tt and ss_hot), listed under RR-7 and RR-4.
    * - SR-3
      - Shorting inp to inn for mute leaves most of a live line's high frequencies across the CTLE input, so offset calibration would run on data.
      - binding
@@ -220,7 +220,7 @@ The plan changed for this step: the decode of every code moved out of the DACs, 
      - A Cs unit switched in under data must charge to the source differential, a spike of 50 to 65 mV at the slicers.
      - risk
      - The CTLE lines leave code_reg with slow edges, 312 to 520 ps from 10 to 90 %.
-     - ``code_step`` prints the edges. ``code_step_lane`` steps the CTLE 7 → 8 and back just before isolated bits after the longest runs and prints the worst deviation from a static run at the new code (``ctle_step_dev_mv``).
+     - ``code_step`` prints the edges. At tt and ss_hot the lane bench runs a second lane beside its own that steps the CTLE 7 → 8 and back just before the isolated 1 after the longest run of 0s and the isolated 0 after the longest run of 1s, counts its errors (row ``code_step_errors``) and prints the worst deviation from a static run at the new code (``ctle_step_dev_mv``). Its PRBS7 period starts where both bits come within the first 80, so the run ends 32 bits after the second step.
    * - RR-5
      - Static levels on the register's outputs in the lane would put ideal sources in place of a block of the IP.
      - binding

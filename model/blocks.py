@@ -1,8 +1,12 @@
 """Block runs that the model takes its parameters from, at one corner and temperature."""
 
+import fcntl
+import hashlib
 import os
+import pickle
 import subprocess
 import sys
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -49,7 +53,8 @@ class Blocks:
     thr_v: np.ndarray                 # codes -127..127
     trim_v: np.ndarray                # codes -31..31
     dac_source: str
-    cpu_s: dict = field(default_factory=dict)
+    cpu_s: dict = field(default_factory=dict)         # CPU of this process's own block runs
+    origin: str = "simulated here"
 
     @property
     def gain1_dc(self):
@@ -398,11 +403,7 @@ def dac_thresholds(corner, run_dir, temp_c, stand_in=False):
     if stand_in or not bench.is_file():
         # stand-in: the tt step of slicer_step.sp and the trim step of the plan, linear
         return thr_codes * DAC_THR_STEP_MV * 1e-3, trim_codes * DAC_TRIM_STEP_MV * 1e-3, "stand-in linear steps"
-    sys.path.insert(0, str(ROOT / "benches"))
-    try:
-        import dac  # noqa: PLC0415
-    finally:
-        sys.path.pop(0)
+    dac = _dac_bench()
     # the step, the largest carry and full scale; the other codes are interpolated
     result = dac.measure(corner, Path(run_dir) / "dac", temp=temp_c, thr_codes=dac.MODEL_CODES, memory=False)
     thr = _dac_table(result, "thr", thr_codes)
@@ -411,6 +412,18 @@ def dac_thresholds(corner, run_dir, temp_c, stand_in=False):
     # table keeps only what the trim adds to its code 0
     trim = trim - trim[trim_codes == 0]
     return thr, trim, "benches/dac.py"
+
+
+def _dac_bench():
+    """benches/dac.py as a module, or None where it is not there."""
+    if not (ROOT / "benches" / "dac.py").is_file():
+        return None
+    sys.path.insert(0, str(ROOT / "benches"))
+    try:
+        import dac  # noqa: PLC0415
+    finally:
+        sys.path.pop(0)
+    return dac
 
 
 def _dac_table(result, kind, codes):
@@ -431,16 +444,169 @@ def _dac_table(result, kind, codes):
     return volts[order]
 
 
+# Block runs shared by the benches of one sign-off run
+
+SHARED_FOLDER = "shared_blocks"
+ENTRY_MAGIC = "cieq block entry"
+INCLUDE_CARDS = (".include", ".inc", ".lib")
+_sources_digest = None
+_sources_lock = threading.Lock()
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def shared_folder(corner):
+    """Folder of the sign-off run that the corner's bench runs under, or None.
+
+    signoff runs a command bench in RUN/spec/BENCH/CORNER and empties RUN at the start of every
+    run, so entries never outlive the run. A corner built outside signoff shares nothing.
+    """
+    bench_dir = os.environ.get("SIGNOFF_DIR")
+    if not bench_dir or "SIGNOFF_HEADER" not in os.environ:
+        return None
+    bench_dir = Path(bench_dir).resolve()
+    if Path(corner.run_dir).resolve() != bench_dir:
+        return None
+    for parent in bench_dir.parents:
+        if parent.name == "spec":
+            return parent.parent / SHARED_FOLDER
+    return None
+
+
+def file_digest(path, seen=()):
+    """Digest of a netlist file as ngspice reads it: comment lines and blank lines left out, and
+    each included file replaced by its own digest, so that the path never matters."""
+    path = Path(path).resolve()
+    if path in seen:
+        raise BlockError(f"{path} includes itself")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as err:
+        raise BlockError(f"cannot read included file {path}: {err}") from None
+    lines = [line for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+    return hashlib.sha256(_with_digests("\n".join(lines), path.parent, (*seen, path)).encode()).hexdigest()
+
+
+def _with_digests(text, folder, seen=()):
+    out = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() in INCLUDE_CARDS and len(words) > 1:
+            target = Path(words[1].strip("'\""))
+            if not target.is_absolute():
+                target = folder / target
+            words[1] = "sha256:" + file_digest(target, seen)
+            line = " ".join(words)
+        out.append(line)
+    return "\n".join(out)
+
+
+def deck_digest_text(text, folder):
+    """A deck's text with every .include path replaced by the digest of what it includes."""
+    return _with_digests(text, Path(folder))
+
+
+def sources_digest():
+    """Digest of the Python that builds and reads the block decks: model/*.py and benches/dac.py."""
+    global _sources_digest
+    with _sources_lock:
+        if _sources_digest is None:
+            digest = hashlib.sha256()
+            for path in sorted((ROOT / "model").glob("*.py")) + [ROOT / "benches" / "dac.py"]:
+                if path.is_file():
+                    digest.update(str(path.relative_to(ROOT)).encode() + b"\0" + path.read_bytes() + b"\0")
+            _sources_digest = digest.hexdigest()
+        return _sources_digest
+
+
+def _spiceinit_text(run_dir):
+    """The simulator set-up of run_dir, with the compiled device model as its digest."""
+    lines = []
+    for line in (Path(run_dir) / ".spiceinit").read_text().splitlines():
+        words = line.split()
+        if words and words[0] == "osdi" and len(words) > 1:
+            try:
+                line = "osdi sha256:" + hashlib.sha256(Path(words[1]).read_bytes()).hexdigest()
+            except OSError as err:
+                raise BlockError(f"cannot read {words[1]}: {err}") from None
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def block_key(decks, temp, dac_stand_in, run_dir):
+    """Key of one temperature's block runs, from what is simulated and the code that reads it."""
+    parts = [f"temperature {float(temp)!r}", f"dac_stand_in {bool(dac_stand_in)}",
+             f"wire {lanedeck.wire_value()!r}", f"sources {sources_digest()}",
+             "spiceinit\n" + _spiceinit_text(run_dir)]
+    parts += [f"deck {name}\n" + deck_digest_text(text, run_dir) for name, text in decks]
+    return hashlib.sha256("\n\0\n".join(parts).encode()).hexdigest()
+
+
+class SharedStore:
+    """Results shared by the benches of one sign-off run, one file and one lock file a key.
+
+    The first caller of a key computes it while holding the key's lock, and the others wait
+    on the lock and then read what it wrote. A computation that fails writes nothing.
+    """
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+
+    def entry(self, key):
+        return self.folder / f"{key}.entry"
+
+    def fetch(self, key, compute, here):
+        """The value of key and where it was computed: None when compute() ran in this call,
+        else the place that the first caller named as here."""
+        self.folder.mkdir(parents=True, exist_ok=True)
+        with open(self.folder / f"{key}.lock", "a") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            try:
+                if self.entry(key).exists():
+                    return self.read(key)
+                value = compute()
+                self.write(key, value, here)
+                return value, None
+            finally:
+                fcntl.flock(lock, fcntl.LOCK_UN)
+
+    def write(self, key, value, origin):
+        payload = pickle.dumps({"origin": str(origin), "value": value}, protocol=pickle.HIGHEST_PROTOCOL)
+        head = f"{ENTRY_MAGIC} {key} {hashlib.sha256(payload).hexdigest()} {len(payload)}\n".encode()
+        entry = self.entry(key)
+        temporary = entry.with_name(f"{entry.name}.{os.getpid()}.{threading.get_ident()}.tmp")
+        try:
+            with open(temporary, "wb") as handle:
+                handle.write(head + payload)
+                handle.flush()
+                os.fsync(handle.fileno())
+            os.replace(temporary, entry)
+        finally:
+            temporary.unlink(missing_ok=True)
+
+    def read(self, key):
+        """The stored value and the run that computed it; an entry that does not check out fails."""
+        entry = self.entry(key)
+        try:
+            data = entry.read_bytes()
+            head, _, payload = data.partition(b"\n")
+            words = head.decode().split()
+            magic = ENTRY_MAGIC.split()
+            if (words[:len(magic)] != magic or len(words) != len(magic) + 3 or words[len(magic)] != key
+                    or int(words[-1]) != len(payload)
+                    or hashlib.sha256(payload).hexdigest() != words[len(magic) + 1]):
+                raise ValueError("header or checksum does not match")
+            stored = pickle.loads(payload)
+            return stored["value"], stored["origin"]
+        except Exception as err:  # noqa: BLE001
+            raise BlockError(f"shared entry {entry} cannot be read ({err})") from None
+
+
 # All blocks of one temperature
 
-def extract(corner, temp_c=None, run_dir=None, codes=CODES, parallel=True, dac_stand_in=False):
-    """Simulate every block of the model at the corner's process and supply and temp_c."""
-    temp = corner.temp if temp_c is None else float(temp_c)
-    run_dir = Path(run_dir or corner.run_dir) / f"blocks_{temp:g}C"
-    run_dir.mkdir(parents=True, exist_ok=True)
-    chain_text, freq = chain_deck(corner, temp, codes)
-    jobs = [(chain_text, "chain", chain_outputs(codes)), (dc_deck(corner, temp), "dc", dc_outputs()),
-            (clock_deck(corner, temp), "clock", ["clock.txt"])]
+def _simulate(corner, temp, run_dir, jobs, freq, codes, parallel, dac_stand_in):
     if parallel:
         from concurrent.futures import ThreadPoolExecutor
         with ThreadPoolExecutor(len(jobs)) as pool:
@@ -453,3 +619,49 @@ def extract(corner, temp_c=None, run_dir=None, codes=CODES, parallel=True, dac_s
     return Blocks(corner=corner.name, temp_c=temp, vdd=corner.vdd, freq=freq,
                   clock_delay_s=read_clock(results[2][0][0], corner.vdd), thr_v=thr, trim_v=trim,
                   dac_source=source, cpu_s=cpu, **chain)
+
+
+def _cpu_text(cpu):
+    return ", ".join(f"{name} {seconds:.1f} s" for name, seconds in cpu.items())
+
+
+def extract(corner, temp_c=None, run_dir=None, codes=CODES, parallel=True, dac_stand_in=False):
+    """Simulate every block of the model at the corner's process and supply and temp_c.
+
+    Under signoff the result is shared with the other benches of the same run through
+    SharedStore, keyed by the decks' contents, the temperature, the DAC stand-in, the wire
+    value and the model's sources.
+    """
+    temp = corner.temp if temp_c is None else float(temp_c)
+    run_dir = Path(run_dir or corner.run_dir) / f"blocks_{temp:g}C"
+    run_dir.mkdir(parents=True, exist_ok=True)
+    chain_text, freq = chain_deck(corner, temp, codes)
+    jobs = [(chain_text, "chain", chain_outputs(codes)), (dc_deck(corner, temp), "dc", dc_outputs()),
+            (clock_deck(corner, temp), "clock", ["clock.txt"])]
+
+    def simulate():
+        return _simulate(corner, temp, run_dir, jobs, freq, codes, parallel, dac_stand_in)
+
+    folder = shared_folder(corner)
+    if folder is None:
+        result = simulate()
+        log(f"blocks at {temp:g} C: simulated here, not under a sign-off run ({_cpu_text(result.cpu_s)} of CPU)")
+        return result
+
+    lanedeck.write_spiceinit(run_dir)
+    decks = [(name, text) for text, name, _ in jobs]
+    dac = None if dac_stand_in else _dac_bench()
+    if dac is not None:
+        decks.append(("dac", dac.deck_text(corner, temp)))
+    key = block_key(decks, temp, dac_stand_in, run_dir)
+    result, origin = SharedStore(folder).fetch(key, simulate, run_dir)
+    if origin is None:
+        log(f"blocks at {temp:g} C: simulated here and shared as {key[:12]} ({_cpu_text(result.cpu_s)} of CPU)")
+        return result
+    if not isinstance(result, Blocks) or result.temp_c != temp:
+        raise BlockError(f"shared entry {key[:12]} holds no block parameters at {temp:g} C")
+    log(f"blocks at {temp:g} C: read from the shared run, entry {key[:12]} simulated in {origin}")
+    # the CPU of those runs was spent in the other bench
+    result.cpu_s = {}
+    result.origin = f"read from the shared run, simulated in {origin}"
+    return result

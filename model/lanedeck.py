@@ -2,6 +2,7 @@
 
 import os
 import subprocess
+import threading
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -154,8 +155,8 @@ def register_state(codes, vdd, instance="xlane.xreg"):
     for pin in REGISTERED:
         latch, level = f"{instance}.x{pin[1:]}", pins[pin]
         lines.append(f".ic v({latch}.s)={level * vdd:.4g}")
-        # the rest of the loop as a guess: with the storage node alone the operating point failed at ff_cold
-        lines.append(f".nodeset v({latch}.sb)={(1 - level) * vdd:.4g} v({latch}.q)={level * vdd:.4g}")
+        # the inverted node as a guess: with the storage node alone the operating point failed at ff_cold
+        lines.append(f".nodeset v({latch}.sb)={(1 - level) * vdd:.4g}")
     return "\n".join(lines)
 
 
@@ -232,12 +233,22 @@ def clock_source(delay, vdd_expr="{vdd}"):
 
 def write_spiceinit(run_dir):
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
-    (Path(run_dir) / ".spiceinit").write_text(
-        f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi {osdi}\n")
+    text = f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi {osdi}\n"
+    path = Path(run_dir) / ".spiceinit"
+    # runs side by side share the folder, so the file is replaced whole and only when it differs
+    if path.is_file() and path.read_text() == text:
+        return
+    temporary = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    temporary.write_text(text)
+    os.replace(temporary, path)
 
 
 FATAL = ("error", "fatal", "aborted", "timestep too small", "singular matrix", "no such vector",
          "simulation interrupted", "cannot", "unknown")
+
+
+# CPU seconds of each ngspice run of this process, by run name
+RUN_CPU_S = {}
 
 
 def run_ngspice(deck_text, name, run_dir, data_file):
@@ -250,12 +261,16 @@ def run_ngspice(deck_text, name, run_dir, data_file):
     if data.exists():
         data.unlink()
     deck.write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
+    with open(log, "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=run_dir, stdout=out,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = returncode = os.waitstatus_to_exitcode(status)
+    RUN_CPU_S[name] = usage.ru_utime + usage.ru_stime
     bad = [line for line in log.read_text().splitlines()
            if any(word in line.lower() for word in FATAL) and "warning" not in line.lower()]
-    if result.returncode != 0 or bad or not data.is_file():
-        detail = "; ".join(bad[:3]) or f"exit {result.returncode}, data file {data.name} missing"
+    if returncode != 0 or bad or not data.is_file():
+        detail = "; ".join(bad[:3]) or f"exit {returncode}, data file {data.name} missing"
         raise LaneError(f"ngspice run {name} failed: {detail} (log in {log})")
     return data
 

@@ -59,7 +59,10 @@ def temperature_set(blocks_at_temp, line=None):
     """Samples, slopes and centres of every CTLE code from one temperature's blocks."""
     if line is None:
         line = stateye.lane_channel(blocks_at_temp.freq, blocks_at_temp.temp_c)
-    rows = stateye.code_eyes(blocks_at_temp, line)
+    return _set_of(stateye.code_eyes(blocks_at_temp, line, chain=chain_of(blocks_at_temp)))
+
+
+def _set_of(rows):
     return {"y_v": [r["y_samples"].tolist() for r in rows],
             "dydt_v_per_s": [r["dydt"].tolist() for r in rows],
             "centre_s": [float(r["centre"]) for r in rows],
@@ -67,8 +70,21 @@ def temperature_set(blocks_at_temp, line=None):
             "eye_minus_v": [float(r["eye_minus"]) for r in rows]}
 
 
-def extract_all(corner, run_dir, temps=TEMPS_C, workers=2, dac_stand_in=False):
-    """Block runs of the corner at each temperature."""
+_chains = {}
+
+
+def chain_of(run):
+    """The stage models fitted to one temperature's blocks, fitted once for each Blocks object."""
+    held = _chains.get(id(run))
+    if held is None or held[0] is not run:
+        held = (run, stateye.CircuitChain(run))
+        _chains[id(run)] = held
+    return held[1]
+
+
+def extract_all(corner, run_dir, temps=TEMPS_C, workers=None, dac_stand_in=False):
+    """Block runs of the corner at each temperature, by default all temperatures at once."""
+    workers = len(temps) if workers is None else workers
     with ThreadPoolExecutor(workers) as pool:
         return list(pool.map(lambda t: blocks.extract(corner, t, run_dir, parallel=False,
                                                       dac_stand_in=dac_stand_in), temps))
@@ -77,10 +93,10 @@ def extract_all(corner, run_dir, temps=TEMPS_C, workers=2, dac_stand_in=False):
 def assemble(corner_name, runs, lane_ui, line_for=None, source_note="model bench"):
     """The bit model's parameter dictionary from block runs; line_for(freq, temp) picks the channel
     (the lane's SPICE channel when None)."""
-    sets = []
-    for run in runs:
-        line = None if line_for is None else line_for(run.freq, run.temp_c)
-        sets.append(temperature_set(run, line))
+    lines = [stateye.lane_channel(run.freq, run.temp_c) if line_for is None else line_for(run.freq, run.temp_c)
+             for run in runs]
+    rows = stateye.code_eyes_many(runs, lines, chains=[chain_of(run) for run in runs])
+    sets = [_set_of(run_rows) for run_rows in rows]
     sources = sorted({run.dac_source for run in runs})
     return {
         "generated_by": f"{GENERATOR} (python -m model.params)",
@@ -104,11 +120,12 @@ def assemble(corner_name, runs, lane_ui, line_for=None, source_note="model bench
             "eye_plus_v": [s["eye_plus_v"] for s in sets],
             "eye_minus_v": [s["eye_minus_v"] for s in sets],
             "block_cpu_s": [run.cpu_s for run in runs],
+            "block_origin": [run.origin for run in runs],
         },
     }
 
 
-def build(corner, run_dir, lane_ui, temps=TEMPS_C, line_for=None, source_note="model bench", workers=2,
+def build(corner, run_dir, lane_ui, temps=TEMPS_C, line_for=None, source_note="model bench", workers=None,
           dac_stand_in=False):
     """Block runs at temps and the parameter dictionary made from them."""
     runs = extract_all(corner, run_dir, temps, workers, dac_stand_in)

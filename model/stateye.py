@@ -6,6 +6,13 @@ from scipy.special import erfcinv
 from model import channel, driver, pulse
 from model.measure import MeasureError, conditional_eye
 
+# np.interp's own checks cost several times its work on the stage model's few points a step,
+# so the time loop calls its compiled core, which gives the same numbers
+try:
+    from numpy._core.multiarray import interp as _interp
+except ImportError:
+    _interp = np.interp
+
 UI = 125e-12
 N_BITS = 127
 SAMPLES_PER_UI = 64
@@ -228,9 +235,9 @@ class CmlStage:
                 return state
         raise ModelError("stage model found no operating point")
 
-    def transfer(self, freq, codes, gp0, gn0):
-        """Small-signal transfers from gp and from gn to outp - outn, shape (codes, freq)."""
-        codes = np.atleast_1d(codes)
+    def linearised(self, gp0, gn0):
+        """Conductances at the operating point with gp0 and gn0 held: node to node (a) and
+        gate to node (b). They hold no capacitance, so a fit of the capacitances reuses them."""
         gp0 = np.atleast_1d(np.asarray(gp0, dtype=float))
         gn0 = np.atleast_1d(np.asarray(gn0, dtype=float))
         x0 = self.operating_point(gp0, gn0)
@@ -242,13 +249,26 @@ class CmlStage:
             a[:, k] = (self.currents(bumped, gp0, gn0)[:, 0] - f0) / 1e-6
         b = np.stack([(self.currents(x0, gp0 + 1e-6, gn0)[:, 0] - f0) / 1e-6,
                       (self.currents(x0, gp0, gn0 + 1e-6)[:, 0] - f0) / 1e-6], axis=1)
+        return a, b
+
+    def transfer(self, freq, codes, gp0, gn0, linear=None):
+        """Small-signal transfers from gp and from gn to outp - outn, shape (codes, freq).
+
+        linear is what linearised(gp0, gn0) gives, when it is already known.
+        """
+        codes = np.atleast_1d(codes)
+        a, b = self.linearised(gp0, gn0) if linear is None else linear
         s = 2j * np.pi * np.asarray(freq)
         out = np.empty((2, codes.size, np.size(freq)), dtype=complex)
         feed = np.array([[self.c_gs, 0.0], [0.0, self.c_gs], [self.c_gd, 0.0], [0.0, self.c_gd]])
-        for index, c in enumerate(self.source_cap(codes)):
+        matrices, drives = [], []
+        for c in self.source_cap(codes):
             caps = np.array([c + self.c_gs, c + self.c_gs, self.c_out + self.c_gd, self.c_out + self.c_gd])
-            resolvent = np.linalg.inv(s[:, None, None] * np.eye(4) - a / caps[:, None])
-            drive = (b / caps[:, None])[None] + s[:, None, None] * (feed / caps[:, None])[None]
+            matrices.append(s[:, None, None] * np.eye(4) - a / caps[:, None])
+            drives.append((b / caps[:, None])[None] + s[:, None, None] * (feed / caps[:, None])[None])
+        # one inversion for every code; each matrix is solved on its own as before
+        resolvents = np.linalg.inv(np.stack(matrices))
+        for index, (resolvent, drive) in enumerate(zip(resolvents, drives)):
             out[:, index] = np.einsum("j,fjk,fkl->lf", np.array([0.0, 0.0, -1.0, 1.0]), resolvent, drive)
         return out[0], out[1]
 
@@ -257,26 +277,123 @@ class CmlStage:
 
         The run starts at the operating point of the first input sample.
         """
-        codes = np.atleast_1d(codes)
-        gp = np.broadcast_to(gp, (codes.size, np.shape(gp)[-1]))
-        gn = np.broadcast_to(gn, (codes.size, np.shape(gn)[-1]))
-        c_src = self.source_cap(codes)
-        state = self.operating_point(gp[:, 0], gn[:, 0])
-        n = gp.shape[1]
+        return simulate_stages([self], [gp], [gn], [codes], dt)[0]
+
+
+def simulate_stages(stages, gps, gns, codes, dt):
+    """CmlStage.simulate of several stage models in one time loop, an (op, on) pair each.
+
+    Every stage keeps its own tables, operating point and arithmetic, so each result is
+    exactly what it would be alone; the loop's overhead is shared.
+    """
+    columns, parts = [], []
+    width = 0
+    for stage, gp, gn, stage_codes in zip(stages, gps, gns, codes, strict=True):
+        stage_codes = np.atleast_1d(stage_codes)
+        gp = np.broadcast_to(gp, (stage_codes.size, np.shape(gp)[-1]))
+        gn = np.broadcast_to(gn, (stage_codes.size, np.shape(gn)[-1]))
+        columns.append(slice(width, width + stage_codes.size))
+        width += stage_codes.size
+        parts.append((stage, stage_codes, gp, gn))
+    n = parts[0][2].shape[1]
+    if any(gp.shape[1] != n for _, _, gp, _ in parts):
+        raise ModelError("stage inputs must have the same number of steps")
+
+    # per-column constants, each the value the stage alone would use, on both rows
+    def each(value_of):
+        row = np.concatenate([np.broadcast_to(np.asarray(value_of(stage, c), dtype=float), (c.size,))
+                              for stage, c, _, _ in parts])
+        return np.stack([row, row])
+
+    first = each(lambda stage, c: stage.grid[0])
+    step = each(lambda stage, c: stage.step)
+    top = each(lambda stage, c: stage.grid.size - 1.000001)
+    size = each(lambda stage, c: stage.grid.size).astype(int)
+    # every stage's device table in one flat array, each from its own offset
+    flat = np.concatenate([stage.table.ravel() for stage, _, _, _ in parts])
+    starts = np.cumsum([0] + [stage.table.size for stage, _, _, _ in parts[:-1]])
+    offset = np.concatenate([np.full(c.size, at) for (_, c, _, _), at in zip(parts, starts)])
+    offset = np.stack([offset, offset])
+    r_source = each(lambda stage, c: stage.r_source)[0]
+    r_load = each(lambda stage, c: stage.r_load)
+    vdd = each(lambda stage, c: stage.vdd)
+    c_s = np.concatenate([stage.source_cap(c) + stage.c_gs for stage, c, _, _ in parts])
+    c_d = each(lambda stage, c: stage.c_out + stage.c_gd)[0]
+    caps = np.stack([c_s, c_s, c_d, c_d])
+
+    # inputs and gate coupling, one (rows, columns) block a time step
+    gate = np.concatenate([np.stack([gp, gn]) for _, _, gp, gn in parts], axis=1).transpose(2, 0, 1).copy()
+    coupling = []
+    for stage, _, gp, gn in parts:
         dgp = np.gradient(gp, dt, axis=1)
         dgn = np.gradient(gn, dt, axis=1)
-        on = np.empty((codes.size, n))
-        op = np.empty((codes.size, n))
-        on[:, 0], op[:, 0] = state[2], state[3]
-        for k in range(1, n):
-            slope = self.derivative(state, gp[:, k - 1], gn[:, k - 1], c_src, dgp[:, k - 1], dgn[:, k - 1])
-            guess = state + dt * slope
-            late = self.derivative(guess, gp[:, k], gn[:, k], c_src, dgp[:, k], dgn[:, k])
-            state = state + 0.5 * dt * (slope + late)
-            on[:, k], op[:, k] = state[2], state[3]
+        coupling.append(np.stack([stage.c_gs * dgp, stage.c_gs * dgn, stage.c_gd * dgp, stage.c_gd * dgn]))
+    coupling = np.concatenate(coupling, axis=1).transpose(2, 0, 1).copy()
+    state = np.concatenate([stage.operating_point(gp[:, 0], gn[:, 0]) for stage, _, gp, gn in parts], axis=1)
+    tails = [(column, stage.tail_v, stage.tail_i) for column, (stage, _, _, _) in zip(columns, parts)]
+
+    # scratch arrays of the loop
+    x, y, fx, fy, gx, a, b = (np.empty((2, width)) for _ in range(7))
+    i, j, index = (np.empty((2, width), dtype=int) for _ in range(3))
+    tail = np.empty((2, width))
+    out_step = np.empty((4, width))
+
+    def slope(state, k):
+        sources, drains = state[:2], state[2:]
+        np.subtract(gate[k], sources, out=x)
+        np.subtract(x, first, out=x)
+        np.divide(x, step, out=x)
+        np.minimum(np.maximum(x, 0, out=x), top, out=x)
+        np.subtract(drains, sources, out=y)
+        np.subtract(y, first, out=y)
+        np.divide(y, step, out=y)
+        np.minimum(np.maximum(y, 0, out=y), top, out=y)
+        i[...] = x
+        j[...] = y
+        np.subtract(x, i, out=fx)
+        np.subtract(y, j, out=fy)
+        np.subtract(1, fx, out=gx)
+        np.multiply(i, size, out=index)
+        np.add(index, offset, out=index)
+        np.add(index, j, out=index)
+        # (t[i, j] (1 - fx) + t[i + 1, j] fx) (1 - fy) + (t[i, j + 1] (1 - fx) + t[i + 1, j + 1] fx) fy
+        np.multiply(flat[index], gx, out=a)
+        np.add(a, flat[index + size] * fx, out=a)
+        np.multiply(a, 1 - fy, out=a)
+        np.add(index, 1, out=index)
+        np.multiply(flat[index], gx, out=b)
+        np.add(b, flat[index + size] * fx, out=b)
+        np.multiply(b, fy, out=b)
+        np.add(a, b, out=a)
+        for column, tail_v, tail_i in tails:
+            tail[:, column] = _interp(sources[:, column], tail_v, tail_i)
+        across = (sources[0] - sources[1]) / r_source
+        upper, lower = out_step[:2], out_step[2:]
+        np.subtract(a, tail, out=upper)
+        np.subtract(upper[0], across, out=upper[0])
+        np.add(upper[1], across, out=upper[1])
+        np.subtract(vdd, drains, out=lower)
+        np.divide(lower, r_load, out=lower)
+        np.subtract(lower, a, out=lower)
+        out = out_step + coupling[k]
+        out /= caps
+        return out
+
+    out = np.empty((n, 2, width))
+    out[0] = state[2:]
+    half = 0.5 * dt
+    for k in range(1, n):
+        early = slope(state, k - 1)
+        late = slope(state + dt * early, k)
+        state = state + half * (early + late)
+        out[k] = state[2:]
+    results = []
+    for column in columns:
+        on, op = out[:, 0, column].T.copy(), out[:, 1, column].T.copy()
         if not np.all(np.isfinite(op)) or not np.all(np.isfinite(on)):
             raise ModelError("stage model diverged; the time step is too long for its nodes")
-        return op, on
+        results.append((op, on))
+    return results
 
 
 # c_source, c_out, c_gs, c_gd
@@ -296,10 +413,11 @@ def fit_stage(stage, freq, codes, drive_p, drive_n, measured, gp0, gn0, f_fit=12
 
     band = freq <= f_fit
     drive_diff = drive_p - drive_n
+    linear = CmlStage(stage, *FIT_START).linearised(gp0, gn0)
 
     def model_ratio(params, use):
         stage_model = CmlStage(stage, *np.exp(params))
-        hp, hn = stage_model.transfer(freq[use], codes, gp0, gn0)
+        hp, hn = stage_model.transfer(freq[use], codes, gp0, gn0, linear)
         return (hp * drive_p[:, use] + hn * drive_n[:, use]) / drive_diff[:, use], stage_model
 
     def residual(params):
@@ -390,24 +508,7 @@ class CircuitChain:
 
     def run(self, x_in, codes=None, samples_per_ui=SAMPLES_PER_UI):
         """Slicer input over one period for each code, from inp - inn over one period."""
-        codes = self.codes if codes is None else np.atleast_1d(codes)
-        n = x_in.size
-        period = n / samples_per_ui * UI
-        fine = upsample(x_in, STAGE_OVERSAMPLE)
-        dt = period / fine.size
-        lead = LEAD_BITS * samples_per_ui * STAGE_OVERSAMPLE
-        extended = np.concatenate((fine[-lead:], fine))
-        gp = self.vcm + extended
-        op, on = self.first.simulate(gp, np.full_like(gp, self.vcm), codes, dt)
-        mid_p, mid_n = op[:, lead:], on[:, lead:]
-        common = 0.5 * (mid_p + mid_n)
-        diff = self._correct(mid_p - mid_n, self.correct1[codes], period)
-        mid_p, mid_n = common + diff / 2, common - diff / 2
-        op, on = self.second.simulate(np.concatenate((mid_p[:, -lead:], mid_p), axis=1),
-                                      np.concatenate((mid_n[:, -lead:], mid_n), axis=1), codes, dt)
-        y = self._correct(op[:, lead:] - on[:, lead:] - self.y0, self.correct2[codes], period)
-        keep = slice(None, None, STAGE_OVERSAMPLE)
-        return y[:, keep], diff[:, keep]
+        return run_chains([self], [x_in], [codes], samples_per_ui)[0]
 
     def _correct(self, v, correction, period):
         freq = self.blocks.freq
@@ -415,6 +516,41 @@ class CircuitChain:
         k = harmonic_index(freq, v.shape[1], period)
         spectrum[:, k] = spectrum[:, k] * correction
         return np.fft.irfft(spectrum, n=v.shape[1], axis=1)
+
+
+def run_chains(chains, x_ins, codes=None, samples_per_ui=SAMPLES_PER_UI):
+    """CircuitChain.run of several chains, each stage of them all in one time loop; a (y, diff) each."""
+    codes = [None] * len(chains) if codes is None else list(codes)
+    codes = [chain.codes if c is None else np.atleast_1d(c) for chain, c in zip(chains, codes, strict=True)]
+    sizes = {np.size(x_in) for x_in in x_ins}
+    if len(sizes) != 1 or len(x_ins) != len(chains):
+        raise ModelError("each chain needs one input period of the same length")
+    n = sizes.pop()
+    period = n / samples_per_ui * UI
+    lead = LEAD_BITS * samples_per_ui * STAGE_OVERSAMPLE
+    gps = []
+    for chain, x_in in zip(chains, x_ins):
+        fine = upsample(x_in, STAGE_OVERSAMPLE)
+        gps.append(chain.vcm + np.concatenate((fine[-lead:], fine)))
+    dt = period / fine.size
+    firsts = simulate_stages([chain.first for chain in chains], gps,
+                             [np.full_like(gp, chain.vcm) for chain, gp in zip(chains, gps)], codes, dt)
+    mids = []
+    for chain, chain_codes, (op, on) in zip(chains, codes, firsts):
+        mid_p, mid_n = op[:, lead:], on[:, lead:]
+        common = 0.5 * (mid_p + mid_n)
+        diff = chain._correct(mid_p - mid_n, chain.correct1[chain_codes], period)
+        mids.append((common + diff / 2, common - diff / 2, diff))
+    seconds = simulate_stages([chain.second for chain in chains],
+                              [np.concatenate((mid_p[:, -lead:], mid_p), axis=1) for mid_p, _, _ in mids],
+                              [np.concatenate((mid_n[:, -lead:], mid_n), axis=1) for _, mid_n, _ in mids],
+                              codes, dt)
+    keep = slice(None, None, STAGE_OVERSAMPLE)
+    out = []
+    for chain, chain_codes, (op, on), (_, _, diff) in zip(chains, codes, seconds, mids):
+        y = chain._correct(op[:, lead:] - on[:, lead:] - chain.y0, chain.correct2[chain_codes], period)
+        out.append((y[:, keep], diff[:, keep]))
+    return out
 
 
 def eye_centre(t, y, bits=None):
@@ -448,12 +584,16 @@ def _eyes_of(t, y, bits):
 
 def code_eyes(blocks, line, codes=None, chain=None):
     """Eyes of every CTLE code with the stage models (the lane's model), one dict per code."""
+    return code_eyes_many([blocks], [line], [codes], None if chain is None else [chain])[0]
+
+
+def code_eyes_many(runs, lines, codes=None, chains=None):
+    """code_eyes of several temperatures' blocks with their own lines, run side by side."""
     bits = driver.prbs7(N_BITS)
-    chain = CircuitChain(blocks) if chain is None else chain
-    codes = chain.codes if codes is None else np.atleast_1d(codes)
-    t, x_in = front_end(blocks, line, bits)
-    y, _ = chain.run(x_in, codes)
-    return [_eyes_of(t, row, bits) for row in y]
+    chains = [CircuitChain(blocks) for blocks in runs] if chains is None else chains
+    fronts = [front_end(blocks, line, bits) for blocks, line in zip(runs, lines, strict=True)]
+    results = run_chains(chains, [x_in for _, x_in in fronts], codes)
+    return [[_eyes_of(t, row, bits) for row in y] for (t, _), (y, _) in zip(fronts, results)]
 
 
 # Statistical eye

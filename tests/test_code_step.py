@@ -199,6 +199,34 @@ def test_levels_lie_outside_both_static_brackets():
     assert [x.ctle_new for x in loads[:3]] == [8, 7, 8]
 
 
+def test_the_parts_split_at_the_load_between_the_cases():
+    assert sorted(c for part in code_step.STATIC_PARTS for c in part) == code_step.STATIC_CODES
+    loads = code_step.build_loads(BRACKETS, 2e-3)
+    first, second = loads[:code_step.SPLIT_LOAD], loads[code_step.SPLIT_LOAD:]
+    assert {x.p_old for x in first} | {x.p_new for x in first} == {15, 16}
+    assert (second[0].p_old, second[0].p_new) == (15, 63)
+    assert code_step.part_names("static", 2) == ["static_a", "static_b"]
+
+
+def test_combine_sums_counts_and_takes_the_worst_margin_in_either_order():
+    a = {"lines_wrong": 0, "disagree": 1, "decisions": 40, "enable_margin_ps": 30.0, "enable_skew_ps": 9.0,
+         "ctle_edge_min_ps": 300.0}
+    b = {"lines_wrong": 2, "disagree": 0, "decisions": 50, "enable_margin_ps": 12.5, "enable_skew_ps": 3.0}
+    for parts in ([a, b], [b, a]):
+        out = code_step.combine(parts)
+        assert out["lines_wrong"] == 2 and out["disagree"] == 1 and out["decisions"] == 90
+        assert out["enable_margin_ps"] == 12.5 and out["enable_skew_ps"] == 9.0
+        # a figure that one part could not give comes from the other
+        assert out["ctle_edge_min_ps"] == 300.0
+
+
+def test_combine_fails_on_an_unknown_figure_or_no_parts():
+    with pytest.raises(MeasureError):
+        code_step.combine([{"lines_wrong": 0, "something_new": 1.0}])
+    with pytest.raises(MeasureError):
+        code_step.combine([])
+
+
 def test_build_loads_fails_on_a_missing_code_or_codes_too_close():
     with pytest.raises(code_step.CodeStepError):
         code_step.build_loads({k: v for k, v in BRACKETS.items() if k != 64}, 2e-3)
@@ -232,6 +260,32 @@ def test_targets_are_the_isolated_bits_after_the_longest_runs():
         code_step_lane.targets(np.zeros(100, int), first=32, last=90)
 
 
+def test_step_pattern_puts_both_targets_early_and_ends_a_tail_after_the_later():
+    from model import driver
+    bits = code_step_lane.step_pattern()
+    found = sorted(code_step_lane.targets(bits))
+    first = code_step_lane.lane.LEAD_BITS + 8
+    assert found[0] >= first
+    assert bits.size == found[1] + code_step_lane.TAIL_BITS + code_step_lane.lane.LATENCY_BITS
+    # a rotation of the period, so every 7-bit pattern is still sent
+    period = driver.prbs7(2 * driver.PRBS7_PERIOD)
+    text = "".join(map(str, period))
+    assert "".join(map(str, bits[:driver.PRBS7_PERIOD])) in text
+    # the unrotated period puts its later target at bit 133, well after this one
+    assert found[1] < 133
+
+
+def test_plan_orders_the_steps_by_time():
+    bits = np.array([int(c) for c in "10" * 20 + "0000001011111110" + "10" * 30])
+    # six zeros at 40 to 45 and the isolated one at 46, seven ones at 48 to 54 and the isolated zero at 55
+    assert code_step_lane.targets(bits, first=32, last=100) == [55, 46]
+    ck_s = np.arange(0, 20e-9, 125e-12) + 30e-12
+    ck2g = ck_s[::4] + 60e-12
+    steps = code_step_lane.plan(bits, 600e-12, ck_s, ck2g)
+    assert [s["bit"] for s in steps] == [46, 55]
+    assert steps[0]["pulse"] < steps[1]["pulse"]
+
+
 # Lane decks
 
 def test_register_state_sets_every_latch_to_its_line():
@@ -243,8 +297,8 @@ def test_register_state_sets_every_latch_to_its_line():
     assert len(lines) == 43 and len(guesses) == 43
     levels = dict(line[len(".ic v(xlane.xreg.x"):].split(".s)=") for line in lines)
     # the inverted node and the output guessed on the same side as the storage node
-    assert guesses[0] == ".nodeset v(xlane.xreg.xct0.sb)=0 v(xlane.xreg.xct0.q)=0.7"
-    assert guesses[3] == ".nodeset v(xlane.xreg.xct3.sb)=0.7 v(xlane.xreg.xct3.q)=0"
+    assert guesses[0] == ".nodeset v(xlane.xreg.xct0.sb)=0"
+    assert guesses[3] == ".nodeset v(xlane.xreg.xct3.sb)=0.7"
     assert [float(levels[f"ct{i}"]) for i in range(15)] == [0.7] * 3 + [0.0] * 12
     assert [float(levels[f"pn{i}"]) for i in range(7)] == [0.7, 0, 0.7, 0, 0, 0, 0]
     assert [float(levels[f"mp{i}"]) for i in range(7)] == [0, 0.7, 0.7, 0, 0, 0, 0]

@@ -1,4 +1,5 @@
 import json
+import types
 from pathlib import Path
 
 import numpy as np
@@ -109,3 +110,18 @@ def test_json_of_committed_files_names_its_generator():
         path = CASES / f"{corner}.json"
         text = json.loads(path.read_text())
         assert text["generated_by"].startswith("model/params.py")
+
+
+def test_stage_models_are_fitted_once_for_each_block_run(monkeypatch):
+    fitted = []
+
+    def fit(run):
+        fitted.append(run)
+        return f"chain {len(fitted)}"
+
+    monkeypatch.setattr(params.stateye, "CircuitChain", fit)
+    monkeypatch.setattr(params, "_chains", {})
+    cold, hot = types.SimpleNamespace(temp_c=-40.0), types.SimpleNamespace(temp_c=105.0)
+    assert params.chain_of(hot) == params.chain_of(hot) == "chain 1"
+    assert params.chain_of(cold) == "chain 2"
+    assert fitted == [hot, cold]

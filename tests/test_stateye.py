@@ -318,3 +318,31 @@ def test_stage_model_time_and_frequency_agree_with_gate_coupling():
     # and the gate coupling matters here
     plain = stateye.CmlStage(_linear_stage(), 10e-15, 8e-15).transfer([f], [8], 0.45, 0.45)[0][0, 0]
     assert abs(plain - expected * 1j) > 0.03 * abs(plain)
+
+
+def test_stages_run_side_by_side_give_what_each_gives_alone():
+    # unequal loads, tails and capacitances, so that a column given another stage's numbers shows
+    near = stateye.CmlStage(_linear_stage(r_load=500.0), 10e-15, 5e-15, c_gs=20e-15, c_gd=2e-15)
+    far = stateye.CmlStage(_linear_stage(gm=3e-3, current=200e-6, r_load=700.0), 30e-15, 9e-15)
+    dt = UI / 128
+    t = np.arange(4000) * dt
+    gp = [0.45 + 0.02 * np.sin(2 * np.pi * 2e9 * t), 0.45 + 0.2 * np.sign(np.sin(2 * np.pi * 1e9 * t))]
+    gn = [np.full(t.size, 0.45), 0.9 - gp[1]]
+    codes = [[0, 15], [3]]
+    together = stateye.simulate_stages([near, far], gp, gn, codes, dt)
+    for stage, p, n, c, (op, on) in zip((near, far), gp, gn, codes, together):
+        alone = stateye.simulate_stages([stage], [p], [n], [c], dt)[0]
+        assert op.shape == (len(c), t.size)
+        assert np.array_equal(op, alone[0]) and np.array_equal(on, alone[1])
+    assert not np.allclose(together[0][0][0], together[1][0][0])
+    with pytest.raises(ModelError):
+        stateye.simulate_stages([near, far], [gp[0], gp[1][:100]], [gn[0], gn[1][:100]], codes, dt)
+
+
+def test_transfer_with_a_known_linearisation_is_the_same():
+    stage = stateye.CmlStage(_linear_stage(), 10e-15, 8e-15, c_gs=50e-15, c_gd=5e-15)
+    freq = np.array([1e8, 2e9, 20e9])
+    linear = stateye.CmlStage(_linear_stage(), 1e-15, 1e-15).linearised(0.45, 0.45)
+    known = stage.transfer(freq, [0, 8], 0.45, 0.45, linear)
+    for got, expected in zip(known, stage.transfer(freq, [0, 8], 0.45, 0.45)):
+        assert np.array_equal(got, expected)
