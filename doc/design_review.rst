@@ -205,7 +205,7 @@ The plan changed for this step: the decode of every code moved out of the DACs, 
      - One load pulse into 87 latches needs four FO4 stages, about 96 ps at ss_cold from the falling edge, so the lines land inside the next decision. A late 16-unit line leaves the DAC near code 0 for part of the integration, 15 to 20 mV at one decision.
      - binding
      - Only the lines that change while decisions count are registered: 28 ±h1 enables and 15 CTLE lines. thr_e (blanked for L + 1 words after each change, DR-9) and the trims (changed only in mute) go straight from the logic. The load pulses are gated per group from an early copy of the clock taken from ck_in, and each line driver is sized to its load.
-     - ``code_step`` (code_reg, the +h1 slicer with its DACs, clk_buf and both CTLE stages as loads): enable lines settled 34.7 ps before the next rising edge of ck_s at ss_hot, 36.4 ps at ss_cold and 46.1 ps at ff_cold, against 10 ps (row ``code_step_enable_margin`` at ss_hot, the others run outside sign-off). Line skew 9.1, 7.0 and 2.7 ps, which misses the review's 5 ps goal at ss.
+     - ``code_step`` (code_reg, the +h1 slicer with its DACs, clk_buf and both CTLE stages as loads): enable lines settled 34.7 ps before the next rising edge of ck_s at ss_hot, 36.4 ps at ss_cold and 46.1 ps at ff_cold, against 10 ps (row ``code_step_enable_margin`` at ss_hot, the others run outside sign-off). Line skew 9.1, 7.0 and 2.7 ps, which misses the review's 5 ps goal at ss. The ``code_reg`` bench, with the lane's whole ck_s load and seven loads that move all 43 lines both ways, reads 38.4, 39.3, 44.5 and 48.2 ps at ss_hot, ss_cold, tt and ff_cold (row ``code_reg_enable_margin`` at ss_hot), and the lines first move 0.9 to 3.3 ps after ck_s falls (row ``code_reg_start_margin``, at most 20 ps, so that they can settle before ck_s rises).
    * - RR-2
      - Two flip-flops at 8 GHz give an MTBF of about a minute if the toggle arrives at any phase.
      - binding
@@ -215,7 +215,7 @@ The plan changed for this step: the decode of every code moved out of the DACs, 
      - A bus that changes on the word edge of the previous toggle loads a mix of two codes, and latches that power up at random start calibration on a wrong code.
      - risk
      - The logic keeps the lines still from two words before each toggle to one word after, and issues one load right after reset, inside precharge.
-     - A check in rx_code_out stops simulation on a hold fault (``tests/rtl``, with a planted early toggle that must stop tb_code_out). The logic bench checks the hold and the load after reset in every scenario. ``code_step`` starts every latch opposite to its first code and reads 0 lines wrong after the first load at ss_hot, ss_cold and ff_cold.
+     - A check in rx_code_out stops simulation on a hold fault (``tests/rtl``, with a planted early toggle that must stop tb_code_out). The logic bench checks the hold and the load after reset in every scenario. ``code_step`` starts every latch opposite to its first code and reads 0 lines wrong after the first load at ss_hot. Until the toggle chain was started quiet, the operating point could leave its two ce-domain flip-flops apart, and a start-up pulse loaded the bus 0.28 ns into the run, before the first request, so the earlier runs at ss_hot, ss_cold and ff_cold read that pulse rather than a toggle.
    * - RR-4
      - A Cs unit switched in under data must charge to the source differential, a spike of 50 to 65 mV at the slicers.
      - risk
@@ -235,7 +235,7 @@ The plan changed for this step: the decode of every code moved out of the DACs, 
      - A code-step run over about 127 PRBS bits can pass with the faults it should find.
      - binding
      - A block bench with the input held just beyond both static thresholds, counting decisions around each load that agree with neither code, for h1 15 ↔ 16 and 63 ↔ 64; every line is read back after every load.
-     - ``code_step`` at ss_hot (rows ``code_step_disagree``, ``code_step_lines`` and ``code_step_enable_margin``). With the lines wired straight from a skewed bus the count is 17 of 144 at ss_hot (a run, not a switch in the product). The planted fault ``code_reg_pulse_phase`` (pulse gates on the inverse clock) is caught by ``code_step_lines``. With the input 2 LSB beyond both thresholds a load in the high phase flipped no decision, so the disagreement count alone does not catch that fault. The levels now clear each code's static bracket by 2 LSB plus 5 % of the threshold, because the threshold moves by about 4.4 % with the phase of the 2 ps time grid against ck_s, and a source corner 9 ps before an edge shifted that phase and turned one ff_cold decision (see the design notes, Slicer and DACs).
+     - ``code_step`` at ss_hot (rows ``code_step_disagree``, ``code_step_lines`` and ``code_step_enable_margin``). With the lines wired straight from a skewed bus the count is 17 of 144 at ss_hot (a run, not a switch in the product). The planted fault ``code_reg_pulse_phase`` (pulse gates on the inverse clock) was caught by ``code_step_lines`` in the sign-off runs up to commit 89b4eaa and is now aimed at the shorter ``code_reg`` bench, whose lines leave 80 to 96 ps after ck_s falls with it at every corner (row ``code_reg_start_margin``). There ``code_reg_lines`` catches it only at ss_hot, and the enable margin grows, because it is taken to the first ck_s rise after the lines move. With the input 2 LSB beyond both thresholds a load in the high phase flipped no decision, so the disagreement count alone does not catch that fault. The levels now clear each code's static bracket by 2 LSB plus 5 % of the threshold, because the threshold moves by about 4.4 % with the phase of the 2 ps time grid against ck_s, and a source corner 9 ps before an edge shifted that phase and turned one ff_cold decision (see the design notes, Slicer and DACs).
    * - RR-8
      - In mute inp and inn are tied to vcm, so a figure read at release is 0 whatever the precharge did. The bench must also reach the hot end.
      - binding

@@ -13,18 +13,18 @@ cieq is the coax receiver lane of an automotive camera deserialiser, on the ASAP
 
 ## Results
 
-Transistor figures come from the schematic (pre-layout netlists with wire loads and junction areas), model figures from the statistical model built from that corner's own block runs. Unless a row says otherwise, every figure comes from `signoff run signoff/cieq.toml` as `.ci/run` ran it on a fresh clone of commit 89b4eaa (verdict SIGNOFF OPEN; the run of 86ad84f before it gave the same figures), from the bench in the last column. The lane is a transistor simulation of PRBS7 over 156 compared bits a corner and proves no low error rate. Its codes were found by rx_ctrl, trained in Icarus on the model at that corner and temperature, and its clock sits at the model's eye centre.
+Transistor figures come from the schematic (pre-layout netlists with wire loads and junction areas), model figures from the statistical model built from that corner's own block runs. Unless a row says otherwise, every figure comes from `signoff run signoff/cieq.toml` as `.ci/run` ran it on a fresh clone of commit 9b37f39 (verdict SIGNOFF OPEN), from the bench in the last column. The lane is a transistor simulation of PRBS7 over 132 compared bits a corner and proves no low error rate. Its codes were found by rx_ctrl, trained in Icarus on the model at that corner and temperature, and its clock sits at the model's eye centre.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source, run |
 |---|---|---|---|---|---|---|
 | Codes found by the logic: ctle, thr_p, thr_m, thr_e | | 7, −2, 2, 58 | 6, 2, −2, 52 | 5, −5, 5, 88 | 8, −5, 5, 53 | model, lane |
 | PRBS7 errors, whole lane | 0 | 0 | 0 | 0 | 0 | schematic, lane |
-| Bits compared | at least 127 | 156 | 156 | 156 | 156 | schematic, lane |
+| Bits compared | at least 127 | 132 | 132 | 132 | 132 | schematic, lane |
 | Conditional eye, +h1 slicer input (mV) | at least 40 | 185 | 163 | 249 | 183 | schematic, lane |
 | Conditional eye, −h1 slicer input (mV) | at least 40 | 194 | 169 | 255 | 193 | schematic, lane |
-| Energy (pJ/bit, clock buffers included) | at most 1.5 at tt | 0.182 | 0.164 | 0.159 | 0.203 | schematic, lane |
+| Energy (pJ/bit, clock buffers included) | at most 1.5 at tt | 0.181 | 0.164 | 0.158 | 0.202 | schematic, lane |
 | Model against transistors, eye (%) | at most 20 | 3.0 | 3.5 | 6.0 | 1.5 | lane |
-| Error stream offset against data (bits); e ones among 77 one-bits | 0 | 0; 2 | 0; 4 | 0; 40 | 0; 6 | schematic, lane |
+| Error stream offset against data (bits); bits on which e fired | 0 | 0; 2 | 0; 4 | 0; 34 | 0; 5 | schematic, lane |
 | rx_ctrl's PRBS7 checker on the lane's nibbles, disagreements | 0 | 0 | 0 | 0 | 0 | schematic into Icarus, lane |
 | Tracking, −40 to 105 °C, against a fresh training at 105 °C (%) | at least 80 | 112.3 | 91.0 | 91.0 | 112.6 | model, model |
 | Estimated vertical margin at 1e-12, 105 °C (mV) | at least 10 (stretch) | 111 | 129 | 129 | 87 | model (estimate, 0.8 mV rms noise, 1 ps rms jitter), model |
@@ -42,12 +42,13 @@ Transistor figures come from the schematic (pre-layout netlists with wire loads 
 | inp and inn against vcm after release of mute, from empty capacitors (mV) | at most 5 | 0.08 | 0.05 | 0.03 | 0.12 | schematic, startup |
 | DFE loop margin / master-slave race margin, wire loads doubled (ps) | at least 0 | 74.2 / 20.3 | 48.8 / 28.0 | 59.2 / 26.0 | 90.4 / 14.5 | schematic, dfe_loop |
 | code_reg: decisions off both codes, lines wrong, enable lines settled before ck_s (ps) | 0, 0, at least 10 | | 0, 0, 34.7 | | | schematic, code_step |
-| Lane errors while code_reg steps h1 15 ↔ 16 and the CTLE 7 ↔ 8 | 0 | 0 / 156 | 0 / 156 | | | schematic, code_step_lane |
+| code_reg on the lane's ck_s load: lines wrong, enable margin (ps), first line move after ck_s falls (ps) | 0, at least 10, at most 20 | | 0, 38.4, 0.9 | | | schematic, code_reg |
+| Lane errors while code_reg steps h1 15 ↔ 16 and the CTLE 7 ↔ 8, bits compared; slicer input against a static run (mV) | 0 | 0 / 92; 4.99 | 0 / 92; 9.20 | | | schematic, lane (code steps) |
 | Logic bench failures over cases, reset test unknown outputs | 0, at least 4 cases, 0 | 0 of 10, 0 | | | | RTL in Icarus against the model, logic and reset |
 
-The wire-load study (`make wire-study`, `doc/wire_loads.md`) reruns every bench at every corner with every wire load doubled. The DFE loop keeps at least 48.8 ps (ss_hot) of loop margin and 14.5 ps (ff_cold) of race margin with doubled wire loads, and with the feedback loads at twice that again it fails first at ss_hot (`dfe_loop`, schematic). The lane with doubled wire loads stays error-free over 156 bits at all four corners, with eyes of 184.5/193.2, 163.6/168.7, 247.2/253.1 and 183.4/191.7 mV. code_reg loads only 1 of 9 code steps at ss_hot there, because the slaves of its flip-flops on the early clock's falling edge are too weak for the doubled wire (code_reg_wire2 in `signoff/pending`). slicer_memory reads 1.06 mV at ss_hot, the divider's start check 21 at ss_hot, and the DAC loses monotonicity at tt and ss_hot as well. The trimmed slicer offset stays at 4.7 to 9.1 mV. At tt the error slicer fires on no bit at all, so the error stream's offset cannot be placed (dac_clock_edge).
+The wire-load study (`make wire-study`, `doc/wire_loads.md`, run against the code and sign-off run of commit 89b4eaa) reruns every bench at every corner with every wire load doubled. The DFE loop keeps at least 48.8 ps (ss_hot) of loop margin and 14.5 ps (ff_cold) of race margin with doubled wire loads, and with the feedback loads at twice that again it fails first at ss_hot (`dfe_loop`, schematic). The lane with doubled wire loads stays error-free over 156 bits at all four corners, with eyes of 184.5/193.2, 163.6/168.7, 247.2/253.1 and 183.4/191.7 mV. code_reg loads only 1 of 9 code steps at ss_hot there, because the slaves of its flip-flops on the early clock's falling edge are too weak for the doubled wire (code_reg_wire2 in `signoff/pending`). slicer_memory reads 1.06 mV at ss_hot, the divider's start check 21 at ss_hot, and the DAC loses monotonicity at tt and ss_hot as well. The trimmed slicer offset stays at 4.7 to 9.1 mV. At tt the error slicer fires on no bit at all, so the error stream's offset cannot be placed (dac_clock_edge).
 
-The rows that are not met, and every part not built yet (the flow, the layout fault and the datasheet), stand in `signoff/pending` with their figures and reasons. The DAC misses its DNL at every corner and its step and monotonicity at ss_cold, and CTLE stage 1 misses its input range at ss_hot and ss_cold. The lane is error-free at every corner on those figures. The model's DAC thresholds are taken with a sharper clock edge than the lane's clk_buf gives, so the lane's error slicer sits 6 to 22 mV above the model's threshold and fires on only 2 to 6 of 77 one-bits at tt, ss_hot and ff_cold (dac_clock_edge). `doc/crossings.md` gives every block bench at the crossings of process, supply, temperature and passive spread that no corner holds.
+The rows that are not met, and every part not built yet (the flow, the layout fault and the datasheet), stand in `signoff/pending` with their figures and reasons. The DAC misses its DNL at every corner and its step and monotonicity at ss_cold, and CTLE stage 1 misses its input range at ss_hot and ss_cold. The lane is error-free at every corner on those figures. The model's DAC thresholds are taken with a sharper clock edge than the lane's clk_buf gives, so the lane's error slicer sits 6 to 22 mV above the model's threshold and fires on only 2 to 5 bits of 132 at tt, ss_hot and ff_cold (dac_clock_edge). `doc/crossings.md` gives every block bench at the crossings of process, supply, temperature and passive spread that no corner holds.
 
 ![slicer input around the sampling instants, tt](doc/plots/eye_tt.png) ![training trace, tt](doc/plots/training_tt.png) ![channel loss](doc/plots/channel_loss.png)
 
@@ -55,13 +56,17 @@ The rows that are not met, and every part not built yet (the flow, the layout fa
 
 `benches/lane.py` is one script for `make lane`, for signoff's `lane` bench and, with `--model-only`, for its `model` bench. At each corner it first simulates the blocks that the model needs at the corner's process and supply, at −40 °C, at 105 °C and at the corner's own temperature: the front end, both CTLE stages and the slicer loads in AC at all 16 codes, the stages' DC transfers, the clock path and the DAC thresholds (`model/blocks.py`). From these the model drives one PRBS7 period through the channel's SPICE view, the pad and a circuit model of each CTLE stage (`model/stateye.py`, described in `doc/model.md`) and writes the bit model's parameter file. rx_ctrl is then trained on that bit model in Icarus (`model/train.py`): at −40 °C, through a drift to 105 °C with tracking on, afresh at 105 °C, and at the corner's own temperature. The statistical figures come from the same parameter set. The `lane` bench needs only the codes at its own temperature, so it simulates the blocks there alone and trains there, which gives the model bench's codes exactly; at 105 °C it keeps the cold blocks and the drift, because the model bench's fresh training there continues from them.
 
-The transient then carries 176 bits of PRBS7 from the 50 Ω driver (600 mVpp launched, 25 ps edges, idling at the period's mean) through the SPICE channel (a vector fit with a 0.5 ns lossless line in place of the 50 ns bulk delay) into the pad, on the codes that rx_ctrl found at the corner's temperature, with the bench clock's ck_s edge placed at the model's eye centre. Nibbles are read at the rising edges of ck2g with q0 the oldest bit and compared with the sent bits over every offset. The same nibbles are replayed into rx_ctrl, whose own PRBS7 checker must agree. The conditional eyes are read at the ck_s rising edges. The error stream's offset against the data is the one at which a single threshold on the slicer input separates e best, with the threshold taken from e itself, because the lane's error slicer sits 6 to 22 mV above the model's theta_e (dac_clock_edge in `signoff/pending`); a tie or a weak winner fails the row.
+The transient then carries 152 bits of PRBS7 from the 50 Ω driver (600 mVpp launched, 25 ps edges, idling at the period's mean) through the SPICE channel (a vector fit with a 0.5 ns lossless line in place of the 50 ns bulk delay) into the pad, on the codes that rx_ctrl found at the corner's temperature, with the bench clock's ck_s edge placed at the model's eye centre. Nibbles are read at the rising edges of ck2g with q0 the oldest bit and compared with the sent bits over every offset. The same nibbles are replayed into rx_ctrl, whose own PRBS7 checker must agree. The conditional eyes are read at the ck_s rising edges. The error stream's offset against the data is the one at which a single threshold on the slicer input separates e best, with the threshold taken from e itself, because the lane's error slicer sits 6 to 22 mV above the model's theta_e (dac_clock_edge in `signoff/pending`); a tie or a weak winner fails the row.
+
+At tt and ss_hot the bench also runs the lane with code steps beside its own transient, each a single-threaded ngspice. The logic's side of code_reg is driven as rx_ctrl drives it, and code_reg loads h1 15 → 16 with the CTLE 7 → 8 just before the isolated 1 after the longest run of 0s, and back just before the isolated 0 after the longest run of 1s. Its PRBS7 period starts where those bits come at 32 and 80, so it sends 112 bits and compares 92. A static run at the stepped-to codes, beside it, gives the slicer input's deviation after the first step (design review RR-4).
+
+Within one sign-off run the benches share their block runs. The first bench that needs the blocks of a corner at a temperature simulates them while holding a lock, and every other bench of that run reads them, keyed by the decks' contents, the temperature, the wire value and the model's sources (`model/blocks.py`). Runs outside signoff share nothing.
 
 The model's eye centre is held to the front end and CTLE transient with the slicers in reset (`benches/fe_ctle.py`), within 2.0 ps at every corner. The clocked lane's own phase scan reads 5.7 to 7.7 ps earlier than the model's centre (`centre_difference_ps` of the lane bench), because the three StrongARMs' kickback at each clock edge cuts its eye short just after the edge.
 
 ## Performance
 
-CPU time of one thread, from the benches' own counts in the sign-off run of `.ci/run` on a fresh clone of commit 86ad84f on this 8-core machine, with every bench sharing the cores. The lane's transient costs 653 to 707 s a corner with code_reg on transistors (1091 transistors, 14325 time points at the 2 ps step, 87 % of it device evaluation), against 604 s at tt with the decode inside the DACs (911) and 491 s with the decode in the logic and no register (727), both on a shared machine. The lane's own model part costs 102 to 130 s at 25 °C and −40 °C corners and 228 s at ss_hot, where it keeps the drift, and the model bench 250 to 350 s a corner. The lane with code steps costs 1001 to 1037 s of transient a corner at tt and ss_hot, code_step 649 s at ss_hot, and the slicer mismatch bench 337 s at tt and 350 s at ff_cold (runs outside sign-off). All of these are over the plan's budgets (lane 5 minutes, model 4, slicer 5, logic 2). The spec check took 2329 s, the three faults 625 s and the whole run 3068 s (51 minutes) against the aim of 30, down from 4462 s. In that run the code-step benches started last, 1126 s into the spec check. With their rows first (commit 89b4eaa) they start as soon as the slicer and model benches leave cores free, about 700 s in, and the whole run took 2734 s (spec check 1981 s, faults 612 s), still over the aim. These stand in `signoff/pending`.
+CPU time of one thread, from the benches' own counts in the sign-off run of `.ci/run` on a fresh clone of commit 9b37f39 on this 8-core machine, with every bench sharing the cores. The lane's transient costs 527 to 569 s a corner (152 bits, 1091 transistors at the 2 ps step, most of it BSIM-CMG evaluation), against the plan's 5 minutes. Its own model part costs 77 to 102 s at 25 °C and −40 °C corners and 177 s at ss_hot, where it keeps the drift. At tt and ss_hot the three decks of the code-step run add 638 and 672 s, side by side with the lane's own. The model bench costs 65 to 210 s (it reads the blocks that the lane bench simulated), code_step 680 s at ss_hot in two decks side by side, code_reg 166 s, the logic bench 101 s and the front end and CTLE transient 59 to 63 s. The slicer mismatch bench took 365 to 411 s of wall time a corner with the cores shared (337 s of CPU at tt outside sign-off). The lane, code_step and slicer benches stay over the plan's budgets (lane 5 minutes, slicer 5), which `signoff/pending` lists. The whole `.ci/run` took 1480 s (25 minutes) against the aim of 30: unit tests 50 s, the spec check 1192 s and the three faults 187 s. It took 2734 s on commit 89b4eaa, 3068 s on 86ad84f and 4462 s before that.
 
 ## Commands
 

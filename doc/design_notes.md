@@ -24,6 +24,8 @@ Each design failure met on the way, with its cause and its fix. Every figure is 
 
 **Start-up offset without precharge.** From empty capacitors, inp and inn sat 255 to 338 mV from vcm at the release of mute (`benches/startup.sp`, 2 to 10 ns after release), because the replica (1 MΩ with 2 pF) and the coupled node (about 0.3 µs through the bias and replica resistors) were still settling at 1 µs. Transmission gates from `ac` and `rep` to vcm, closed by precharge, bring it to 0.03 to 0.12 mV. The gates are not the limit: lane_bias's 10 µA mirror must charge its own 2 pF and the 3.6 pF of `ac` and `rep`, so `ac` and `rep` reach 5 mV of vcm 180 to 410 ns after precharge rises (ss_cold slowest). The 1 µs precharge has about 2.4 times margin there.
 
+**Front-end benches at a finer step than their figures need.** frontend_wander ran at a 1 ps largest step and frontend_mute at 1.493 ps, 102 and 138 s of CPU at ss_hot for 48 ns of a few dozen devices. At 2.993 ps wander_mv reads within 0.7 to 1.8 % and mute_residual_mv within 2.9 to 4.9 % (at most 0.003 mV) at every corner, both far inside their limits, for 32 to 45 s and 77 to 84 s (the decks at four corners outside sign-off, against the sign-off run of 89b4eaa). The decks now run at 2.993 ps, off round values as before.
+
 ## CTLE
 
 **Boost short at ss_hot.** The first sizing (1 kΩ loads, 200 µA a side, 64 input fins) gave 12.5 dB at ss_hot, because gm/ID falls from 18 to 14 when hot and the Cs pole sat near 4 GHz. 192 input fins, 1.5 times the current and 1.1 times gm·Rs, with Rs·Cs kept, give 16.3 dB.
@@ -90,7 +92,7 @@ Each design failure met on the way, with its cause and its fix. Every figure is 
 
 ## Clocked digital blocks
 
-**Coarser steps in the block benches.** deser and dfe_sel ran at a 0.493 ps largest step and frontend_mute at 1 ps. At 1.493 ps every judged figure holds (divider and order errors 0, select errors 0, mute_residual within 0.4 %), and deser's eight runs fall from about 155 to 56 to 70 s of CPU each. frontend_mute at exactly 1.5 ps stopped at 16.36 ns with timestep too small at the precharge source, which its post script caught, so the step is kept off round values. frontend_wander at 1.493 ps moved wander_mv by 0.94 % and dfe_loop at 2 ps moved the race margin by 3.6 %, so both keep their steps.
+**Coarser steps in the block benches.** deser and dfe_sel ran at a 0.493 ps largest step and frontend_mute at 1 ps. At 1.493 ps every judged figure holds (divider and order errors 0, select errors 0, mute_residual within 0.4 %), and deser's eight runs fall from about 155 to 56 to 70 s of CPU each. frontend_mute at exactly 1.5 ps stopped at 16.36 ns with timestep too small at the precharge source, which its post script caught, so the step is kept off round values. dfe_loop at 2 ps moved the race margin by 3.6 %, so it keeps its step. The front-end benches later went to 2.993 ps (Front end).
 
 **Wire-load page misread its runs.** signoff sim cuts a bench's line after 30 figures, so the lane's line looked like a failure, and signoff leaves a row out of values.csv at every corner when one run gives no value, which hid good lane figures. The study generator now completes a cut line from the run's command.log, which must agree exactly, takes a left-out row's figures from the logs (marked log), and judges each row at its own corners only.
 
@@ -112,6 +114,12 @@ Each design failure met on the way, with its cause and its fix. Every figure is 
 
 **Decks that fixed wire = 1.** The lane, dac and slicer decks wrote `.param wire=1` after signoff's header, and ngspice keeps the last `.param`, so a run at wire = 2 simulated wire = 1. They now take the value that signoff sets.
 
+**code_step one deck after another.** The static staircase and the stepping run were one deck each, 321 and 389 s of the 748 s that code_step took at ss_hot in sign-off, and the bench started only once the limits file's benches had left cores free. Each is now two decks side by side, the codes 15 and 16 in one and 63 and 64 in the other, each from its own first load. At ss_hot every figure holds to its printed digits and the run takes 351 s of wall time.
+
+**code_step's first load came before its first request.** The operating point could leave the two ce-domain flip-flops of the toggle chain apart, so their xor loaded the bus 0.28 ns into the run, before the first request at 0.67 ns, and the first-load check read a start-up pulse, not a toggle. The bench's toggle flip-flop, which has no keeper, could also start high (it did at ff_cold in the code_reg bench). The decks now start the chain and the enable latch as a long low code_load leaves them. At ss_hot the lines then first move 0.88 ns after code_load rises, and every figure holds (sync setup 44.2 against 44.3 ps).
+
+**code_reg fault rerun on the longest block bench.** The pulse-phase fault was caught only by code_step's line check, a 723 s run. The code_reg bench puts the register on the lane's whole ck_s load (three slicers with their DACs, both CTLE stages) and loads seven codes that move all 43 lines both ways, for 165 to 205 s of CPU a corner. It reads 38.4 ps of enable margin at ss_hot, 3.7 ps more than code_step, because the lane's heavier ck_s load brings ck_s 3.8 ps later, and the same load leaves only 0.9 ps between the fall of ck_s and the first line move. With the fault the lines leave 80 to 96 ps after ck_s falls at every corner against 0.9 to 3.3 ps, while the line check catches it only at ss_hot (8 CTLE lines that never fell). code_step's margin measure takes the first ck_s rise after the lines move, so a load in the high phase reads as a larger margin (63 to 95 ps). The fault is aimed at the start margin.
+
 ## Lane
 
 **Bit comparison chose a short overlap.** The first comparison tried only non-negative latencies, so with the received window starting after the pipeline fill it preferred an offset with a few error-free bits. It now tries every offset of the received stream into the sent one and requires 127 bits of overlap.
@@ -130,6 +138,14 @@ Each design failure met on the way, with its cause and its fix. Every figure is 
 
 **Model centre later than the transistor eye.** In the tt eye plot of the first lane the transistor eye's zero crossings sat about 20 ps earlier than the small-signal model's centre, where the clock was placed. Two bench slips made 9.4 ps of it: the clock source was delayed by a path measured from the source's 50 % point as if from the start of its ramp, and the driver idled at the mean of the 176 bits it sends rather than the period's, a 49 mV step that left about 12.7 mV on inp − inn for the whole run. The rest was the model (next section).
 
+**Code-step lane in a bench of its own.** The lane with code steps paid a second model stage and started about 700 s into the spec check, once the limits file's benches had left cores free, then ran its two transients one after the other (1171 and 1186 s at tt and ss_hot in sign-off). The lane bench now runs them at tt and ss_hot beside its own transient, each a single-threaded ngspice, on a PRBS7 period started where the isolated 1 after the longest run of 0s comes at bit 32 and the isolated 0 after the longest run of 1s at bit 80, so the stepped run sends 112 bits and compares 92. At tt every lane figure held, the stepped run gave no error, the CTLE step moved the slicer input by at most 4.99 mV from the static run (6.79 mV on the old placement), and the three step decks took 704 s against 1024 s (lane bench outside sign-off).
+
+**More lane bits than the rows need.** The lane sent 176 bits and compared 156. Every lane figure read again from the sign-off run's waveforms of 89b4eaa, and from the study's wire = 2 runs, cut at 152 bits, is unchanged (errors, eyes, agreement, error stream offset and its ones, centre), and energy moves by under 0.3 %, with 132 bits compared. The lane now sends 152 bits.
+
+**A 3 ps step decides differently.** At a 3 ps largest step the lane took 463 s of CPU at tt against 755 s, with the eyes within 0.2 mV and energy within 0.2 % at tt and ss_cold. But at tt the error slicer's decisions no longer followed its input, firing on 3 to 5 samples at every offset, so error_alignment had no figure. The time grid moves a slicer's threshold by several mV (3.2 mV in the dac bench at 3 ps), and at tt the error slicer sits at the top of the one levels. Device bypass (`bypass=1`) and a looser truncation error (`trtol=10`) left 4 ns of the ff_cold deck at 141, 144 and 138 s, because the BSIM-CMG evaluations dominate. The lane stays at 2 ps.
+
+**Half of each latch guess ignored.** The lane decks set `.nodeset` on each register latch's output, which is a subcircuit port, so ngspice ignored it with a warning for every line. The guess is now the inverted storage node alone, which is what ngspice used.
+
 ## Model
 
 **Wiener stages miss the clipping of stage 2.** With each CTLE stage as its AC transfer followed by its DC transfer, the model's eyes were 18.9, 18.0, 36.5 and 9.0 % off the transistor lane (tt, ss_hot, ss_cold, ff_cold) and its centre up to 15.7 ps off. Stage 1 is driven on one input, so it passes about ±80 mV of common mode to stage 2 at ss_cold. Stage 2's tails then leave saturation while Cs holds its sources, and its output clips at about ±200 mV where its DC curve reaches ±320 mV. A two-input Wiener stage 2 was worse (97 mV rms), because the inverse of its DC map is ill-conditioned in common mode. Each stage is now a four-node circuit model around the kit's own devices, tabulated from DC sweeps, with four capacitances fitted to the AC run. Fed the transistors' own stage-2 input at ss_cold, it misses the output by 6 mV rms, the Wiener stage by 53 mV rms.
@@ -141,6 +157,10 @@ Each design failure met on the way, with its cause and its fix. Every figure is 
 **Whole-chain DC sweeps were slow.** Each DC point solved the whole chain, 33 s of CPU at ss_cold. The sweeps now run in their own small deck, about 6 s.
 
 **DAC search took most of the model's time.** A full dac bench run costs 258 to 315 s of CPU, three times in each model run. The model now asks it for seven codes (±127, ±64, ±63 and 0), which carry the step, the largest carry and full scale, and interpolates the rest.
+
+**The same block runs in three benches.** Each bench simulated its own blocks, so at tt the 25 °C blocks ran in the lane, model, code-step lane and fe_ctle benches, about 1200 s of CPU a sign-off run. Block runs are now kept for the rest of the sign-off run under a key made from the decks' contents (each included file by its digest, comment lines left out, because signoff names the bench on the first line of its netlist), the temperature, the DAC stand-in, the wire value and the model's sources. The first bench computes while holding the key's lock and the others read. fe_ctle takes the lane's full block set under signoff, which it reads, and keeps the DAC stand-in alone. Every figure of the model bench, lane --stage-only and fe_ctle at tt is unchanged whichever bench computed.
+
+**Model bench Python.** params.assemble took 58 s at tt: a numpy call a node for each time step and code, the stage fits redone for the 19 dB set, and an operating point solved in every fit iteration. One batched time loop for all temperatures and a fit kept per block run give 25 to 28 s, with the parameter arrays bit for bit the same. The three temperatures' block runs now go side by side.
 
 ## Logic
 
