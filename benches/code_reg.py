@@ -136,27 +136,11 @@ def deck_text(corner, program, requests, changes, stop, name="code_reg"):
 .param wire={lanedeck.wire_value()}
 .options rshunt=1e10 minbreak=1e-15
 
-vsup vdd 0 {{vdd}}
+{lanedeck.bias_text()}
 vcode vcodes 0 {{vdd}}
-vrefsup vrefsup 0 {{vdd}}
-iref vrefsup iref 10u
 
-* bias, as in the lane
-xbias iref vcm vbn vbdac vdd 0 lane_bias
-cvcm vcm 0 {{1f*wire*cscale}}
-cvbn vbn 0 {{1f*wire*cscale}}
-cvbdac vbdac 0 {{1f*wire*cscale}}
-
-* clock through 100 ohm into the buffer and divider; ck_s carries the lane's three slicers and code_reg
-{lanedeck.clock_source(CLOCK_DELAY)}
-rck ckgen ck_in 100
-xckbuf ck_in ck_s ck_l vdd 0 clk_buf
-cckin ck_in 0 {{1f*wire*cscale}}
-ccks ck_s 0 {{4*3f*wire*cscale}}
-cckl ck_l 0 {{5*3f*wire*cscale}}
-xdiv ck_l ck4g ck2g vdd 0 clk_div
-cck4g ck4g 0 {{1f*wire*cscale}}
-cck2g ck2g 0 {{2*1f*wire*cscale}}
+* clock and divider as in the lane; ck_s carries the lane's three slicers and code_reg
+{code_step.clock_text(4)}
 
 * logic: the toggle from a flip-flop on ck2g, the bus from its flops
 {code_step.logic_text(requests[0], requests[1:], bus_lines, vdd)}
@@ -249,8 +233,7 @@ def main(argv=None):
         measure_run(data, corner, PROGRAM, changes, reads, figures)
     finally:
         figures["cpu_s"] = code_step.cpu_seconds()
-        for name, value in figures.items():
-            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+        code_step.print_figures(figures)
     return 0
 
 

@@ -289,6 +289,20 @@ def logic_text(first_request, requests, bus_lines, vdd, ck2g="ck2g", code_load="
 
 # Deck
 
+def clock_text(wires):
+    """The bench clock, 8 GHz through 100 ohm with 15 ps edges, into clk_buf and clk_div as in the lane,
+    with ck_s carrying wires stretches of 3 fF of wire."""
+    return f"""{lanedeck.clock_source(CLOCK_DELAY)}
+rck ckgen ck_in 100
+xckbuf ck_in ck_s ck_l vdd 0 clk_buf
+cckin ck_in 0 {{1f*wire*cscale}}
+ccks ck_s 0 {{{wires}*3f*wire*cscale}}
+cckl ck_l 0 {{5*3f*wire*cscale}}
+xdiv ck_l ck4g ck2g vdd 0 clk_div
+cck4g ck4g 0 {{1f*wire*cscale}}
+cck2g ck2g 0 {{2*1f*wire*cscale}}"""
+
+
 # toggle chain of code_reg from code_load to the two ce-domain flip-flops whose xor is the enable
 CHAIN = [("xcap", "q1"), ("xsync", "q2"), ("xearly", "q3"), ("xfall1", "q4"), ("xfall2", "q5")]
 
@@ -348,27 +362,10 @@ ccks_reg ck_s 0 {{3f*wire*cscale}}
 .param wire={lanedeck.wire_value()}
 .options rshunt=1e10 minbreak=1e-15
 
-vsup vdd 0 {{vdd}}
-vrefsup vrefsup 0 {{vdd}}
-iref vrefsup iref 10u
+{lanedeck.bias_text()}
 
-* bias, as in the lane
-xbias iref vcm vbn vbdac vdd 0 lane_bias
-cvcm vcm 0 {{1f*wire*cscale}}
-cvbn vbn 0 {{1f*wire*cscale}}
-cvbdac vbdac 0 {{1f*wire*cscale}}
-
-* clock, 8 GHz through 100 ohm with 15 ps edges, buffer and divider as in the lane
-{lanedeck.clock_source(CLOCK_DELAY)}
-rck ckgen ck_in 100
-xckbuf ck_in ck_s ck_l vdd 0 clk_buf
-cckin ck_in 0 {{1f*wire*cscale}}
-* the +h1 slicer with its DACs here; the wire to all three
-ccks ck_s 0 {{3*3f*wire*cscale}}
-cckl ck_l 0 {{5*3f*wire*cscale}}
-xdiv ck_l ck4g ck2g vdd 0 clk_div
-cck4g ck4g 0 {{1f*wire*cscale}}
-cck2g ck2g 0 {{2*1f*wire*cscale}}
+* clock and divider as in the lane; ck_s has the +h1 slicer with its DACs here and the wire to all three
+{clock_text(3)}
 
 * logic: the toggle from a flip-flop on ck2g through the logic's output resistance, the bus from its flops
 {logic_text(on_grid(FIRST_TOGGLE), program.requests, bus_lines, vdd)}
@@ -711,6 +708,11 @@ def run(corner, run_dir, bypass=False):
     return figures
 
 
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def cpu_seconds():
     import resource
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -736,8 +738,7 @@ def main(argv=None):
         raise CodeStepError("the bypassed and long-hold runs are make targets, not sign-off benches")
     figures = run(corner, corner.run_dir, args.bypass)
     figures["cpu_s"] = cpu_seconds()
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
     return 0
 
 

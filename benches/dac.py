@@ -179,15 +179,7 @@ def deck_text(corner, temp=None):
 * iteration never converges, so every transient goes straight to gmin stepping
 .options noopiter
 
-vsup vdd 0 {{vdd}}
-vrefsup vrefsup 0 {{vdd}}
-iref vrefsup iref 10u
-
-* bias, as in the lane
-xbias iref vcm vbn vbdac vdd 0 lane_bias
-cvcm vcm 0 {{1f*wire*cscale}}
-cvbn vbn 0 {{1f*wire*cscale}}
-cvbdac vbdac 0 {{1f*wire*cscale}}
+{lanedeck.bias_text()}
 
 * clock, 8 GHz through 100 ohm with 15 ps edges, into one slicer's share of the clock buffer
 {lanedeck.clock_source(CLOCK_DELAY)}

@@ -374,15 +374,7 @@ def deck_text(corner, slicers=SLICERS):
 .param wire={lanedeck.wire_value():g}
 .options rshunt=1e10 minbreak=1e-15
 
-vsup vdd 0 {{vdd}}
-vrefsup vrefsup 0 {{vdd}}
-iref vrefsup iref 10u
-
-* bias, as in the lane
-xbias iref vcm vbn vbdac vdd 0 lane_bias
-cvcm vcm 0 {{1f*wire*cscale}}
-cvbn vbn 0 {{1f*wire*cscale}}
-cvbdac vbdac 0 {{1f*wire*cscale}}
+{lanedeck.bias_text()}
 
 * clock, 8 GHz through 100 ohm with 15 ps edges
 {lanedeck.clock_source(CLOCK_DELAY)}

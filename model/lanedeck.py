@@ -231,6 +231,19 @@ def clock_source(delay, vdd_expr="{vdd}"):
     return f"vck ckgen 0 pulse(0 {vdd_expr} {delay:.4e} {rise:.4e} {rise:.4e} {width:.4e} {UI:.4e})"
 
 
+def bias_text():
+    """Supplies, the reference current and lane_bias with its wire, as the lane has them."""
+    return """vsup vdd 0 {vdd}
+vrefsup vrefsup 0 {vdd}
+iref vrefsup iref 10u
+
+* bias, as in the lane
+xbias iref vcm vbn vbdac vdd 0 lane_bias
+cvcm vcm 0 {1f*wire*cscale}
+cvbn vbn 0 {1f*wire*cscale}
+cvbdac vbdac 0 {1f*wire*cscale}"""
+
+
 def write_spiceinit(run_dir):
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
     text = f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi {osdi}\n"

@@ -1,4 +1,3 @@
-import importlib.util
 import sys
 from pathlib import Path
 
@@ -8,18 +7,9 @@ import pytest
 from model.lanedeck import UI, LaneError
 from model.measure import MeasureError
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import code_reg  # noqa: E402
 
-
-def _load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-code_reg = _load("code_reg")
 VDD = 0.7
 
 
