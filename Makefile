@@ -4,7 +4,7 @@ STAMP := .venv/.installed
 CORNER ?= tt
 WIRE_JOBS ?= 4
 
-.PHONY: venv lane model train lane-behavioural lane-bulk crossings plots wire-study unit signoff test clean
+.PHONY: venv lane model train tracking datasheet lane-behavioural lane-bulk crossings plots wire-study unit signoff test clean
 
 $(STAMP): requirements.txt
 	python3 -m venv .venv
@@ -24,6 +24,18 @@ model: venv
 # rx_ctrl trained on the committed parameter file of a corner, with its trace
 train: venv
 	$(PYTHON) -m model.train --corner $(CORNER) --plot doc/plots/training_$(CORNER).png
+
+# ss_hot lane on the codes that tracking reached after the drift from -40 C, then that drift's codes
+# and margin against time (about 12 minutes)
+tracking: venv
+	$(PYTHON) benches/lane.py --corner ss_hot --drifted --no-steps
+	$(PYTHON) -m model.train --drift-result build/lane/ss_hot_drifted/drift.json --plot doc/plots/tracking_ss.png
+
+# the datasheet's table of specification rows from a sign-off run's folder, named by LABEL
+RUN ?= build/signoff/cieq
+LABEL ?= the last sign-off run in $(RUN)
+datasheet: venv
+	$(PYTHON) benches/datasheet_rows.py $(RUN) --label "$(LABEL)"
 
 # the same bench on behavioural stand-ins (never a signoff bench)
 lane-behavioural: venv

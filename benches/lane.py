@@ -162,7 +162,7 @@ def lane_model(corner, set_main, main_path, own_step, runs):
             "params": main_path}
 
 
-def lane_stage(corner, run_dir):
+def lane_stage(corner, run_dir, drifted=False):
     """Codes, model eye, centre and clock path for the lane, without the model bench's other figures.
 
     At 25 C and -40 C the blocks are simulated at the corner's temperature alone and rx_ctrl is
@@ -170,12 +170,15 @@ def lane_stage(corner, run_dir):
     slice as the wider one and the first step of the model bench's drift run is the same training
     (we keep its word limit at -40 C). At 105 C the model bench takes the fresh training after the
     drift, which starts where the cold training and the drift left the noise and the pattern, so
-    that corner keeps both temperatures and the drift run.
+    that corner keeps both temperatures and the drift run. With drifted the lane takes the codes
+    that tracking reached at the end of that drift instead.
     """
     from model import params, train
 
     run_dir = Path(run_dir)
     temp = float(corner.temp)
+    if drifted and temp != HOT:
+        raise LaneError(f"the drift ends at {HOT:g} C, and corner {corner.name} is at {temp:g} C")
     temps = [COLD, HOT] if temp == HOT else [temp]
     runs = params.extract_all(corner, run_dir, temps)
     set_main = params.assemble(corner.name, runs, params.LANE_UI, source_note="lane bench")
@@ -184,7 +187,8 @@ def lane_stage(corner, run_dir):
     logic_dir = run_dir / "logic"
 
     if temp == HOT:
-        fresh_hot = train.run(train.drift_spec(main_path, words=DRIFT_WORDS), logic_dir)["steps"][2]
+        drift = train.run(train.drift_spec(main_path, words=DRIFT_WORDS), logic_dir)
+        fresh_hot = drift["steps"][2]
         if train.reg(fresh_hot["registers"], train.STATUS) & 15 != train.TRACK:
             raise LaneError(f"fresh training at 105 C ended in {train.registers_text(fresh_hot['registers'])}")
         own_step = fresh_hot
@@ -192,7 +196,28 @@ def lane_stage(corner, run_dir):
         own_step = own_training(corner, main_path, logic_dir, words=train.drift_spec(main_path)["steps"][0]["words"])
     else:
         own_step = own_training(corner, main_path, logic_dir)
-    return lane_model(corner, set_main, main_path, own_step, runs)
+    if not drifted:
+        return lane_model(corner, set_main, main_path, own_step, runs)
+
+    drift_step, tracking = drift_end(corner, main_path, drift, run_dir)
+    part = lane_model(corner, set_main, main_path, drift_step, runs)
+    return dict(part, figures={**part["figures"], **tracking})
+
+
+def drift_end(corner, main_path, drift, run_dir):
+    """The drift step of a drift run, its tracking figures, and the run saved for its plot."""
+    import json
+
+    from model import train
+    figures = train.drift_figures(main_path, drift)
+    if any(state != train.TRACK for _, state in figures["states"]) or figures["errors"] or not figures["checked"]:
+        raise LaneError(f"the drift left track or failed its PRBS7 count (states {figures['states']}, "
+                        f"{figures['errors']} errors in {figures['checked']} words)")
+    (Path(run_dir) / "drift.json").write_text(json.dumps(dict(drift, params=str(main_path), corner=corner.name)))
+    log(f"fresh training at 105 C: codes {train.lane_codes(drift['steps'][2])}")
+    return drift["steps"][1], {"tracking_pct": figures["pct"], "tracking_margin_mv": figures["margin_mv"],
+                               "fresh_margin_mv": figures["fresh_mv"], "drift_prbs_errors": figures["errors"],
+                               "drift_prbs_words": figures["checked"]}
 
 
 # Transient
@@ -529,7 +554,12 @@ def main(argv=None):
     parser.add_argument("--plot", help="write a PNG of the slicer input around the sampling instants")
     parser.add_argument("--max-step", type=float, help="largest transient step, s")
     parser.add_argument("--no-steps", action="store_true", help="leave out the run with code steps")
+    parser.add_argument("--drifted", action="store_true",
+                        help="at a 105 C corner, the lane on the codes that tracking reached after the drift "
+                             "from -40 C, and the drift saved as drift.json")
     args = parser.parse_args(argv)
+    if args.drifted and (args.model_only or args.behavioural):
+        raise LaneError("--drifted runs the transistor lane; it takes neither --model-only nor --behavioural")
 
     # the behavioural flip-flops are ideal switches and need the finer step
     default_step = 1e-12 if args.behavioural else MAX_STEP
@@ -539,7 +569,7 @@ def main(argv=None):
     if corner is None:
         tag = (args.corner + ("_model" if args.model_only else "") + ("_stage" if args.stage_only else "")
                + ("_behavioural" if args.behavioural else "")
-               + ("_bulk" if args.bulk else "")
+               + ("_bulk" if args.bulk else "") + ("_drifted" if args.drifted else "")
                + ("" if args.max_step == default_step else f"_step{args.max_step * 1e12:g}"))
         corner = lanedeck.corner_standalone(args.corner, ROOT / "build" / "lane" / tag, args.behavioural)
     elif args.behavioural:
@@ -551,6 +581,10 @@ def main(argv=None):
         codes = load_codes(BEHAVIOURAL_CODES)
         model = behavioural_model(corner, codes, delay)
         figures = {}
+    elif args.drifted:
+        model = lane_stage(corner, corner.run_dir, drifted=True)
+        codes = model["codes"]
+        figures = dict(model["figures"])
     else:
         model = (model_stage if args.model_only else lane_stage)(corner, corner.run_dir)
         codes = model["codes"]

@@ -9,6 +9,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
@@ -268,6 +270,110 @@ def tracking(params, seed=1, words=12000, build_dir=BUILD):
     return drift_figures(params, run(drift_spec(params, seed, words=words), build_dir))
 
 
+TRACE_CODES = ("ctle", "h1", "thr_m", "dlev", "trim_p", "trim_m", "trim_e")
+
+
+def drift_trace(params, result, step_index=1):
+    """Codes, state and margin over the drift step of a drift_spec() result, a row per trace record.
+
+    words count from the start of the drift. The margin is the worst DFE slicer's at the row's own
+    temperature, to the thresholds of its pin codes, in mV."""
+    try:
+        step = result["steps"][step_index]
+        first, last = step["trace_rows"]
+        trace = result["trace"]
+        rows = {key: np.asarray(trace[key][first:last]) for key in ("word", "state", "temp") + TRACE_CODES}
+    except (KeyError, IndexError, TypeError, ValueError) as err:
+        raise TrainError(f"drift result has no usable trace ({err!r})") from None
+    if last - first < 2 or any(values.size != last - first for values in rows.values()):
+        raise TrainError(f"drift trace holds {last - first} rows, or its columns differ in length")
+    # the trace does not record the DAC factor, so a drift that moves it cannot be read back
+    if float(step.get("dac_scale", 1.0)) != 1.0:
+        raise TrainError("drift with a DAC scale ramp; the trace has no DAC scale to read it with")
+
+    loaded = bm.load_params(params)
+    margins = []
+    for index in range(last - first):
+        s = bm.at_temperature(loaded, float(rows["temp"][index]))
+        codes = {"ctle": int(rows["ctle"][index]), "thr_p": int(rows["h1"][index]),
+                 "thr_m": int(rows["thr_m"][index]), "trim_p": int(rows["trim_p"][index]),
+                 "trim_m": int(rows["trim_m"][index])}
+        margins.append(1e3 * float(bm.margin(s, codes)[0]))
+    rows["word"] = rows["word"] - int(step["start_word"])
+    rows["margin_mv"] = np.asarray(margins)
+    return rows
+
+
+def _code_axes(ax, t_us, h1, dlev, ctle):
+    """h1 and dlev on ax and the CTLE code on a twin axis; the twin and both axes' legend handles."""
+    ax.step(t_us, h1, where="post", label="h1 (thr_p)")
+    ax.step(t_us, dlev, where="post", label="dlev")
+    ax.set_ylabel("threshold code")
+    ctle_ax = ax.twinx()
+    ctle_ax.step(t_us, ctle, where="post", color="tab:green", label="ctle")
+    ctle_ax.set_ylabel("ctle code")
+    ctle_ax.set_ylim(-0.5, 15.5)
+    return ctle_ax, ax.get_legend_handles_labels(), ctle_ax.get_legend_handles_labels()
+
+
+def plot_drift(rows, path, title, fresh_mv=None):
+    """Codes and margin against time over a drift, from drift_trace()."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    t_us = rows["word"] * WORD_S * 1e6
+    fig, (code_ax, trim_ax, margin_ax) = plt.subplots(3, 1, figsize=(7.0, 5.4), dpi=100, sharex=True,
+                                                      gridspec_kw={"height_ratios": [3, 1.2, 2]})
+    ctle_ax, lines, more = _code_axes(code_ax, t_us, rows["h1"], rows["dlev"], rows["ctle"])
+    low, high = min(rows["h1"].min(), rows["dlev"].min()), max(rows["h1"].max(), rows["dlev"].max())
+    code_ax.set_ylim(low - 5, high + 0.35 * (high - low) + 5)
+    code_ax.legend(lines[0] + more[0], lines[1] + more[1], loc="upper right", fontsize=8, ncol=3)
+    code_ax.set_title(title, fontsize=9)
+
+    # trims often share a code, so they differ in line style
+    for key, style in (("trim_p", "-"), ("trim_m", "--"), ("trim_e", ":")):
+        trim_ax.step(t_us, rows[key], where="post", ls=style, lw=1.6, label=key)
+    trims = np.concatenate([rows[key] for key in ("trim_p", "trim_m", "trim_e")])
+    trim_ax.set_ylim(trims.min() - 1.5, trims.max() + 1.5)
+    trim_ax.set_ylabel("trim code")
+    trim_ax.legend(loc="upper right", fontsize=7, ncol=3)
+
+    margin_ax.step(t_us, rows["margin_mv"], where="post", color="tab:red", label="tracked codes")
+    if fresh_mv is not None:
+        margin_ax.axhline(fresh_mv, color="0.4", ls="--", lw=0.9, label="fresh training at 105 C")
+    margin_ax.set_ylabel("margin (mV)")
+    margin_ax.set_xlabel("time from the start of the drift (us)")
+    margin_ax.legend(loc="lower left", fontsize=7)
+
+    # temperature ramps linearly with time
+    span_us, temps = t_us[-1] - t_us[0], rows["temp"]
+    if span_us > 0 and temps[-1] != temps[0]:
+        rate = (temps[-1] - temps[0]) / span_us
+        top = code_ax.secondary_xaxis("top", functions=(lambda t: temps[0] + rate * (t - t_us[0]),
+                                                        lambda c: t_us[0] + (c - temps[0]) / rate))
+        top.set_xlabel("temperature (C)", fontsize=8)
+    fig.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def drift_plot(result_path, plot_path):
+    """The plot of a drift result saved by the lane bench (its params key names the parameter file)."""
+    try:
+        saved = json.loads(Path(result_path).read_text())
+        params, words = saved["params"], int(saved["steps"][1]["words"])
+    except (OSError, ValueError, KeyError, IndexError, TypeError) as err:
+        raise TrainError(f"{result_path}: no saved drift result ({err!r})") from None
+    rows = drift_trace(params, saved)
+    figures = drift_figures(params, saved)
+    source = saved.get("corner", Path(result_path).parent.name)
+    plot_drift(rows, plot_path, f"rx_ctrl tracking on the bit model, {source}, -40 to 105 C over "
+               f"{words} words", fresh_mv=figures["fresh_mv"])
+    return rows, figures
+
+
 def replay(dout, eout, build_dir=BUILD, params=None):
     """Recorded nibbles through rx_ctrl's PRBS7 checker with override set from reset.
 
@@ -299,15 +405,7 @@ def plot_trace(result, path, title):
     t_us = [w * WORD_S * 1e6 for w in trace["word"]]
     fig, (ax, state_ax) = plt.subplots(2, 1, figsize=(7.0, 4.2), dpi=110, sharex=True,
                                        gridspec_kw={"height_ratios": [3, 1]})
-    ax.step(t_us, trace["h1"], where="post", label="h1 (thr_p)")
-    ax.step(t_us, trace["dlev"], where="post", label="dlev")
-    ax.set_ylabel("threshold code")
-    ctle_ax = ax.twinx()
-    ctle_ax.step(t_us, trace["ctle"], where="post", color="tab:green", label="ctle")
-    ctle_ax.set_ylabel("ctle code")
-    ctle_ax.set_ylim(-0.5, 15.5)
-    lines = ax.get_legend_handles_labels()
-    more = ctle_ax.get_legend_handles_labels()
+    ctle_ax, lines, more = _code_axes(ax, t_us, trace["h1"], trace["dlev"], trace["ctle"])
     ax.legend(lines[0] + more[0], lines[1] + more[1], loc="center right", fontsize=8)
     ax.set_title(title, fontsize=9)
 
@@ -327,13 +425,35 @@ def plot_trace(result, path, title):
     plt.close(fig)
 
 
+def drift_main(result_path, plot_path):
+    if not plot_path:
+        print("--drift-result needs --plot", file=sys.stderr)
+        return 2
+    try:
+        rows, figures = drift_plot(result_path, plot_path)
+    except (TrainError, bm.ParamError) as err:
+        print(f"drift plot failed: {err}", file=sys.stderr)
+        return 2
+    end = {key: int(rows[key][-1]) for key in TRACE_CODES}
+    print("codes at the end of the drift: " + ", ".join(f"{key} {value}" for key, value in end.items()))
+    print(f"margin at 105 C: {figures['margin_mv']:.1f} mV tracked, {figures['fresh_mv']:.1f} mV fresh "
+          f"({figures['pct']:.1f} %), least over the drift {rows['margin_mv'].min():.1f} mV")
+    print(f"PRBS7 over the drift: {figures['errors']} errors in {figures['checked']} words")
+    print(f"wrote {plot_path}")
+    tracked = all(state == TRACK for _, state in figures["states"])
+    return 0 if tracked and figures["errors"] == 0 and figures["checked"] > 0 else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float, default=None, help="C, default the corner's own")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--plot", default=None, help="PNG of the training trace")
+    parser.add_argument("--drift-result", help="drift.json of a lane run with --drifted: plot its drift into --plot")
     args = parser.parse_args(argv)
+    if args.drift_result:
+        return drift_main(args.drift_result, args.plot)
 
     temp = args.temp if args.temp is not None else corner_temps().get(args.corner, 25.0)
     try:

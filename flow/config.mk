@@ -1,0 +1,42 @@
+# rx_ctrl on asap7 through the stock ORFS flow; flow/run.sh sets CIEQ_ROOT
+export PLATFORM    = asap7
+export DESIGN_NAME = rx_ctrl
+
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES      = $(sort $(wildcard $(CIEQ_ROOT)/rtl/*.sv))
+export SDC_FILE           = $(CIEQ_ROOT)/flow/rx_ctrl.sdc
+
+# SDC_FILE is gone by the time the hooks run, so they take the path under this name
+export RX_CTRL_SDC = $(CIEQ_ROOT)/flow/rx_ctrl.sdc
+
+# corners
+export CORNER         = WC
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+# floorplan, kept loose so that routing converges quickly
+export CORE_UTILIZATION = 35
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 2
+export PLACE_DENSITY = 0.45
+
+# word clock root and port budgets after the tree
+export POST_SYNTH_TCL = $(CIEQ_ROOT)/flow/post_synth.tcl
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(CIEQ_ROOT)/flow/post_cts.tcl
+export HOLD_SLACK_MARGIN = 10
+export SETUP_SLACK_MARGIN = 5
+
+# run time
+# The floorplan's own setup repair spent 108 s on rx_adapt's update path, which it cannot
+# close, so that step only removes synthesis buffers (REMOVE_ABC_BUFFERS).
+export SKIP_LAST_GASP = 1
+export TNS_END_PERCENT = 5
+export REMOVE_ABC_BUFFERS = 1
+export SKIP_REPORT_METRICS = 1
+export SKIP_INCREMENTAL_REPAIR = 1
+export GPL_TIMING_DRIVEN = 0
+export GPL_ROUTABILITY_DRIVEN = 0
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =

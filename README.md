@@ -13,6 +13,8 @@ cieq is the coax receiver lane of an automotive camera deserialiser, on the ASAP
 
 ## Results
 
+The datasheet (`doc/datasheet.md`) gives pins, registers, operating conditions and every row of the specification at every corner, from the same run as this table.
+
 Transistor figures come from the schematic (pre-layout netlists with wire loads and junction areas), model figures from the statistical model built from that corner's own block runs. Unless a row says otherwise, every figure comes from `signoff run signoff/cieq.toml` as `.ci/run` ran it on a fresh clone of commit 9b37f39 (verdict SIGNOFF OPEN), from the bench in the last column. The lane is a transistor simulation of PRBS7 over 132 compared bits a corner and proves no low error rate. Its codes were found by rx_ctrl, trained in Icarus on the model at that corner and temperature, and its clock sits at the model's eye centre.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source, run |
@@ -45,12 +47,17 @@ Transistor figures come from the schematic (pre-layout netlists with wire loads 
 | code_reg on the lane's ck_s load: lines wrong, enable margin (ps), first line move after ck_s falls (ps) | 0, at least 10, at most 20 | | 0, 38.4, 0.9 | | | schematic, code_reg |
 | Lane errors while code_reg steps h1 15 ↔ 16 and the CTLE 7 ↔ 8, bits compared; slicer input against a static run (mV) | 0 | 0 / 92; 4.99 | 0 / 92; 9.20 | | | schematic, lane (code steps) |
 | Logic bench failures over cases, reset test unknown outputs | 0, at least 4 cases, 0 | 0 of 10, 0 | | | | RTL in Icarus against the model, logic and reset |
+| rx_ctrl routed: route violations; derate (%) | 0; at least 5 | 0; 5.0 | | | | layout, flow (`flow/run.sh` outside signoff) |
+| rx_ctrl setup / hold slack, slow and fast Liberty corners (ns) | at least 0 | slow −3.311 / +0.040, fast −1.095 / +0.017 | | | | layout, flow (`flow/run.sh` outside signoff) |
+| rx_ctrl cells; area (µm², fillers and taps aside) | | 6201; 826.3 | | | | layout, flow |
 
 The wire-load study (`make wire-study`, `doc/wire_loads.md`, run against the code and sign-off run of commit 89b4eaa) reruns every bench at every corner with every wire load doubled. The DFE loop keeps at least 48.8 ps (ss_hot) of loop margin and 14.5 ps (ff_cold) of race margin with doubled wire loads, and with the feedback loads at twice that again it fails first at ss_hot (`dfe_loop`, schematic). The lane with doubled wire loads stays error-free over 156 bits at all four corners, with eyes of 184.5/193.2, 163.6/168.7, 247.2/253.1 and 183.4/191.7 mV. code_reg loads only 1 of 9 code steps at ss_hot there, because the slaves of its flip-flops on the early clock's falling edge are too weak for the doubled wire (code_reg_wire2 in `signoff/pending`). slicer_memory reads 1.06 mV at ss_hot, the divider's start check 21 at ss_hot, and the DAC loses monotonicity at tt and ss_hot as well. The trimmed slicer offset stays at 4.7 to 9.1 mV. At tt the error slicer fires on no bit at all, so the error stream's offset cannot be placed (dac_clock_edge).
 
-The rows that are not met, and every part not built yet (the flow, the layout fault and the datasheet), stand in `signoff/pending` with their figures and reasons. The DAC misses its DNL at every corner and its step and monotonicity at ss_cold, and CTLE stage 1 misses its input range at ss_hot and ss_cold. The lane is error-free at every corner on those figures. The model's DAC thresholds are taken with a sharper clock edge than the lane's clk_buf gives, so the lane's error slicer sits 6 to 22 mV above the model's threshold and fires on only 2 to 5 bits of 132 at tt, ss_hot and ff_cold (dac_clock_edge). `doc/crossings.md` gives every block bench at the crossings of process, supply, temperature and passive spread that no corner holds.
+The rows that are not met stand in `signoff/pending` with their figures and reasons. rx_ctrl routes clean through the stock OpenROAD flow with the 5 % derate and meets hold at both corners, but misses setup by 3.3 ns at the slow corner and 1.1 ns at the fast one: rx_adapt updates h1 from each word's vote count in one 2 ns word, a path of about 5.3 ns at the slow corner, and needs a pipeline stage. The flow takes about 15 minutes, so `.ci/run` with it no longer fits its 30 minutes. The DAC misses its DNL at every corner and its step and monotonicity at ss_cold, and CTLE stage 1 misses its input range at ss_hot and ss_cold. The lane is error-free at every corner on those figures. The model's DAC thresholds are taken with a sharper clock edge than the lane's clk_buf gives, so the lane's error slicer sits 6 to 22 mV above the model's threshold and fires on only 2 to 5 bits of 132 at tt, ss_hot and ff_cold (dac_clock_edge). `doc/crossings.md` gives every block bench at the crossings of process, supply, temperature and passive spread that no corner holds.
 
-![slicer input around the sampling instants, tt](doc/plots/eye_tt.png) ![training trace, tt](doc/plots/training_tt.png) ![channel loss](doc/plots/channel_loss.png)
+![slicer input around the sampling instants, tt](doc/plots/eye_tt.png) ![training trace, tt](doc/plots/training_tt.png) ![channel loss](doc/plots/channel_loss.png) ![codes and margin over the drift, ss](doc/plots/tracking_ss.png) ![rx_ctrl routed](doc/plots/rx_ctrl_layout.png)
+
+`doc/tracking.md` gives the tracking result: trained at −40 °C and drifted to 105 °C with tracking on, the lane keeps 91.0 % of a fresh training's margin at ss and more at tt and ff_cold (model), and the transistor lane at ss_hot on the drifted codes is error-free over 132 bits with eyes of 147.1 and 148.9 mV against 162.8 and 169.3 mV on the fresh codes (`make tracking`, schematic).
 
 ## How the lane bench works
 
@@ -73,7 +80,7 @@ CPU time of one thread, from the benches' own counts in the sign-off run of `.ci
     make lane     # installs the Python packages, runs the model, training and transistor lane at tt, writes doc/plots/eye_tt.png
     make test     # unit tests, then `signoff run signoff/cieq.toml` whole, then prints signoff/pending
 
-`make model` runs the model bench alone, `make wire-study` reruns every bench at wire = 2 against the last sign-off run and writes `doc/wire_loads.md`, `make train` trains rx_ctrl on the committed parameter file of a corner and draws the training trace, `make crossings` runs the block benches at the crossed corners, `make lane-behavioural` runs the lane on behavioural stand-ins of the blocks, and `make lane-bulk` runs the tt lane with the line's whole bulk delay (design review DR-10). `CORNER=ss_hot` (or any corner) selects the corner. Both main commands create a virtual environment in `.venv` from `requirements.txt` on first use, with cocotb pinned there. They need these tools on the machine, which the project does not install:
+`make model` runs the model bench alone, `make tracking` the ss_hot lane on the codes that tracking reached after the drift and the drift's plot, `make datasheet RUN=… LABEL=…` the datasheet's row table from a sign-off run, `flow/run.sh` rx_ctrl through the OpenROAD flow, `make wire-study` reruns every bench at wire = 2 against the last sign-off run and writes `doc/wire_loads.md`, `make train` trains rx_ctrl on the committed parameter file of a corner and draws the training trace, `make crossings` runs the block benches at the crossed corners, `make lane-behavioural` runs the lane on behavioural stand-ins of the blocks, and `make lane-bulk` runs the tt lane with the line's whole bulk delay (design review DR-10). `CORNER=ss_hot` (or any corner) selects the corner. Both main commands create a virtual environment in `.venv` from `requirements.txt` on first use, with cocotb pinned there. They need these tools on the machine, which the project does not install:
 
 | Tool | Use |
 |---|---|
@@ -81,7 +88,8 @@ CPU time of one thread, from the benches' own counts in the sign-off run of `.ci
 | ngspice 45 with OSDI | every simulation, one thread a run |
 | ASAP7 under `$PDK_ROOT` | BSIM-CMG models (`models/osdi/bsimcmg.osdi`, `models/ngspice/7nm_*.pm`) |
 | Icarus Verilog 13 | rx_ctrl against the bit model, the reset test and the RTL unit tests (`.ci/run` installs Debian's where it is missing) |
-| Yosys with read_slang | the synthesis check of the RTL |
+| Yosys with read_slang | the synthesis check of the RTL and the flow's synthesis |
+| OpenROAD, the OpenROAD flow scripts under `$FLOW_HOME`, KLayout | rx_ctrl's layout (`flow/`); `$PYTHON_EXE` with the klayout module draws its plot |
 | Python 3.11 | the model, the benches' measurements and the tests |
 
 `.ci/run` installs `make` and the Python packages and then runs `make test`.
@@ -92,8 +100,9 @@ CPU time of one thread, from the benches' own counts in the sign-off run of `.ci
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block; `rx_lane.sp` wires them with their wire loads |
 | `rtl/` | rx_ctrl and its modules in SystemVerilog, described in `doc/logic.md` |
+| `flow/` | rx_ctrl's flow: `run.sh`, the ORFS configuration, the SDC, the nibble budgets generated from the deser bench, the timing script and the layout plot |
 | `benches/` | ngspice decks, the lane and model script (`lane.py`), the DAC, front end plus CTLE, logic and reset benches; `behavioural/` holds stand-ins that closed the first lane |
 | `model/` | channel and driver, block runs, the large-signal and statistical model, the bit model and the training runner, the measurements |
 | `signoff/` | `cieq.toml`, the locked `cieq.limits.toml` and `pending`, the list of what is not built or not met |
-| `doc/` | design review, design notes, the logic, the model, the crossed corners, plots |
-| `tests/` | unit tests of the model, the measurements and the RTL; the cocotb driver in `tests/logic/`; parameter files and codes in `tests/cases/`; the planted faults (logic, code register, slicer) in `tests/faults/` |
+| `doc/` | datasheet, design review, design notes, the logic, the model, tracking, the crossed corners, wire loads, plots |
+| `tests/` | unit tests of the model, the measurements and the RTL; the cocotb driver in `tests/logic/`; parameter files and codes in `tests/cases/`; the planted faults (logic, code register, slicer, flow constraints) in `tests/faults/` |

@@ -162,6 +162,10 @@ Each design failure met on the way, with its cause and its fix. Every figure is 
 
 **Model bench Python.** params.assemble took 58 s at tt: a numpy call a node for each time step and code, the stage fits redone for the 19 dB set, and an operating point solved in every fit iteration. One batched time loop for all temperatures and a fit kept per block run give 25 to 28 s, with the parameter arrays bit for bit the same. The three temperatures' block runs now go side by side.
 
+**Tracking above 100 % at tt and ff_cold.** The model's slicers carry no offset, so each calibration stops one trim code either side of zero, whichever side the noise sends its first decision, 3.2 to 4.3 mV a code at 105 °C. At tt the drift and the fresh training end on the same CTLE, h1 and dlev, and the 15 mV between them is the trims alone (model bench, sign-off run of 9b37f39). `doc/tracking.md` says so beside the figures.
+
+**CTLE code dithers through the drift at ss.** The residual h2 crosses zero at code 4.5 at −40 °C and 5.75 at 105 °C, so the code never rests and each step down costs 18 to 35 mV. The ss drift ended 774 words after a step from 6 to 5, which is the whole gap to the fresh training's 6 (91.0 %); on 6 the margin would be 104 % (model).
+
 ## Logic
 
 **Word-clock logic never left reset.** With rst_n already low at time 0, the word-clock flip-flops stayed unknown, because wck stands still in reset and no reset edge reached them. The word-clock release chain is now cleared from the synchronised 2 GHz reset.
@@ -177,3 +181,16 @@ Each design failure met on the way, with its cause and its fix. Every figure is 
 **The CTLE vote in tracking left the drift short.** With the three-in-four CTLE rule kept in tracking, a 40000-word drift from −40 to 105 °C at tt left the code at 6 against a hot optimum of 8.1, and tracking read 79.4 %. The rule now applies in training alone, and the same drift reads 100 % (logic bench on a copy). The two RTL unit cases that allow the CTLE code one change in 4000 tracking words now see two, and stand as listed misses in `tests/rtl`.
 
 **Icarus spent most of its time in per-bit loops.** rx_adapt's vote counts were per-bit loops in always_comb, which Icarus evaluates bit by bit, about 340 µs a word. Whole-word expressions and `$countones` cut the logic bench from 72 to 57 s of CPU.
+
+## Flow
+
+**The tree builder skipped the word clock.** CTS skips a net that a buffer already drives (CTS-0105), which left wck's 624 sinks on one BUFx4. The root is now an AND2x6 with both inputs on the divider's slot[1], built in the database after synthesis under the exact name that the SDC's generated clock names (insert_buffer renames the instance it is given, so the clock matched nothing at first).
+
+**Only 30 of 624 clock pins moved to the new root.** OpenSTA escapes the brackets in its pin names and the database does not, so name matching missed most pins. Pins are matched through `sta::sta_to_db_pin`.
+
+**Hold misses from ck2g into wck.** With wck's tree latency the same-edge hold check missed by up to 343 ps at 218 endpoints and repair could not mend it. data_word loads where slot goes from 3 to 0, two ck2g periods before wck rises, so the SDC gives those paths a multicycle of 2 for setup from the start clock and holds them accordingly.
+
+**Setup misses by 3.3 ns at the slow corner.** rx_adapt updates h1 in one word from the word's vote count, a path of about 5.3 ns at the slow corner against the 2 ns word. Floorplan repair without wires reached −3.829 ns, post-CTS repair −3.185 ns before it was stopped for time, and the routed flow with repair capped at 30 iterations −3.311 ns (−1.095 ns at the fast corner). The fix is a pipeline stage on the vote counts in rx_adapt, which changes the loop's latency and is not made yet.
+
+**Detailed routing takes most of the flow.** ORFS took 882 s on 4 threads for 6201 cells at 35 % utilisation, 476 s of it in detailed routing, whose first pass left 1256 violations. With the layout fault rerunning it, the flow puts `.ci/run` over its 30 minutes.
+
