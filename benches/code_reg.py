@@ -22,20 +22,24 @@ THR_BITS = lanedeck.THR_BITS
 # 15-16 and 63-64 both ways as in code_step, with every bit switched on from off on the +h1 side of its
 # DAC at least once; the jump to -127 and back moves the other side, and the CTLE codes move every line.
 PROGRAM = [(15, 7), (16, 8), (15, 7), (64, 0), (63, 15), (64, 7), (-127, 0), (15, 7)]
-THR_E = 58              # the error slicer at a data-level code; its enables come straight from the logic
-# divider started as in the lane's code-step run, and the logic's toggle flip-flop low; its slave has no
-# keeper, so the operating point left code_load high at ff_cold and the first request moved nothing
-START_IC = {"xdiv.qa": 0.0, "xdiv.qb": 0.0, "xlogic.s1": 1.0}
+# divider started as in the lane's code-step run; the toggle chain and the logic's toggle flip-flop start
+# as code_step starts them, since the operating point left q1 high at ss_hot with doubled wire loads and
+# the chain then loaded the bus as it changed for the first load
+START_IC = {"xdiv.qa": 0.0, "xdiv.qb": 0.0}
 CLOCK_DELAY = code_step.CLOCK_DELAY
 FIRST_REQUEST = 0.1e-9
 # The logic holds the bus two words before a toggle. Here the bus changes 5 UI after its own request,
-# because the latches stay opaque until the pulse about 0.96 ns after the request, and the previous
-# load's CTLE lines then have 0.66 ns to pass 70 %. That keeps a load to 1 ns; the run fails if any
-# line moves before the new bus has settled.
-PERIOD = 8 * UI             # request to request, two ck2g periods
+# because the latches stay opaque until the pulse 0.96 ns after the request at ss_hot (1.13 ns with
+# doubled wire loads), and the previous load's CTLE lines then have 0.7 ns or more to pass 70 %. Three
+# ck2g periods a load keep every request at the same phase of ck2g; with two, the CTLE lines were
+# still between 30 and 70 % at the read at ss_hot with doubled wire loads. The run fails if any line
+# moves before the new bus has settled.
+PERIOD = 12 * UI            # request to request, three ck2g periods
 BUS_AFTER = 5 * UI
 LAST_READ = 0.7e-9          # the last read after the last request's pulse
 MAX_STEP = code_step.MAX_STEP
+# the first two flip-flops of the toggle chain, each with its sampling clock
+SYNC_PROBES = ["v(xreg.q1)", "v(xreg.csd)", "v(xreg.q2)", "v(xreg.ced)"]
 
 
 class CodeRegError(RuntimeError):
@@ -98,16 +102,19 @@ def first_moves(t, lines, windows, vdd):
     return moves
 
 
+def chain_margins(data, vdd):
+    """Setup and hold in ps of q1 into the ck_s domain (sync) and of q2 into that of ce (early)."""
+    t = waves.vector(data, "time", "code_reg")
+    figures = {}
+    for figure, (q, ck) in (("sync", SYNC_PROBES[:2]), ("early", SYNC_PROBES[2:])):
+        setup, hold = code_step.sync_margins(t, waves.vector(data, q, "code_reg"),
+                                             waves.vector(data, ck, "code_reg"), vdd)
+        figures[f"{figure}_setup_ps"] = setup * 1e12
+        figures[f"{figure}_hold_ps"] = hold * 1e12
+    return figures
+
+
 # Deck
-
-def slicer_text(name, enables, trims, ck="ck_s"):
-    """One slicer with its threshold and trim DACs on outp and outn, loaded as in the lane."""
-    return f"""xs{name} outp outn {ck} q{name} q{name}b i{name}a i{name}b vdd 0 sa_slicer
-xthr{name} {enables} i{name}a i{name}b {ck} vbdac vdd 0 thr_dac
-xtrim{name} {trims} i{name}a i{name}b {ck} vbdac vdd 0 trim_dac
-cq{name} q{name} 0 {{2f*wire*cscale}}
-cq{name}b q{name}b 0 {{1f*wire*cscale}}"""
-
 
 def deck_text(corner, program, requests, changes, stop, name="code_reg"):
     ins, outs = code_step.register_ports()
@@ -118,18 +125,17 @@ def deck_text(corner, program, requests, changes, stop, name="code_reg"):
     bus_lines += [f"cl{pin} {pin} 0 {{1f*wire*cscale}}" for pin in ins]
     bus_lines.append("ccl code_load 0 {1f*wire*cscale}")
 
-    codes = {"ctle": first[1], "thr_p": first[0], "thr_m": -first[0], "thr_e": THR_E,
+    codes = {"ctle": first[1], "thr_p": first[0], "thr_m": -first[0], "thr_e": code_step.THR_E,
              "trim_p": 0, "trim_m": 0, "trim_e": 0}
     ics = lanedeck.register_state(codes, vdd, instance="xreg")
-    ics += "\n" + "\n".join(f".ic v({node})={level * vdd:.4g}" for node, level in START_IC.items())
-    pins = lanedeck.logic_pins(codes)
-    error_enables = " ".join("vcodes" if pins[p] else "0" for p in lanedeck.dac_pin_names("thr_e"))
+    ics += "\n" + "\n".join([f".ic v({node})={level * vdd:.4g}" for node, level in START_IC.items()]
+                             + code_step.quiet_chain(vdd))
     zeros = " ".join(["0"] * (2 * lanedeck.TRIM_BITS))
     wires = "\n".join(f"c{o} {o} 0 {{{2 if o.startswith('ct') else 1}*1f*wire*cscale}}" for o in outs)
     plus = " ".join(outs[lanedeck.CTLE_LINES:lanedeck.CTLE_LINES + 2 * THR_BITS])
     minus = " ".join(outs[lanedeck.CTLE_LINES + 2 * THR_BITS:])
     ctle_lines = " ".join(outs[:lanedeck.CTLE_LINES])
-    probes = ["v(ck_s)", "v(ck2g)", "v(code_load)"] + [f"v({o})" for o in outs]
+    probes = ["v(ck_s)", "v(ck2g)", "v(code_load)"] + [f"v({o})" for o in outs] + SYNC_PROBES
     return f"""cieq code_reg bench, corner {corner.name}
 .include {corner.header}
 .include {corner.netlist}
@@ -161,9 +167,9 @@ coutn outn 0 {{3*2f*wire*cscale}}
 
 * the lane's three slicers with their DACs, so the enables see their own steering gates and ck_s its
 * whole load; the slicer outputs carry their wire alone
-{slicer_text("p", plus, zeros)}
-{slicer_text("m", minus, zeros)}
-{slicer_text("e", error_enables, zeros)}
+{code_step.slicer_text("p", plus, zeros)}
+{code_step.slicer_text("m", minus, zeros)}
+{code_step.slicer_text("e", code_step.error_enables(), zeros)}
 
 .tran 0.5p {stop:.5e} 0 {MAX_STEP:.3e}
 .control
@@ -199,6 +205,7 @@ def measure_run(data, corner, program, changes, reads, figures):
 
     expected = [code_step.bus_levels(thr, -thr, ctle) for thr, ctle in program[1:]]
     figures["lines_wrong"] = code_step.lines_wrong(t, lines, expected, reads, vdd)
+    figures.update(chain_margins(data, vdd))
 
     # every line must stay until the new bus has settled, or the timing below would be the bus's
     windows = list(zip(changes, reads))

@@ -30,15 +30,19 @@ START_CODE = 15
 # load would cost 4 minutes of CPU a corner; --hold-words runs the logic's own two words.
 HOLD = 2 * UI
 LOAD_SPAN = 1.3e-9 + 3 * UI     # request to the end of counting, 3 UI past the latest pulse
-# Static runs step the input from under the dac bench's threshold to 4 LSB over it, one LSB a UI. In
-# this deck the thresholds lie 11 to 13 % under the dac bench's at ss_hot and up to 15 LSB under at
-# codes 63 and 64 at ff_cold, whose enables are ideal levels and whose clock is a two-inverter
-# stand-in. Each ramp starts 30 % of its code's step from code 0 plus 4 LSB under its guess, at most
-# 26 LSB; a threshold outside the ramp fails the run.
+# The last load has no next request to wait for, so its window gets one CTLE line edge more. At
+# ss_cold with doubled wire loads a 653 ps edge reached 90 % 25 ps after a window of LOAD_SPAN + 2 UI.
+CTLE_EDGE = 6 * UI
+# Static runs step the input from under the dac bench's threshold to 8 LSB over it, one LSB a UI. In
+# this deck the thresholds lay 11 to 13 % under the dac bench's at ss_hot and up to 15 LSB under at
+# codes 63 and 64 at ff_cold while that bench clocked its slicer with a two-inverter stand-in, and
+# code 64's lay 3.5 LSB over it at ss_hot with doubled wire loads and the lane's ck_s load here. Each
+# ramp starts 30 % of its code's step from code 0 plus 4 LSB under its guess, at most 26 LSB; a
+# threshold outside the ramp fails the run.
 RAMP_SHARE = 0.3
 RAMP_MARGIN = 4
 RAMP_BELOW = 26
-RAMP_ABOVE = 4
+RAMP_ABOVE = 8
 CLOCK_DELAY = 40e-12
 FIRST_TOGGLE = 0.6e-9
 SAMPLE_AFTER = 100e-12  # q read this long after each ck_s rise, as in the dac bench
@@ -155,7 +159,7 @@ def step_program(loads):
         requests.append(request)
         windows.append((change, request, end))
         t = end
-    program = Program((loads[0].p_old, loads[0].ctle_old), bus, requests, inputs, t + 2 * UI)
+    program = Program((loads[0].p_old, loads[0].ctle_old), bus, requests, inputs, t + 2 * UI + CTLE_EDGE)
     return program, windows
 
 
@@ -303,6 +307,26 @@ cck4g ck4g 0 {{1f*wire*cscale}}
 cck2g ck2g 0 {{2*1f*wire*cscale}}"""
 
 
+# the error slicer at a data-level code, its enables held as DC levels
+THR_E = 58
+
+
+def slicer_text(name, enables, trims, inputs="outp outn", ck="ck_s"):
+    """One slicer with its threshold and trim DACs, loaded as in the lane."""
+    return f"""xs{name} {inputs} {ck} q{name} q{name}b i{name}a i{name}b vdd 0 sa_slicer
+xthr{name} {enables} i{name}a i{name}b {ck} vbdac vdd 0 thr_dac
+xtrim{name} {trims} i{name}a i{name}b {ck} vbdac vdd 0 trim_dac
+cq{name} q{name} 0 {{2f*wire*cscale}}
+cq{name}b q{name}b 0 {{1f*wire*cscale}}"""
+
+
+def error_enables():
+    """The error slicer's threshold enables at THR_E, each tied to vcodes or to ground."""
+    pins = lanedeck.logic_pins({"ctle": CTLE_CODES[0], "thr_p": 0, "thr_m": 0, "thr_e": THR_E,
+                                "trim_p": 0, "trim_m": 0, "trim_e": 0})
+    return " ".join("vcodes" if pins[p] else "0" for p in lanedeck.dac_pin_names("thr_e"))
+
+
 # toggle chain of code_reg from code_load to the two ce-domain flip-flops whose xor is the enable
 CHAIN = [("xcap", "q1"), ("xsync", "q2"), ("xearly", "q3"), ("xfall1", "q4"), ("xfall2", "q5")]
 
@@ -339,6 +363,7 @@ def deck_text(corner, program, bypass=False, name="code_step"):
         register = "* bypassed run: the logic's lines straight into the DAC and CTLE stages, no register"
         ctle_lines = " ".join(ins[:lanedeck.CTLE_LINES])
         enables = " ".join(lanedeck.dac_pin_names("thr_p"))
+        minus_enables = " ".join(lanedeck.dac_pin_names("thr_m"))
         internal = []
         probed = lanedeck.dac_pin_names("thr_p")
     else:
@@ -352,6 +377,7 @@ ccks_reg ck_s 0 {{3f*wire*cscale}}
 {ics}"""
         ctle_lines = " ".join(outs[:lanedeck.CTLE_LINES])
         enables = " ".join(outs[lanedeck.CTLE_LINES:lanedeck.CTLE_LINES + 2 * THR_BITS])
+        minus_enables = " ".join(outs[lanedeck.CTLE_LINES + 2 * THR_BITS:])
         internal = ["v(xreg.q1)", "v(xreg.csd)", "v(xreg.q2)", "v(xreg.ced)"]
         probed = outs
     probes = ["v(ck_s)", "v(qp)", "v(code_load)"] + internal + [f"v({o})" for o in probed]
@@ -364,8 +390,9 @@ ccks_reg ck_s 0 {{3f*wire*cscale}}
 
 {lanedeck.bias_text()}
 
-* clock and divider as in the lane; ck_s has the +h1 slicer with its DACs here and the wire to all three
+* clock and divider as in the lane; ck_s carries the lane's three slicers with their DACs and code_reg
 {clock_text(3)}
+vcode vcodes 0 {{vdd}}
 
 * logic: the toggle from a flip-flop on ck2g through the logic's output resistance, the bus from its flops
 {logic_text(on_grid(FIRST_TOGGLE), program.requests, bus_lines, vdd)}
@@ -376,19 +403,21 @@ ccks_reg ck_s 0 {{3f*wire*cscale}}
 * CTLE lines into both stages' switches
 xctle1 vcm vcm midp midn {ctle_lines} vbn vdd 0 ctle_stage
 xctle2 midp midn outp outn {ctle_lines} vbn vdd 0 ctle_stage
+coutp outp 0 {{3*2f*wire*cscale}}
+coutn outn 0 {{3*2f*wire*cscale}}
 
-* +h1 slicer with its DACs; the -h1 enables carry their wire alone
+* +h1 slicer with its DACs, its input from the sources
 vinp srcp 0 {pwl(plus)}
 vinn srcn 0 {pwl(minus)}
 rinp srcp inp {{530*rscale}}
 rinn srcn inn {{530*rscale}}
 cinp inp 0 {{2f*wire*cscale}}
 cinn inn 0 {{2f*wire*cscale}}
-xsp inp inn ck_s qp qpb ipa ipb vdd 0 sa_slicer
-xthrp {enables} ipa ipb ck_s vbdac vdd 0 thr_dac
-xtrimp {zeros} ipa ipb ck_s vbdac vdd 0 trim_dac
-cqp qp 0 {{2f*wire*cscale}}
-cqpb qpb 0 {{1f*wire*cscale}}
+{slicer_text("p", enables, zeros, inputs="inp inn")}
+
+* -h1 and error slicers on the CTLE output, for the lane's load on ck_s and on the -h1 enables
+{slicer_text("m", minus_enables, zeros)}
+{slicer_text("e", error_enables(), zeros)}
 
 .tran 0.5p {program.stop:.5e} 0 {MAX_STEP:.3e}
 .control

@@ -385,6 +385,16 @@ def error_stream_offset(y_by_bit, received, centre, span=4):
     return dict(best, scores=scores)
 
 
+def threshold_gap_mv(lane_threshold, model_threshold):
+    """Distance in mV of the lane's error threshold from the model's, or None where the lane's is unknown."""
+    if lane_threshold is None:
+        return None
+    values = np.array([lane_threshold, model_threshold], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"error thresholds must be finite, got {lane_threshold!r} and {model_threshold!r}")
+    return float(abs(values[0] - values[1]) * 1e3)
+
+
 def eye_centre_scan(t, y, edges, bits, first, steps=64, flat=0.02):
     """Sampling instant, from the launch of a bit at the driver, with the widest worse conditional eye.
 
@@ -453,6 +463,7 @@ def measure_lane(corner, bits, data, model, delay, with_energy=True, min_bits=12
         "error_ones": e_stream["ones"],
         "error_threshold_mv": None if e_stream["threshold"] is None else e_stream["threshold"] * 1e3,
         "model_theta_e_mv": model["theta_e"] * 1e3,
+        "error_threshold_gap_mv": threshold_gap_mv(e_stream["threshold"], model["theta_e"]),
         "lane_centre_ps": centre * 1e12, "lane_edge_ps": edge * 1e12,
         "centre_difference_ps": (model_centre - centre) * 1e12,
     }

@@ -1,33 +1,34 @@
 * code_reg: code register bank, loads the +-h1 enables and the CTLE lines together in the slicers' reset phase
 
-* Timing, ss_hot the slowest corner (ck_s rises 41 ps after ck_in there, ck2g 48 ps after ck_s)
+* Timing, ss_hot the slowest corner (ck_s rises 34 ps after ck_in there, ck2g 38 ps after ck_l)
 * code_load leaves the logic on a word-clock edge, which is a ck2g rising edge, and is captured on the
-* next ck2g rising edge, a whole 500 ps later. q1 then moves 50 to 90 ps after a ck_s rising edge, so the
-* ck_s-domain flip-flop takes the rising edge one UI on through two local inverters (44 ps of setup at
-* ss_hot, 36 ps of hold at ff_cold). The load pulses are timed from ce, ck_in through a resistor, which
-* leads ck_s by about the register's own delay. q2 passes to a flip-flop on ce's rising edge and two on
-* its falling edge, whose xor is a one-UI level that moves early in a low phase of ce. The enable latch
-* takes it while ce is high and holds it through the next low phase, which each group's gate lets through
-* as that group's load pulse. The lines then leave as ck_s falls and settle within about 25 ps at
-* ss_hot, 35 ps before ck_s rises again.
+* next ck2g rising edge, a whole 500 ps later. q1 then moves 30 to 100 ps after a ck_s rising edge, so
+* the ck_s-domain flip-flop takes the rising edge one UI on through two local inverters (22 ps of setup
+* at ss_hot with doubled wire loads, 29 ps of hold at ff_cold). The load pulses are timed from ce, ck_in
+* through a resistor, which leads ck_s by about the register's own delay. q2 passes to a flip-flop on
+* ce's rising edge and two on its falling edge, whose xor is a one-UI level that moves early in a low
+* phase of ce. The enable latch takes it while ce is high and holds it through the next low phase, which
+* each group's gate lets through as that group's load pulse. The lines then leave as ck_s falls and
+* settle 40 ps before ck_s rises again at ss_hot, 30 ps with doubled wire loads.
 
 * flip-flop on the rising edge of ck (ckb and ckd its local inverse and copy), q follows x
 * The master has a clocked keeper, for the 250 ps high phase of ck2g and for the falling-edge flip-flops,
 * whose master holds through the low phase of ck_s at the operating point. Without it the operating
 * point failed gmin stepping.
-.subckt code_reg_ffk x ckb ckd q qb vdd vss
-* master, transparent while the clock is low; 1 fin throughout, 500 ps to settle
+.subckt code_reg_ffk x ckb ckd q qb vdd vss nw=1
+* nw sets the write path, the master's second inverter and the slave's pass gate
+* master, transparent while the clock is low; 1-fin gate, 500 ps to settle
 Nmtn x ckb m1 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nmtp x ckd m1 vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nm2n m2 m1 vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nm2p m2 m1 vdd vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
+Nm2n m2 m1 vss vss nmos_lvt l=20n nfin={nw} adeo={nw*1.2e-15} aseo={nw*1.2e-15} pdeo={nw*88n} pseo={nw*88n}
+Nm2p m2 m1 vdd vdd pmos_lvt l=20n nfin={nw} adeo={nw*1.2e-15} aseo={nw*1.2e-15} pdeo={nw*88n} pseo={nw*88n}
 Nmkp1 mk1 m2 vdd vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nmkp2 m1 ckb mk1 vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nmkn1 mk2 m2 vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nmkn2 m1 ckd mk2 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 * slave, transparent while the clock is high
-Nstn m2 ckd qb vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nstp m2 ckb qb vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
+Nstn m2 ckd qb vss nmos_lvt l=20n nfin={nw} adeo={nw*1.2e-15} aseo={nw*1.2e-15} pdeo={nw*88n} pseo={nw*88n}
+Nstp m2 ckb qb vdd pmos_lvt l=20n nfin={nw} adeo={nw*1.2e-15} aseo={nw*1.2e-15} pdeo={nw*88n} pseo={nw*88n}
 Nqn q qb vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nqp q qb vdd vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nskp1 sk1 q vdd vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
@@ -45,13 +46,13 @@ Cw8 sk2 vss {0.15f*wire*cscale}
 .ends code_reg_ffk
 
 * the same without the master keeper, on the rising edge of ck_s, whose high phase lasts 62.5 ps
-.subckt code_reg_ff x ckb ckd q qb vdd vss
+.subckt code_reg_ff x ckb ckd q qb vdd vss nw=1
 Nmtn x ckb m1 vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nmtp x ckd m1 vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nm2n m2 m1 vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nm2p m2 m1 vdd vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nstn m2 ckd qb vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nstp m2 ckb qb vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
+Nm2n m2 m1 vss vss nmos_lvt l=20n nfin={nw} adeo={nw*1.2e-15} aseo={nw*1.2e-15} pdeo={nw*88n} pseo={nw*88n}
+Nm2p m2 m1 vdd vdd pmos_lvt l=20n nfin={nw} adeo={nw*1.2e-15} aseo={nw*1.2e-15} pdeo={nw*88n} pseo={nw*88n}
+Nstn m2 ckd qb vss nmos_lvt l=20n nfin={nw} adeo={nw*1.2e-15} aseo={nw*1.2e-15} pdeo={nw*88n} pseo={nw*88n}
+Nstp m2 ckb qb vdd pmos_lvt l=20n nfin={nw} adeo={nw*1.2e-15} aseo={nw*1.2e-15} pdeo={nw*88n} pseo={nw*88n}
 Nqn q qb vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nqp q qb vdd vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nskp1 sk1 q vdd vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
@@ -73,9 +74,9 @@ Cw6 sk2 vss {0.15f*wire*cscale}
 .subckt code_reg_line d g gb q vdd vss nf=3
 Npn d g s vss nmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
 Npp d gb s vdd pmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
-* 3 fins into a driver of up to 6
-Nin sb s vss vss nmos_lvt l=20n nfin=3 adeo={3*1.2e-15} aseo={3*1.2e-15} pdeo={3*88n} pseo={3*88n}
-Nip sb s vdd vdd pmos_lvt l=20n nfin=3 adeo={3*1.2e-15} aseo={3*1.2e-15} pdeo={3*88n} pseo={3*88n}
+* 5 fins into a driver of up to 9
+Nin sb s vss vss nmos_lvt l=20n nfin=5 adeo={5*1.2e-15} aseo={5*1.2e-15} pdeo={5*88n} pseo={5*88n}
+Nip sb s vdd vdd pmos_lvt l=20n nfin=5 adeo={5*1.2e-15} aseo={5*1.2e-15} pdeo={5*88n} pseo={5*88n}
 * driver sized to its line by the instance
 Ndn q sb vss vss nmos_lvt l=20n nfin={nf} adeo={nf*1.2e-15} aseo={nf*1.2e-15} pdeo={nf*88n} pseo={nf*88n}
 Ndp q sb vdd vdd pmos_lvt l=20n nfin={nf} adeo={nf*1.2e-15} aseo={nf*1.2e-15} pdeo={nf*88n} pseo={nf*88n}
@@ -139,10 +140,12 @@ N2dp c2d c2b vdd vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pde
 * the next rising edge of ce has 29 ps of setup or more and ce's falling edge is never near q2.
 xcap code_load c2b c2d q1 q1b vdd vss code_reg_ffk
 xsync q1 csb csd q2 q2b vdd vss code_reg_ff
-xearly q2 ceb ced q3 q3b vdd vss code_reg_ff
+* 2-fin write paths from here on: q4b drives the xor and q's inverter, about 6 fins, and with 1 fin it
+* was still at 0.48 V when ce rose at ss_hot with doubled wire loads
+xearly q2 ceb ced q3 q3b vdd vss code_reg_ff nw=2
 * falling edge of ce: clock pins swapped
-xfall1 q3 ced ceb q4 q4b vdd vss code_reg_ffk
-xfall2 q4 ced ceb q5 q5b vdd vss code_reg_ffk
+xfall1 q3 ced ceb q4 q4b vdd vss code_reg_ffk nw=2
+xfall2 q4 ced ceb q5 q5b vdd vss code_reg_ffk nw=2
 
 * toggle to a one-UI level, x = q4 xor q5, moving early in a low phase of ce
 * 2 fins: at 1 fin x rose 35 ps after q4 at ss_hot, late in the enable latch's open phase
@@ -157,9 +160,10 @@ Nxp4 x q5b xc vdd pmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={
 
 * enable latch, transparent while ce is high, so the gates below see a level through each low phase of ce
 * The pass gate takes ce itself to close as ce falls, as the gates open; x moves no sooner than a
-* flip-flop's clock to q after that edge.
-Nlen x ce ea vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
-Nlep x ceb ea vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
+* flip-flop's clock to q after that edge. 2 fins: at 1 fin the latch reached only 0.364 V against its
+* loop at ss_hot with doubled wire loads.
+Nlen x ce ea vss nmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+Nlep x ceb ea vdd pmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
 * light storage loop, so that it settles before ce falls even when x arrives late in the high phase
 Nl1n el ea vss vss nmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
 Nl1p el ea vdd vdd pmos_lvt l=20n nfin=1 adeo={1*1.2e-15} aseo={1*1.2e-15} pdeo={1*88n} pseo={1*88n}
@@ -195,36 +199,38 @@ Ngc6 gcb gc vdd vdd pmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo
 
 * +h1 enables
 * drivers for 1 fF of wire and a steering gate of 1 to 16 fins, so that every line lands within 5 ps
-xpp0 lpp0 gp gpb pp0 vdd vss code_reg_line nf=3
-xpp1 lpp1 gp gpb pp1 vdd vss code_reg_line nf=3
-xpp2 lpp2 gp gpb pp2 vdd vss code_reg_line nf=3
-xpp3 lpp3 gp gpb pp3 vdd vss code_reg_line nf=3
-xpp4 lpp4 gp gpb pp4 vdd vss code_reg_line nf=4
-xpp5 lpp5 gp gpb pp5 vdd vss code_reg_line nf=5
-xpp6 lpp6 gp gpb pp6 vdd vss code_reg_line nf=6
-xpn0 lpn0 gp gpb pn0 vdd vss code_reg_line nf=3
-xpn1 lpn1 gp gpb pn1 vdd vss code_reg_line nf=3
-xpn2 lpn2 gp gpb pn2 vdd vss code_reg_line nf=3
-xpn3 lpn3 gp gpb pn3 vdd vss code_reg_line nf=3
-xpn4 lpn4 gp gpb pn4 vdd vss code_reg_line nf=4
-xpn5 lpn5 gp gpb pn5 vdd vss code_reg_line nf=5
-xpn6 lpn6 gp gpb pn6 vdd vss code_reg_line nf=6
+* 6 to 9 fins: with 3 to 6 a bit switched on settled 18 ps before ck_s rose at ss_hot with doubled wire
+* loads, too late for its steering node, and the first decision after 16 to 15 and 64 to 63 went wrong
+xpp0 lpp0 gp gpb pp0 vdd vss code_reg_line nf=6
+xpp1 lpp1 gp gpb pp1 vdd vss code_reg_line nf=6
+xpp2 lpp2 gp gpb pp2 vdd vss code_reg_line nf=6
+xpp3 lpp3 gp gpb pp3 vdd vss code_reg_line nf=6
+xpp4 lpp4 gp gpb pp4 vdd vss code_reg_line nf=7
+xpp5 lpp5 gp gpb pp5 vdd vss code_reg_line nf=8
+xpp6 lpp6 gp gpb pp6 vdd vss code_reg_line nf=9
+xpn0 lpn0 gp gpb pn0 vdd vss code_reg_line nf=6
+xpn1 lpn1 gp gpb pn1 vdd vss code_reg_line nf=6
+xpn2 lpn2 gp gpb pn2 vdd vss code_reg_line nf=6
+xpn3 lpn3 gp gpb pn3 vdd vss code_reg_line nf=6
+xpn4 lpn4 gp gpb pn4 vdd vss code_reg_line nf=7
+xpn5 lpn5 gp gpb pn5 vdd vss code_reg_line nf=8
+xpn6 lpn6 gp gpb pn6 vdd vss code_reg_line nf=9
 
 * -h1 enables, the same
-xmp0 lmp0 gm gmb mp0 vdd vss code_reg_line nf=3
-xmp1 lmp1 gm gmb mp1 vdd vss code_reg_line nf=3
-xmp2 lmp2 gm gmb mp2 vdd vss code_reg_line nf=3
-xmp3 lmp3 gm gmb mp3 vdd vss code_reg_line nf=3
-xmp4 lmp4 gm gmb mp4 vdd vss code_reg_line nf=4
-xmp5 lmp5 gm gmb mp5 vdd vss code_reg_line nf=5
-xmp6 lmp6 gm gmb mp6 vdd vss code_reg_line nf=6
-xmn0 lmn0 gm gmb mn0 vdd vss code_reg_line nf=3
-xmn1 lmn1 gm gmb mn1 vdd vss code_reg_line nf=3
-xmn2 lmn2 gm gmb mn2 vdd vss code_reg_line nf=3
-xmn3 lmn3 gm gmb mn3 vdd vss code_reg_line nf=3
-xmn4 lmn4 gm gmb mn4 vdd vss code_reg_line nf=4
-xmn5 lmn5 gm gmb mn5 vdd vss code_reg_line nf=5
-xmn6 lmn6 gm gmb mn6 vdd vss code_reg_line nf=6
+xmp0 lmp0 gm gmb mp0 vdd vss code_reg_line nf=6
+xmp1 lmp1 gm gmb mp1 vdd vss code_reg_line nf=6
+xmp2 lmp2 gm gmb mp2 vdd vss code_reg_line nf=6
+xmp3 lmp3 gm gmb mp3 vdd vss code_reg_line nf=6
+xmp4 lmp4 gm gmb mp4 vdd vss code_reg_line nf=7
+xmp5 lmp5 gm gmb mp5 vdd vss code_reg_line nf=8
+xmp6 lmp6 gm gmb mp6 vdd vss code_reg_line nf=9
+xmn0 lmn0 gm gmb mn0 vdd vss code_reg_line nf=6
+xmn1 lmn1 gm gmb mn1 vdd vss code_reg_line nf=6
+xmn2 lmn2 gm gmb mn2 vdd vss code_reg_line nf=6
+xmn3 lmn3 gm gmb mn3 vdd vss code_reg_line nf=6
+xmn4 lmn4 gm gmb mn4 vdd vss code_reg_line nf=7
+xmn5 lmn5 gm gmb mn5 vdd vss code_reg_line nf=8
+xmn6 lmn6 gm gmb mn6 vdd vss code_reg_line nf=9
 
 * CTLE thermometer lines
 xct0 lct0 gc gcb ct0 vdd vss code_reg_slow

@@ -2,8 +2,10 @@
 .subckt rx_frontend pad inp inn mute precharge vcm vdd vss
 
 * termination and pad
-Rtop pad tap {25*rscale}       $ upper half of the 50 ohm termination
-Rbot tap vss {25*rscale}       $ lower half, tap gives half the line swing
+* 30 and 20 ohm put 0.4 of the line swing on the tap, 1.9 dB under an equal split. At ss_hot stage 1's
+* gain moved by 16.9 % over the +-128 mV that 25 and 25 ohm gave at inp, and by 9.7 % over +-103 mV
+Rtop pad tap {30*rscale}       $ upper part of the 50 ohm termination
+Rbot tap vss {20*rscale}       $ lower part, the tap
 Cpad pad vss {200f*cscale}     $ pad and ESD load
 
 * coupling, bias and replica

@@ -286,8 +286,123 @@ The reviewer read the netlists, the logic, the model and the benches again, ran 
      - binding
      - A missing corner file stops the bench with exit 2. ``make params`` writes the four files from the present cells with ``python -m model.params``, and each file names its command and the digest of every cell and source it was made from.
      - ``tests/test_train.py`` removes a file and expects exit 2, and ``tests/test_params.py`` checks each committed file's digests against the present cells. The regenerated files move the DAC step by 3.5 to 4.7 % (1.451 to 1.510 mV at ss, −40 °C) and the eyes by at most 1 mV (model).
+   * - BR-11
+     - The threshold DAC's bits do not scale: evaluation and steering gates and wire do not follow the sinks, and bits 5 and 6 carry patched fins. DNL 5.22 LSB at tt and 5.92 at ff_cold, ss_cold not monotonic, its step 1.51 mV.
+     - binding
+     - Unit-cell bits with a local enable buffer a line, and a unit current that follows the corners; clk_buf's ck_s branch at 15 and 52 fins for the extra gate load.
+     - Tried in a scratch copy, not in the cells yet: DNL 0.11, 0.25, 0.09 and 0.03 LSB, monotonic, steps 1.818, 1.546, 1.531 and 2.224 mV at tt, ss_hot, ss_cold and ff_cold (dac bench, schematic). Neither a drain-current nor a transconductance replica tracks what the unit needs (0.41 to 1.7 of tt), and at wire = 2 the step rose 36 to 47 %, the slicer's decision at ss_cold slowed to 60.0 ps and code 127 moved 56 mV with the bit before (design notes, Slicer and DACs). ``dac_dnl``, ``dac_monotonic`` and ``dac_step`` stay in ``signoff/pending``.
+   * - BR-12
+     - The model's thresholds come from a slicer clocked more sharply than the lane's and from ideal enables, so the lane's error threshold sits 8 to 27 mV over the model's theta_e.
+     - risk
+     - The lane's error and trim enables through the logic's output cell (``benches/logic_out.sp``, BUFx2 with its 4 fF), and the dac bench through clk_buf with the lane's ck_s load. A row holds the lane's error threshold within 5 mV of the model's (``error_threshold_agreement``).
+     - The lane part is in (``tests/test_lane_bench.py`` checks each enable's driver and level). The dac bench's part was built with the unit-cell DAC and waits with it, so the row and ``dac_clock_edge`` stand in ``signoff/pending`` with the lane's figures.
+   * - BR-13
+     - code_reg loads 1 of 9 steps at ss_hot with doubled wire loads, and xsync keeps 1.9 to 4.3 ps of setup there.
+     - binding
+     - 2-fin write paths in the ce-domain flip-flops and the enable latch, 6 to 9-fin line drivers, a faster clk_div output (which launches q1 about 12 ps earlier), code_step with the lane's ck_s load and a last window one CTLE edge longer.
+     - Rows ``code_step_*_wire2``, ``code_reg_*_wire2`` and ``divider_start_wire2``. Scratch runs: code_step 0 of 142 decisions wrong with 33.7 ps of enable margin at ss_hot, wire = 2; code_reg 0 lines wrong, xsync setup 21.8 ps there and hold 28.8 ps at ff_cold; deser 0 divider errors at every corner at both wire values (schematic).
+   * - BR-14
+     - Stage 1 cannot hold its gain within 10 % over ±150 mV at 0.665 V.
+     - risk
+     - A 30 and 20 Ω tap, reviewed first (TR-1 to TR-14 below), keeps stage 1 inside its range at its real swing; ``stage1_linear_range`` is ``out_of_reach`` with three attempts.
+     - ``stage1_gain_at_swing``: 5.0, 9.7, 8.0 and 3.5 % at tt, ss_hot, ss_cold and ff_cold, 6.1 % at ff, 0.665 V, 105 °C (ctle_dc, schematic).
+   * - BR-15
+     - The error slicer's threshold seems to depend on the bits before it in long-run patterns.
+     - risk
+     - Each DAC bit's switched node needs a clocked precharge; slvt resets and a wider equaliser on ip and in take most of the slicer's share.
+     - Cause traced in scratch runs (design notes, Memory at large codes): the switched nodes carry it, kickback does not, and in the long-run pattern most of the 3 mV is the CTLE output still settling at the sampling instant. The memory bench and its row are not in yet (``signoff/pending``, slicer_memory_codes).
+   * - BR-16
+     - Mismatch beyond the slicers is never run.
+     - risk
+     - The mismatch bench in the lane's clock and CTLE, with lane_bias and the DACs drawn.
+     - Built in a scratch copy: lane_bias's small mirrors spread the CTLE tail from 127 to 514 µA and the DAC step from 0.68 to 5.51 mV over 20 seeds at tt, and the bench costs 1917 s of CPU. Not in yet (``signoff/pending``, dac_step_over_seeds).
    * - BR-17 (flow)
      - The flow started last, its repair was capped to keep the run short, and detailed routing took most of its 15 minutes.
      - risk
      - The flow's rows lead the limits, so it starts first. With timing closed the caps are gone (``SKIP_LAST_GASP``, ``TNS_END_PERCENT``, the 30-iteration post-CTS repair), and the floorplan is at 55 % with a placement density of 0.60.
      - ORFS took 1049 to 1324 s on 4 threads with other runs sharing the cores, 713 to 764 s of it in detailed routing (five passes from 1717 violations), against an aim of 8 minutes. The time of each step is in the design notes (Flow). In the sign-off run of 53f0072 the flow took 1957 s beside every other bench, and the whole ``.ci/run`` 3293 s with 325 CPU minutes, so ``ci_time`` stays in ``signoff/pending``.
+
+Review of the attenuating tap
+-----------------------------
+
+The plan changed for stage 1 (BR-14): the termination became 30 Ω from the pad to the tap and 20 Ω from the tap to vss, so inp sees 0.4 of the line swing in place of half. A fresh reviewer took the specification and the changed plan alone and worked the cases below by hand and with short numerical checks. Their tests were run before the tap went into ``cells/rx_frontend.sp``. The figures in the last column come from ctle_dc, frontend, frontend_mute, frontend_wander, startup, fe_ctle and the model bench on scratch copies of the project with each tap (schematic, model where named), run before the threshold DAC rework, and from the project's ctle_dc after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - TR-1
+     - The headroom terms given for stage 1 at +150 mV at ss_cold (0.244 V of load drop, 0.13 V on the input device, a 0.126 V rise of its source, 0.1 V of tail) add up to 0.600 V, which would fit 0.665 V, so they do not show that the stage cannot reach its range.
+     - risk
+     - Measure the stack on the transistors.
+     - ctle_dc deck at ss_cold, +150 mV: load drop 0.244 V, input device 0.101 V, source 0.194 V at vcm plus a 0.126 V rise, 0.665 V in all, with the gain at 0.84 of its value at vcm. The sum left out the source's own level, and its 0.1 V of tail is the other side's tail at −150 mV (0.078 V). The gain holds within 10 % only with about 0.15 V on the input device, so the stage needs about 0.71 V. This is the third attempt recorded on ``stage1_linear_range``, now ``out_of_reach``.
+   * - TR-2
+     - The real swing at inp must be one figure, taken where it is largest.
+     - risk
+     - The PRBS7 peak of abs(inp − inn) through the 13 dB channel at ss_cold with R and C at 1.15, slicers in reset.
+     - 128.2 mV with 25 and 25 Ω, 102.5 mV with 30 and 20 Ω (fe_ctle deck, schematic). ctle_dc types the 102.5 mV and says it must be measured again when the termination changes.
+   * - TR-3
+     - With the CTLE gain unchanged, the eye at the slicers scales by about 0.8.
+     - binding until shown
+     - Keep stage 1's gain and show the eye rows and the vertical margin with the tap.
+     - Model bench at ss_hot: vmargin 114.5 mV against 143.5 mV with 25 and 25 Ω (row at least 10 mV), eyes 133.9 and 138.1 mV. Transistor lane at ss_hot: 0 errors in 132 bits, eyes 137.8 and 140.2 mV against 162.8 and 169.2 mV (rows at least 40 mV).
+   * - TR-4
+     - Stage 2 sees stage 1's output swing and has no linearity row of its own.
+     - risk
+     - A row on stage 2's gain change over the input that stage 1 hands it (``stage2_gain_at_swing``).
+     - ctle_dc: 8.3, 13.7, 4.8 and 5.4 % at tt, ss_hot, ss_cold and ff_cold, and 16.3 % at ff, 0.665 V, 105 °C, against 17.5, 24.8, 10.9 and 11.9 % with 25 and 25 Ω. Its input device keeps 0.09 to 0.12 V at +100 mV because its gate sits at stage 1's output level, so the row stands in ``signoff/pending``.
+   * - TR-5
+     - Return loss at the pad with its 200 fF.
+     - none
+     - None; 50 Ω in all is kept.
+     - frontend s11: −17.76, −15.27, −15.26 and −17.74 dB at the four corners, −15.23 dB at worst over the crossings.
+   * - TR-6
+     - High-pass corner and baseline wander.
+     - none
+     - None; the tap ratio does not enter either.
+     - Corner 410 to 748 kHz; wander 0.87, 0.73, 0.71 and 1.04 mV (frontend, frontend_wander).
+   * - TR-7
+     - Replica, mute and precharge with the smaller swing.
+     - none
+     - None.
+     - Mute residual at most 0.026 mV. startup 0.075, 0.045 and 0.028 mV at tt, ss_hot and ss_cold; ff_cold stopped with timestep too small at the rise of precharge, where ac and vcm sat within 2 mV of each other, and runs with ``rshunt=1e10`` as the lane and fe_ctle decks do (0.1045 mV).
+   * - TR-8
+     - The noise node of the statistical model changes the margin by 1.9 dB with the tap.
+     - risk
+     - Name the node and refer the noise to it through the front end.
+     - Goes with the statistical eye from pulse responses (BR-10), not built in this step.
+   * - TR-9
+     - Offset trim range shrinks if gain is added to win back the 1.9 dB.
+     - risk
+     - No gain is added.
+     - ``offset_trimmed`` in the slicer bench.
+   * - TR-10
+     - DAC and DFE range hold while the net gain stays within 1.15 times the old plan's.
+     - none
+     - None; the gain falls.
+     - dac bench thresholds against the model's levels.
+   * - TR-11
+     - Fixed losses in mV (DAC dither, cold trims) take a larger share of a smaller eye.
+     - risk
+     - None beyond TR-3.
+     - Model tracking at ss_hot: 100 % with the tap against 82.4 % without (model bench, scratch).
+   * - TR-12
+     - Agreement of model and transistors over the new operating range.
+     - risk
+     - The stages' DC transfers are swept past the peak swing already.
+     - fe_ctle agreement 4.0, 4.5, 5.2 and 2.2 %, centre within 3.9 ps, worst difference 17.8 mV. The model's stage 2 table leaves out stage 1's common-mode shift (design notes, CTLE).
+   * - TR-13
+     - The passive spreads are not crossed with every corner.
+     - risk
+     - Run the blocks at the crossings of ``benches/crossings.toml``.
+     - Stage 1 at the real swing: 11.1 % at ff, 0.665 V, 105 °C with R and C at 1.15, within 10 % elsewhere; stage 2 23.9 % there (``doc/crossings.md``).
+   * - TR-14
+     - Energy.
+     - none
+     - None.
+     - Lane at ss_hot 0.164 pJ/bit with the tap.

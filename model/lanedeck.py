@@ -160,6 +160,22 @@ def register_state(codes, vdd, instance="xlane.xreg"):
     return "\n".join(lines)
 
 
+def output_cell_state(codes, vdd, driven=()):
+    """Node guesses for the logic's output cells at the levels of codes.
+
+    Without them the operating point at ss_cold failed in gmin stepping, beside the code
+    registers' latches that register_state sets.
+    """
+    pins = logic_pins(codes)
+    lines = []
+    for pin in DRIVEN_BY_LOGIC:
+        if pin in driven:
+            continue
+        level = pins[pin] * vdd
+        lines.append(f".nodeset v(xo{pin}.ab)={vdd - level:.4g} v({pin})={level:.4g}")
+    return "\n".join(lines)
+
+
 # the supplies stay among the first 99 ports (see rx_lane)
 LANE_PORTS = (["pad", "ck_in", "iref", "mute", "precharge", "sel0", "sel1", "code_load"]
               + [f"dout{i}" for i in range(4)] + [f"eout{i}" for i in range(4)] + ["ck2g", "vdd", "vss"]
@@ -167,16 +183,31 @@ LANE_PORTS = (["pad", "ck_in", "iref", "mute", "precharge", "sel0", "sel1", "cod
               + [pin for key in DAC_PINS for pin in dac_pin_names(key)])
 
 
-def lane_instance(codes, driven=()):
+# enables that leave rx_ctrl straight for a DAC, each through the logic's output cell
+DRIVEN_BY_LOGIC = dac_pin_names("thr_e") + dac_pin_names("trim_p") + dac_pin_names("trim_m") + dac_pin_names("trim_e")
+LOGIC_OUT = ROOT / "benches" / "logic_out.sp"
+
+
+def lane_instance(codes, driven=(), output_cells=True):
     """The lane with its logic-side pins at the levels of codes, except the pins in driven,
-    which keep their own names for a bench to drive."""
+    which keep their own names for a bench to drive.
+
+    With output_cells, every pin of DRIVEN_BY_LOGIC comes from a logic_out instance on the
+    logic's own supply (vcodes), as rx_ctrl drives it; the others are DC levels.
+    """
     pins = logic_pins(codes)
     nodes = []
+    drivers = []
     for port in LANE_PORTS:
         if port in driven:
             nodes.append(port)
         elif port in pins:
-            nodes.append("vcodes" if pins[port] else "0")
+            level = "vcodes" if pins[port] else "0"
+            if output_cells and port in DRIVEN_BY_LOGIC:
+                drivers.append(f"xo{port} {level} {port} vcodes 0 logic_out")
+                nodes.append(port)
+            else:
+                nodes.append(level)
         elif port == "vss":
             nodes.append("0")
         else:
@@ -185,7 +216,7 @@ def lane_instance(codes, driven=()):
     for i in range(12, len(nodes), 12):
         lines.append("+ " + " ".join(nodes[i:i + 12]))
     lines[-1] += " rx_lane"
-    return "\n".join(lines)
+    return "\n".join(lines + drivers)
 
 
 def wire_value():
@@ -203,10 +234,13 @@ def wire_value():
 def bench_parts(corner, codes, channel_text, driven=()):
     """Supply, code levels, reference current, channel and the lane with its output loads."""
     loads = "\n".join(f"cl{n} {n} 0 1f" for n in [f"dout{i}" for i in range(4)] + [f"eout{i}" for i in range(4)])
+    # behavioural stand-ins run without the kit's devices, so their enables stay DC levels
+    behavioural = Path(corner.netlist).read_text() == BEHAVIOURAL.read_text()
     return f"""cieq lane, corner {corner.name}
 .include {corner.header}
 .include {corner.netlist}
 .include {LANE}
+{"" if behavioural else f".include {LOGIC_OUT}"}
 .param wire={wire_value():g}
 * nodes between two off devices carry almost no leakage when cold, so the operating point needs a shunt
 .options rshunt=1e10 minbreak=1e-15
@@ -218,8 +252,9 @@ iref vrefsup iref 10u
 rdrv drv near 50
 xchannel near pad coax_channel
 rck ckgen ck_in 100
-{lane_instance(codes, driven)}
+{lane_instance(codes, driven, output_cells=not behavioural)}
 {register_state(codes, corner.vdd)}
+{"" if behavioural else output_cell_state(codes, corner.vdd, driven)}
 {loads}
 cl2g ck2g 0 1f
 """

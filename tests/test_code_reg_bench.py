@@ -105,3 +105,77 @@ def test_first_move_fails_without_lines_or_samples():
         code_reg.first_moves(t, {}, [(0, 0.5e-9)], VDD)
     with pytest.raises(MeasureError):
         code_reg.first_moves(t, {"a": line(t, 100e-12, 20e-12)}, [(2e-9, 3e-9)], VDD)
+
+
+# Toggle chain
+
+def clock(t, first_rise, period=UI):
+    """0/vdd clock with 5 ps ramps, rising at first_rise + n period."""
+    phase = np.mod(t - first_rise, period)
+    high = np.clip(phase / 5e-12, 0, 1) * np.clip((period / 2 + 5e-12 - phase) / 5e-12, 0, 1)
+    return VDD * np.where(t < first_rise - 5e-12, 0.0, high)
+
+
+def chain(t, q1_at=440e-12, q2_at=520e-12):
+    """q1 and q2 each moving once, csd rising at 2.5 ps + n UI and ced at 52.5 ps + n UI."""
+    return {"time": t, "v(xreg.q1)": line(t, q1_at, 4e-12), "v(xreg.csd)": clock(t, 0.0),
+            "v(xreg.q2)": line(t, q2_at, 4e-12, up=False), "v(xreg.ced)": clock(t, 50e-12)}
+
+
+def test_chain_margins_of_both_flip_flops():
+    t = np.arange(0, 1e-9, 0.25e-12)
+    figures = code_reg.chain_margins(chain(t), VDD)
+    # q1 crosses half way at 442 ps, between csd edges at 377.5 and 502.5 ps
+    assert figures["sync_setup_ps"] == pytest.approx(60.5, abs=0.5)
+    assert figures["sync_hold_ps"] == pytest.approx(64.5, abs=0.5)
+    # q2 at 522 ps, between ced edges at 427.5 and 552.5 ps
+    assert figures["early_setup_ps"] == pytest.approx(30.5, abs=0.5)
+    assert figures["early_hold_ps"] == pytest.approx(94.5, abs=0.5)
+
+
+def test_chain_margins_follow_a_late_move_and_ignore_falling_clock_edges():
+    t = np.arange(0, 1e-9, 0.25e-12)
+    # 20 ps later: setup falls by 20 ps and hold grows by as much; the falls at 65 ps past each rise do not count
+    figures = code_reg.chain_margins(chain(t, q1_at=460e-12), VDD)
+    assert figures["sync_setup_ps"] == pytest.approx(40.5, abs=0.5)
+    assert figures["sync_hold_ps"] == pytest.approx(84.5, abs=0.5)
+
+
+def test_chain_margins_fail_without_a_probe_or_a_move():
+    t = np.arange(0, 1e-9, 0.25e-12)
+    data = chain(t)
+    del data["v(xreg.ced)"]
+    with pytest.raises(MeasureError):
+        code_reg.chain_margins(data, VDD)
+    data = chain(t)
+    data["v(xreg.q1)"] = np.zeros(t.size)
+    with pytest.raises(MeasureError):
+        code_reg.chain_margins(data, VDD)
+
+
+def test_the_deck_probes_the_chain(tmp_path):
+    corner = code_reg.lanedeck.corner_standalone("tt", tmp_path)
+    requests, changes, _, stop = code_reg.schedule(len(code_reg.PROGRAM) - 1)
+    wrdata = [line for line in code_reg.deck_text(corner, code_reg.PROGRAM, requests, changes, stop).splitlines()
+              if line.startswith("wrdata")]
+    assert len(wrdata) == 1 and all(probe in wrdata[0].split() for probe in code_reg.SYNC_PROBES)
+
+
+def test_requests_keep_one_phase_of_ck2g():
+    requests, _, _, _ = code_reg.schedule(4)
+    # ck2g has a period of 4 UI; a request half a ck2g period off would be captured 250 ps later
+    periods = np.diff(requests) / (4 * UI)
+    assert np.allclose(periods, np.round(periods)) and np.all(periods >= 1)
+    assert code_reg.PERIOD == pytest.approx(12 * UI)
+
+
+def test_the_deck_starts_the_toggle_chain_quiet(tmp_path):
+    corner = code_reg.lanedeck.corner_standalone("tt", tmp_path)
+    requests, changes, _, stop = code_reg.schedule(len(code_reg.PROGRAM) - 1)
+    lines = code_reg.deck_text(corner, code_reg.PROGRAM, requests, changes, stop).splitlines()
+    for flop, q in code_reg.code_step.CHAIN:
+        assert any(line.startswith(".ic") and f"v(xreg.{q})=0 " in line for line in lines)
+    assert ".ic v(xreg.ea)=0" in lines
+    # each node once, so that no .ic overrides another
+    nodes = [part.split("=")[0] for line in lines if line.startswith(".ic") for part in line.split()[1:]]
+    assert len(nodes) == len(set(nodes))

@@ -308,7 +308,7 @@ def test_register_state_sets_every_latch_to_its_line():
 def test_driven_pins_keep_their_names():
     from model import lanedeck
     codes = {"ctle": 8, "thr_p": 15, "thr_m": -15, "thr_e": 59, "trim_p": 0, "trim_m": 0, "trim_e": 0}
-    nodes = lanedeck.lane_instance(codes, ["code_load", "lpn0"]).replace("+", " ").split()[1:-1]
+    nodes = lanedeck.lane_instance(codes, ["code_load", "lpn0"]).split(" rx_lane")[0].replace("+", " ").split()[1:]
     ports = dict(zip(lanedeck.LANE_PORTS, nodes))
     assert ports["code_load"] == "code_load" and ports["lpn0"] == "lpn0"
     assert ports["lpn1"] == "vcodes" and ports["lpp0"] == "0"
@@ -352,8 +352,59 @@ def test_static_program_ramps_each_code_from_its_own_start():
     (code_a, times_a, values_a), (code_b, times_b, values_b) = ramps
     assert (code_a, code_b) == (15, 63)
     # 30 % of 15 LSB is 4.5, so 5 + 4 LSB under; 30 % of 63 LSB is 18.9, so 19 + 4
-    assert values_a[0] == pytest.approx(31e-3 - 9 * lsb) and values_a.size == 14
-    assert values_b[0] == pytest.approx(127e-3 - 23 * lsb) and values_b.size == 28
-    assert values_a[-1] == pytest.approx(31e-3 + 4 * lsb)
+    assert values_a[0] == pytest.approx(31e-3 - 9 * lsb) and values_a.size == 18
+    assert values_b[0] == pytest.approx(127e-3 - 23 * lsb) and values_b.size == 32
+    assert values_a[-1] == pytest.approx(31e-3 + 8 * lsb)
     assert np.allclose(np.diff(times_a), UI) and times_b[0] > times_a[-1]
     assert len(program.requests) == 1 and program.stop > times_b[-1]
+
+
+# Deck
+
+def test_the_last_window_runs_a_ctle_edge_past_the_others():
+    loads = code_step.build_loads(BRACKETS, 2e-3)[:code_step.SPLIT_LOAD]
+    program, windows = code_step.step_program(loads)
+    assert program.stop == pytest.approx(windows[-1][2] + 2 * UI + code_step.CTLE_EDGE)
+    # the slowest CTLE edge seen, 653 ps at ss_cold with doubled wire loads, fits after the old end
+    assert code_step.CTLE_EDGE > 0.653e-9 and code_step.CTLE_EDGE < 1e-9
+
+
+def step_deck(tmp_path, bypass=False):
+    corner = code_step.lanedeck.corner_standalone("tt", tmp_path)
+    loads = code_step.build_loads(BRACKETS, 2e-3)[:code_step.SPLIT_LOAD]
+    program, _ = code_step.step_program(loads)
+    return code_step.deck_text(corner, program, bypass).splitlines()
+
+
+def instances(lines, subckt):
+    return [line.split() for line in lines if line.startswith("x") and line.split()[-1] == subckt]
+
+
+def test_ck_s_carries_the_lanes_three_slicers_and_six_dacs(tmp_path):
+    for bypass in (False, True):
+        lines = step_deck(tmp_path, bypass)
+        slicers = instances(lines, "sa_slicer")
+        assert [s[0] for s in slicers] == ["xsp", "xsm", "xse"]
+        assert all(s[3] == "ck_s" for s in slicers)
+        # thr_dac and trim_dac take ck_s fourth from the end: ... ck vbdac vdd 0 cell
+        for cell in ("thr_dac", "trim_dac"):
+            dacs = instances(lines, cell)
+            assert len(dacs) == 3 and all(d[-5] == "ck_s" for d in dacs)
+        assert "ccks ck_s 0 {3*3f*wire*cscale}" in lines
+    assert "ccks_reg ck_s 0 {3f*wire*cscale}" in step_deck(tmp_path)
+
+
+def test_the_minus_h1_dac_takes_the_registered_minus_h1_enables(tmp_path):
+    lines = step_deck(tmp_path)
+    thr = {d[0]: d for d in instances(lines, "thr_dac")}
+    assert thr["xthrm"][1:15] == [f"m{s}{i}" for s in "pn" for i in range(7)]
+    assert thr["xthrp"][1:15] == [f"p{s}{i}" for s in "pn" for i in range(7)]
+    bypassed = {d[0]: d for d in instances(step_deck(tmp_path, bypass=True), "thr_dac")}
+    assert bypassed["xthrm"][1:15] == [f"lm{s}{i}" for s in "pn" for i in range(7)]
+
+
+def test_the_error_dac_holds_its_code_from_the_supply():
+    pins = code_step.error_enables().split()
+    assert len(pins) == 14 and set(pins) <= {"vcodes", "0"}
+    code = code_step.lanedeck.dac_pins(code_step.THR_E, code_step.THR_BITS, "ep", "en")
+    assert pins == ["vcodes" if code[p] else "0" for p in code_step.lanedeck.dac_pin_names("thr_e")]

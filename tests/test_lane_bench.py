@@ -89,7 +89,8 @@ def test_load_codes_needs_every_key(tmp_path):
 def test_lane_instance_ties_codes_to_levels():
     codes = {"ctle": 8, "thr_p": -15, "thr_m": 15, "thr_e": 59, "trim_p": 0, "trim_m": 0, "trim_e": 0}
     text = lane.lanedeck.lane_instance(codes)
-    nodes = text.replace("+", " ").split()[1:-1]
+    instance, drivers = text.split(" rx_lane\n")
+    nodes = instance.replace("+", " ").split()[1:]
     assert len(nodes) == len(lanedeck.LANE_PORTS)
     ports = dict(zip(lanedeck.LANE_PORTS, nodes))
     assert [ports[f"lct{i}"] for i in range(15)] == ["vcodes"] * 8 + ["0"] * 7
@@ -97,6 +98,24 @@ def test_lane_instance_ties_codes_to_levels():
     assert [ports[f"lmn{i}"] for i in range(7)] == ["vcodes"] * 4 + ["0"] * 3
     assert all(ports[f"lpn{i}"] == "0" and ports[f"lmp{i}"] == "0" for i in range(7))
     assert ports["vss"] == "0" and ports["pad"] == "pad"
+
+    # thr_e = 59 = 0b0111011 into en, trims at 0, each enable through its own output cell
+    assert ports["en0"] == "en0" and ports["tep3"] == "tep3"
+    cells = {line.split()[2]: line.split()[1] for line in drivers.splitlines()}
+    assert len(cells) == len(lanedeck.DRIVEN_BY_LOGIC) == 14 + 3 * 10
+    assert [cells[f"en{i}"] for i in range(7)] == ["vcodes", "vcodes", "0", "vcodes", "vcodes", "vcodes", "0"]
+    assert all(cells[f"ep{i}"] == "0" for i in range(7))
+    assert all(cells[f"tpp{i}"] == "0" and cells[f"ten{i}"] == "0" for i in range(5))
+    assert all(line.endswith(" vcodes 0 logic_out") for line in drivers.splitlines())
+
+
+def test_lane_instance_without_output_cells_ties_every_code_pin():
+    codes = {"ctle": 8, "thr_p": -15, "thr_m": 15, "thr_e": -3, "trim_p": 2, "trim_m": 0, "trim_e": 0}
+    text = lane.lanedeck.lane_instance(codes, output_cells=False)
+    assert "logic_out" not in text
+    ports = dict(zip(lanedeck.LANE_PORTS, text.replace("+", " ").split()[1:-1]))
+    assert [ports[f"ep{i}"] for i in range(2)] == ["vcodes", "vcodes"] and ports["en0"] == "0"
+    assert ports["tpn1"] == "vcodes" and ports["tpp1"] == "0"
 
 
 def test_lane_ports_follow_the_cell():
@@ -362,3 +381,33 @@ def test_one_temperature_set_gives_the_wider_set_at_that_temperature():
             assert np.array_equal(getattr(full, name), getattr(alone, name))
     # between two temperatures the wider set differs from either end
     assert not np.array_equal(stateye.at_temperature(wide, 60.0)["y_v"], stateye.at_temperature(wide, 105.0)["y_v"])
+
+
+def test_threshold_gap_is_the_distance_in_mv_either_way():
+    assert lane.threshold_gap_mv(0.1267, 0.1051) == pytest.approx(21.6)
+    assert lane.threshold_gap_mv(0.1051, 0.1267) == pytest.approx(21.6)
+    # a factor of 2 in the unit would read 43.2 or 10.8
+    assert lane.threshold_gap_mv(0.103, 0.1) == pytest.approx(3.0)
+
+
+def test_threshold_gap_without_a_lane_threshold_gives_no_figure():
+    assert lane.threshold_gap_mv(None, 0.1) is None
+
+
+@pytest.mark.parametrize("values", [(float("inf"), 0.1), (0.1, float("nan")), ("0.1x", 0.1)])
+def test_threshold_gap_refuses_garbled_thresholds(values):
+    with pytest.raises((lane.MeasureError, ValueError)):
+        lane.threshold_gap_mv(*values)
+
+
+def test_output_cell_state_guesses_each_driver_at_its_level():
+    codes = {"ctle": 8, "thr_p": -15, "thr_m": 15, "thr_e": 5, "trim_p": -1, "trim_m": 0, "trim_e": 0}
+    lines = lanedeck.output_cell_state(codes, 0.7, driven=["tep0"]).splitlines()
+    guesses = {line.split()[2].split("=")[0]: float(line.split()[2].split("=")[1]) for line in lines}
+    inner = {line.split()[1]: line for line in lines}
+    assert len(lines) == len(lanedeck.DRIVEN_BY_LOGIC) - 1
+    # thr_e = 5 sets en0 and en2; trim_p = -1 sets tpp0
+    assert guesses["v(en0)"] == 0.7 and guesses["v(en1)"] == 0.0 and guesses["v(en2)"] == 0.7
+    assert guesses["v(tpp0)"] == 0.7 and guesses["v(tpn0)"] == 0.0
+    assert inner["v(xoen0.ab)=0"].endswith("v(en0)=0.7") and inner["v(xoen1.ab)=0.7"].endswith("v(en1)=0")
+    assert "v(tep0)=0" not in " ".join(lines)

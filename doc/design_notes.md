@@ -26,6 +26,8 @@ Each design failure met on the way, with its cause and its fix. Every figure is 
 
 **Front-end benches at a finer step than their figures need.** frontend_wander ran at a 1 ps largest step and frontend_mute at 1.493 ps, 102 and 138 s of CPU at ss_hot for 48 ns of a few dozen devices. At 2.993 ps wander_mv reads within 0.7 to 1.8 % and mute_residual_mv within 2.9 to 4.9 % (at most 0.003 mV) at every corner, both far inside their limits, for 32 to 45 s and 77 to 84 s (the decks at four corners outside sign-off, against the sign-off run of 89b4eaa). The decks now run at 2.993 ps, off round values as before.
 
+**Stage 1 left its range at the real swing.** The PRBS7 peak of abs(inp − inn) through the 13 dB channel at ss_cold with R and C at 1.15 is 128.2 mV with a 25 and 25 Ω tap, and stage 1's incremental gain moved by 16.9 % over it at ss_hot and 10.4 % at ss_cold (ctle_dc, schematic). The headroom at +150 mV at ss_cold is 0.244 V of load drop, 0.101 V on the input device and 0.320 V at its source, which fills 0.665 V with the gain at 0.84 of its value at vcm. A 30 and 20 Ω tap gives a 102.5 mV peak, and the gain then moves by 5.0, 9.7, 8.0 and 3.5 % at tt, ss_hot, ss_cold and ff_cold, and by 6.1 % at ff, 0.665 V, 105 °C. Stage 2, driven by stage 1 at its real output, still moves by 13.7 % at ss_hot, because its input device keeps only 0.09 to 0.12 V at +100 mV with its gate at stage 1's output level, and the model's stage 2 table drives it about stage 1's balanced level, which leaves out that common-mode shift. The model's margin at ss_hot fell from 143.5 to 114.5 mV with the tap (model bench, scratch). startup stopped at ff_cold with timestep too small at the rise of precharge, where ac and vcm sat within 2 mV of each other, and runs with `rshunt=1e10` as the lane decks do.
+
 ## CTLE
 
 **Boost short at ss_hot.** The first sizing (1 kΩ loads, 200 µA a side, 64 input fins) gave 12.5 dB at ss_hot, because gm/ID falls from 18 to 14 when hot and the Cs pole sat near 4 GHz. 192 input fins, 1.5 times the current and 1.1 times gm·Rs, with Rs·Cs kept, give 16.3 dB.
@@ -84,6 +86,12 @@ Each design failure met on the way, with its cause and its fix. Every figure is 
 
 **A lane port renamed by ngspice.** With 106 ports on rx_lane, ngspice 45 renamed every port from the 100th on that shares its name with a `.param`, so `vdd` became `{vdd}` and the lane ran unpowered. vdd and vss now come before the code lines, and a unit test keeps vdd among the first 99 ports.
 
+**Unit-cell DAC with a corner-tracking unit (not landed).** Every bit of thr_dac and trim_dac was built from identical units (a 2-fin sink, 1-fin evaluation gate and 1-fin steering gates for thr, a 3-fin sink for trim, 0.05 fF of wire a unit), with a local two-inverter enable buffer on each line, because BUFx2 with its 4 fF alone let bit 6's steering gate sag as its node fell (code 63 read 138.0 and code 64 124.6 mV at tt, against 144.7 and 147.1 mV with ideal enables). For a fixed step the unit must be 0.41, 0.74 and 1.7 times its tt value at ss_hot, ss_cold and ff_cold. A replica of the input pair's drain current gives 0.69, 0.73 and 1.45 and one of its transconductance 0.71, 0.90 and 1.37, so neither tracks; a pmos fully on less 25 µA of the reference gives 0.49, 0.62 and 1.80. With the dac bench clocked through clk_buf with the other two slicers on ck_s and every enable through the logic's output cell, DNL was 0.11, 0.25, 0.09 and 0.03 LSB and the DAC monotonic at tt, ss_hot, ss_cold and ff_cold, and the step 1.818, 1.546, 1.531 and 2.224 mV (dac bench, scratch copy, schematic, wire = 1). It missed at wire = 2, where the step rose by 36 to 47 % (2.473 mV at tt, 2.276 at ss_hot, 2.223 at ss_cold, about 2.76 at ff_cold), because the bit nodes share their charge with a wire that doubles and the ck_s edge slows from 22.5 to 28.3 ps at tt. The slicer then decided in 60.0 ps at ss_cold against 46.3 ps (ip and in carry 158 steering-drain fins a side against 46), the code_step staircase at codes 63 and 64 no longer turned once at ss_hot (102.4 mV read 1, 104.1 mV 0, 105.8 mV 1), the mismatch bench's trimmed offset read 12.61 mV at tt, and the dac bench cost 820 to 930 s of CPU a corner. The cells stay as they were until the bit nodes get their own precharge (below) and the step holds at wire = 2. This is the fourth attempt on dac_dnl, dac_monotonic and dac_step.
+
+**Memory at large codes is carried by the DAC's switched nodes.** At code 127 at ss_hot the threshold after a high bit and after a low one differed by 2.1 mV on the present DAC, and by 56 mV on the unit-cell DAC, where ip and in reset only to 0.58 to 0.65 V of 0.665 V. An ideal source in place of the CTLE stage changed the shift by 0.2 mV, so kickback is not the cause, and the enables' drivers changed nothing. Each bit's switched node charges from ip or in through its steering gate all through the reset, from a level that the last bit left, and pinning it to 0.45 V during reset (an ideal switch in a scratch copy) took the shift to 0 mV. slvt resets on ip and in and a 12-fin slvt equaliser took the code-127 shift at ss_hot from 56 to 6.8 mV on the unit-cell DAC and to 0.33 mV on the present one, at 0.9 ps more decision time at ss_cold (scratch runs of a memory bench with three slicers behind clk_buf, schematic). The fix that remains is a clocked precharge of each bit's switched node to a fixed level, in thr_dac. Through a real CTLE stage most of the 3 mV that the error slicer's threshold seemed to move in a long-run pattern is the input itself: at code 52 with CTLE code 7, the input at the ck_s crossing read 102.6 mV flat after 16 ones and 109.4 mV, still falling, after 16 zeros, against 0.4 mV of slicer memory.
+
+**Mismatch bench in the lane's clock costs ten times the CPU.** Three slicers behind clk_buf, both CTLE stages, lane_bias drawn with the slicers and DACs, and 72 enables through the logic's output cell took 1917 s of CPU at tt on the present cells and 3045 s on the unit-cell DAC, against 337 s, because the deck grew from about 273 to 900 devices and each seed needs its own operating point for lane_bias's decoupling to settle. The draws showed lane_bias's 2-fin reference mirror and 4-fin diodes setting the spread: CTLE tail currents from 86.5 to 535.7 µA around 312.4 µA and DAC steps from 0.99 to 2.93 mV over 20 seeds at tt (scratch runs, schematic), and one seed's +127 threshold out of the 450 mV search because its vbdac rose from 282 to 306 mV. The widened bench is not landed; lane_bias needs larger matched devices first.
+
 ## Crossed corners
 
 **Stage 1 range short at every crossing.** ctle_dc reads 210 to 293 mV at the five crossings of `benches/crossings.toml`, worst at ff, 0.665 V, 105 °C with R and C at 1.15 (−113/+97 mV). With the whole input on inp, the driven side's source follows it at about 0.8 V/V, so its tail falls to 0.08 or 0.09 V and loses 12 to 20 % of its current, and on the high side the input device is left with about 0.1 V at ss_hot. Ideal 300 µA tails pass all nine conditions (324 mV at worst). Stacked tails (190 mV), 240-fin tails from a local mirror (181 mV), pmos current into the outputs (250 to 268 mV, gain down 8 to 12 %) and 400 µA tails with pmos current (168 mV) all failed, so the range stays in the pending list. A 15 kΩ Rvsa in lane_bias lifts vcm by 17 mV and passes ss_cold, but leaves ss_hot at 293 mV and puts ss_cold's low side on a cliff, so it is not taken.
@@ -120,6 +128,10 @@ Each design failure met on the way, with its cause and its fix. Every figure is 
 
 **code_reg fault rerun on the longest block bench.** The pulse-phase fault was caught only by code_step's line check, a 723 s run. The code_reg bench puts the register on the lane's whole ck_s load (three slicers with their DACs, both CTLE stages) and loads seven codes that move all 43 lines both ways, for 165 to 205 s of CPU a corner. It reads 38.4 ps of enable margin at ss_hot, 3.7 ps more than code_step, because the lane's heavier ck_s load brings ck_s 3.8 ps later, and the same load leaves only 0.9 ps between the fall of ck_s and the first line move. With the fault the lines leave 80 to 96 ps after ck_s falls at every corner against 0.9 to 3.3 ps, while the line check catches it only at ss_hot (8 CTLE lines that never fell). code_step's margin measure takes the first ck_s rise after the lines move, so a load in the high phase reads as a larger margin (63 to 95 ps). The fault is aimed at the start margin.
 
+**code_reg at doubled wire loads.** With every wire load doubled at ss_hot the code_reg bench stopped with a line that moved before the bus settled (79 lines wrong): the ce-domain flip-flops' slaves were written through 1-fin paths and the enable latch through a 1-fin gate. 2-fin write paths and latch gate alone then gave a bus margin of −88 ps, because the operating point left q1 high so an extra toggle loaded the bus after its first change, and the pulse came 1.13 ns after the request. The bench now starts the toggle chain quiet and loads every 12 UI (10 UI would put every other request half a ck2g period off). code_step then read 2 of 142 decisions wrong at ss_hot, wire = 2, because 3-fin line drivers took 33.5 ps into the doubled wire and the bits settled 22 ps before ck_s. 6 to 9-fin drivers and a 5-fin sb inverter raised the settle margin from 18.0 to 33.7 ps (code_step and code_reg, scratch copies, schematic). xsync's setup at ss_hot, wire = 2, rose from 1.9 to 4.3 ps to 21.8 to 25.2 ps because the faster divider launches q1 about 12 ps earlier, so its capture was not moved.
+
+**Divider start at doubled wire loads.** deser read 21 divider errors at ss_hot with wire = 2, because ck2g came 62 to 63 ps after ck_l, right at the check half a UI after each ck_l edge. The 1-fin write into the slave and the 4-fin output stage were slow. 2-fin master inverter and pass gate, 4-fin qab and qbb and 8-fin outputs bring ck2g to 49.5 to 50.4 ps after ck_l, with 0 errors at the four corners at both wire values (deser, schematic).
+
 ## Lane
 
 **Bit comparison chose a short overlap.** The first comparison tried only non-negative latencies, so with the received window starting after the pipeline fill it preferred an offset with a few error-free bits. It now tries every offset of the received stream into the sent one and requires 127 bits of overlap.
@@ -145,6 +157,8 @@ Each design failure met on the way, with its cause and its fix. Every figure is 
 **A 3 ps step decides differently.** At a 3 ps largest step the lane took 463 s of CPU at tt against 755 s, with the eyes within 0.2 mV and energy within 0.2 % at tt and ss_cold. But at tt the error slicer's decisions no longer followed its input, firing on 3 to 5 samples at every offset, so error_alignment had no figure. The time grid moves a slicer's threshold by several mV (3.2 mV in the dac bench at 3 ps), and at tt the error slicer sits at the top of the one levels. Device bypass (`bypass=1`) and a looser truncation error (`trtol=10`) left 4 ns of the ff_cold deck at 141, 144 and 138 s, because the BSIM-CMG evaluations dominate. The lane stays at 2 ps.
 
 **Half of each latch guess ignored.** The lane decks set `.nodeset` on each register latch's output, which is a subcircuit port, so ngspice ignored it with a warning for every line. The guess is now the inverted storage node alone, which is what ngspice used.
+
+**Operating point at ss_cold with the logic's output cells.** With the error and trim enables driven through 44 instances of the logic's output cell, the lane's transient operating point at ss_cold failed in dynamic and true gmin and source stepping (singular matrix at a code register line driver), while the same deck with the enables tied to levels converged. Node guesses for each output cell's inner node and output at the levels of the codes (`output_cell_state` in `model/lanedeck.py`) let it converge after dynamic gmin stepping (scratch copy of the lane deck at ss_cold, schematic).
 
 ## Model
 
