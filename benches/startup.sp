@@ -68,9 +68,10 @@ Cmidp_off midp_off 0 {1f*wire*cscale}
 Cmidn_off midn_off 0 {1f*wire*cscale}
 
 * The operating point at t = 0 has every source at 0 V, so every capacitor starts empty.
-* Nodes between two off devices carry almost no leakage, so ac and vcm within 2 mV of each other
-* at the rise of precharge stopped ff_cold with timestep too small until a shunt was added
-.options reltol=1e-4 rshunt=1e10
+* Nodes between two off devices carry almost no leakage, so they get a 10 Gohm shunt. With ac and vcm
+* within 2 mV of each other at the rise of precharge, ff_cold still stopped with timestep too small at
+* iref under the trapezoidal rule, and runs with gear
+.options reltol=1e-4 rshunt=1e10 method=gear
 .tran 0.1n {t_release + 12n} 0 1n
 
 .control

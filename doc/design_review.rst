@@ -370,7 +370,7 @@ The plan changed for stage 1 (BR-14): the termination became 30 Ω from the pad 
      - Replica, mute and precharge with the smaller swing.
      - none
      - None.
-     - Mute residual at most 0.026 mV. startup 0.075, 0.045 and 0.028 mV at tt, ss_hot and ss_cold; ff_cold stopped with timestep too small at the rise of precharge, where ac and vcm sat within 2 mV of each other, and runs with ``rshunt=1e10`` as the lane and fe_ctle decks do (0.1045 mV).
+     - Mute residual at most 0.026 mV. startup 0.075, 0.045 and 0.028 mV at tt, ss_hot and ss_cold; ff_cold stopped with timestep too small at the rise of precharge, where ac and vcm sat within 2 mV of each other, and runs with gear integration (0.131 mV, startup, schematic).
    * - TR-8
      - The noise node of the statistical model changes the margin by 1.9 dB with the tap.
      - risk

@@ -4,9 +4,9 @@ cieq is the coax receiver lane of an automotive camera deserialiser, on the ASAP
 
 ```
  bench driver     coax 10 m,        rx_frontend              ctle_stage x2          slicers + DFE                deser_1to4     rx_ctrl (rtl/)
- 50 ohm, 600 mVpp two connectors  pad -+- 25 ohm           inp -> [CML, Rs, Cs] -> +h1 SA, thr+trim DAC -+         d[k] -> 1:4 -> dout[3:0] -> 16-bit words, PRBS7 check
+ 50 ohm, 600 mVpp two connectors  pad -+- 30 ohm           inp -> [CML, Rs, Cs] -> +h1 SA, thr+trim DAC -+         d[k] -> 1:4 -> dout[3:0] -> 16-bit words, PRBS7 check
  25 ps edges  --------------->   200f  +- tap -> 1.6 pF -> inn -> [15-unit Cs  ]-+ -h1 SA, thr+trim DAC -+-> dfe_sel                      calibration, adaptation,
-                                       +- 25 ohm  replica 1M/2p ^                 + err SA, thr+trim DAC --> dfe_sel -> e[k] -> 1:4 -> eout[3:0] -> training, registers
+                                       +- 20 ohm  replica 1M/2p ^                 + err SA, thr+trim DAC --> dfe_sel -> e[k] -> 1:4 -> eout[3:0] -> training, registers
                                                   mute, precharge                   ^ ck 8 GHz (bench) -> clk_buf -> clk_div /2, /4 -> ck2g
                                   code_reg (±h1 enables, CTLE lines, loaded in the reset phase) <- decoded codes, code_load, precharge, mute <-+
 ```

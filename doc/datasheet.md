@@ -3,7 +3,7 @@
 cieq receives 8 GBd NRZ from about 10 m of single-ended coax in an automotive camera link and hands 16-bit words at 500 MHz to the SoC. It is a pre-layout design on the ASAP7 predictive FinFET kit at 0.7 V. A two-stage CTLE and a loop-unrolled one-tap DFE equalise the line, an error slicer at the data level watches every bit, and the logic `rx_ctrl` trains the lane at power-up and keeps h1, the data level and the CTLE code tracking in the background while cable and silicon warm from −40 to 105 °C. The analog blocks are hand-drawn transistor schematics simulated with junction areas and estimated wire loads; none is laid out. The logic is synthesised, placed and routed through the kit's stock OpenROAD flow.
 
 ```
- pad -> rx_frontend (25 ohm + 25 ohm, AC-coupled, replica of the line's DC level, mute, precharge)
+ pad -> rx_frontend (30 ohm + 20 ohm, AC-coupled at the tap, replica of the line's DC level, mute, precharge)
      -> ctle_stage x2 (CML, Rs/Cs, 15-unit thermometer Cs bank)
      -> sa_slicer x3 (+h1, -h1, error at dlev), each with thr_dac and trim_dac
      -> dfe_sel x2 (loop-unrolled selection of d, e retimed with it)

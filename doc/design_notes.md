@@ -26,7 +26,7 @@ Each design failure met on the way, with its cause and its fix. Every figure is 
 
 **Front-end benches at a finer step than their figures need.** frontend_wander ran at a 1 ps largest step and frontend_mute at 1.493 ps, 102 and 138 s of CPU at ss_hot for 48 ns of a few dozen devices. At 2.993 ps wander_mv reads within 0.7 to 1.8 % and mute_residual_mv within 2.9 to 4.9 % (at most 0.003 mV) at every corner, both far inside their limits, for 32 to 45 s and 77 to 84 s (the decks at four corners outside sign-off, against the sign-off run of 89b4eaa). The decks now run at 2.993 ps, off round values as before.
 
-**Stage 1 left its range at the real swing.** The PRBS7 peak of abs(inp − inn) through the 13 dB channel at ss_cold with R and C at 1.15 is 128.2 mV with a 25 and 25 Ω tap, and stage 1's incremental gain moved by 16.9 % over it at ss_hot and 10.4 % at ss_cold (ctle_dc, schematic). The headroom at +150 mV at ss_cold is 0.244 V of load drop, 0.101 V on the input device and 0.320 V at its source, which fills 0.665 V with the gain at 0.84 of its value at vcm. A 30 and 20 Ω tap gives a 102.5 mV peak, and the gain then moves by 5.0, 9.7, 8.0 and 3.5 % at tt, ss_hot, ss_cold and ff_cold, and by 6.1 % at ff, 0.665 V, 105 °C. Stage 2, driven by stage 1 at its real output, still moves by 13.7 % at ss_hot, because its input device keeps only 0.09 to 0.12 V at +100 mV with its gate at stage 1's output level, and the model's stage 2 table drives it about stage 1's balanced level, which leaves out that common-mode shift. The model's margin at ss_hot fell from 143.5 to 114.5 mV with the tap (model bench, scratch). startup stopped at ff_cold with timestep too small at the rise of precharge, where ac and vcm sat within 2 mV of each other, and runs with `rshunt=1e10` as the lane decks do.
+**Stage 1 left its range at the real swing.** The PRBS7 peak of abs(inp − inn) through the 13 dB channel at ss_cold with R and C at 1.15 is 128.2 mV with a 25 and 25 Ω tap, and stage 1's incremental gain moved by 16.9 % over it at ss_hot and 10.4 % at ss_cold (ctle_dc, schematic). The headroom at +150 mV at ss_cold is 0.244 V of load drop, 0.101 V on the input device and 0.320 V at its source, which fills 0.665 V with the gain at 0.84 of its value at vcm. A 30 and 20 Ω tap gives a 102.5 mV peak, and the gain then moves by 5.0, 9.7, 8.0 and 3.5 % at tt, ss_hot, ss_cold and ff_cold, and by 6.1 % at ff, 0.665 V, 105 °C. Stage 2, driven by stage 1 at its real output, still moves by 13.7 % at ss_hot, because its input device keeps only 0.09 to 0.12 V at +100 mV with its gate at stage 1's output level, and the model's stage 2 table drives it about stage 1's balanced level, which leaves out that common-mode shift. The model's margin at ss_hot fell from 143.5 to 114.5 mV with the tap (model bench, scratch). startup stopped at ff_cold with timestep too small at iref at the rise of precharge, where ac and vcm sat within 2 mV of each other. A 10 GΩ shunt on every node, as the lane decks have, was not enough in the sign-off run of db465d0, and the deck now integrates with gear (0.131 mV at ff_cold). A 1 GΩ shunt also ran but moved the figure to 0.076 mV through the 240 kΩ bias, so it was not used.
 
 ## CTLE
 
