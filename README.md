@@ -15,46 +15,50 @@ cieq is the coax receiver lane of an automotive camera deserialiser, on the ASAP
 
 The datasheet (`doc/datasheet.md`) gives pins, registers, operating conditions and every row of the specification at every corner, from the same run as this table.
 
-Transistor figures come from the schematic (pre-layout netlists with wire loads and junction areas), model figures from the statistical model built from that corner's own block runs. Unless a row says otherwise, every figure comes from `signoff run signoff/cieq.toml` as `.ci/run` ran it on a fresh clone of commit 53f0072 (verdict SIGNOFF OPEN), from the bench in the last column. The lane is a transistor simulation of PRBS7 over 132 compared bits a corner and proves no low error rate. Its codes were found by rx_ctrl, trained in Icarus on the model at that corner and temperature, and its clock sits at the model's eye centre.
+Transistor figures come from the schematic (pre-layout netlists with wire loads and junction areas), model figures from the statistical model built from that corner's own block runs. Unless a row says otherwise, every figure comes from `signoff run signoff/cieq.toml` as `.ci/run` ran it on a fresh clone of commit db465d0, from the bench in the last column. The lane is a transistor simulation of PRBS7 over 132 compared bits a corner and proves no low error rate. Its codes were found by rx_ctrl, trained in Icarus on the model at that corner and temperature, and its clock sits at the model's eye centre.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source, run |
 |---|---|---|---|---|---|---|
-| Codes found by the logic: ctle, thr_p, thr_m, thr_e | | 7, −3, 3, 57 | 6, 3, −3, 57 | 5, −5, 5, 87 | 8, −5, 5, 50 | model, lane |
+| Codes found by the logic: ctle, thr_p, thr_m, thr_e | | 7, −4, 4, 47 | 6, 0, 0, 41 | 5, −6, 6, 73 | 8, −5, 5, 41 | model, lane |
 | PRBS7 errors, whole lane | 0 | 0 | 0 | 0 | 0 | schematic, lane |
 | Bits compared | at least 127 | 132 | 132 | 132 | 132 | schematic, lane |
-| Conditional eye, +h1 slicer input (mV) | at least 40 | 185 | 163 | 249 | 183 | schematic, lane |
-| Conditional eye, −h1 slicer input (mV) | at least 40 | 194 | 169 | 255 | 193 | schematic, lane |
-| Energy (pJ/bit, clock buffers included) | at most 1.5 at tt | 0.182 | 0.164 | 0.159 | 0.203 | schematic, lane |
-| Model against transistors, eye (%) | at most 20 | 3.0 | 3.5 | 6.0 | 1.5 | lane |
-| Error stream offset against data (bits); bits on which e fired | 0 | **no figure** (pending) | **no figure** (pending) | 0; 34 | 0; 14 | schematic, lane |
+| Conditional eye, +h1 slicer input (mV) | at least 40 | 157 | 138 | 212 | 154 | schematic, lane |
+| Conditional eye, −h1 slicer input (mV) | at least 40 | 160 | 140 | 212 | 157 | schematic, lane |
+| Energy (pJ/bit, clock buffers included) | at most 1.5 at tt | 0.184 | 0.165 | 0.159 | 0.205 | schematic, lane |
+| Model against transistors, eye (%) | at most 20 | 2.7 | 2.8 | 4.6 | 0.9 | lane |
+| Error stream offset against data (bits); bits on which e fired | 0 | 0; 28 | 0; 14 | 0; 32 | 0; 23 | schematic, lane |
+| Error slicer's threshold found from e against the model's theta_e (mV) | at most 5 apart | **97.8 / 84.5** | **85.8 / 80.4** | **120.4 / 105.4** | **102.6 / 82.6** | schematic against model, lane (pending) |
 | rx_ctrl's PRBS7 checker on the lane's nibbles, disagreements | 0 | 0 | 0 | 0 | 0 | schematic into Icarus, lane |
-| Tracking, −40 to 105 °C, against a fresh training at 105 °C (%) | at least 80 | 116.5 | 82.4 | 82.4 | 112.6 | model, model |
-| Estimated vertical margin at 1e-12, 105 °C (mV) | at least 10 (stretch) | 106 | 144 | 144 | 87 | model (estimate, 0.8 mV rms noise, 1 ps rms jitter), model |
+| Tracking, −40 to 105 °C, against a fresh training at 105 °C (%) | at least 80 | 103.6 | 100.0 | 100.0 | 119.6 | model, model |
+| Estimated vertical margin at 1e-12, 105 °C (mV) | at least 10 (stretch) | 107 | 115 | 115 | 71 | model (estimate, 0.8 mV rms noise, 1 ps rms jitter), model |
 | Errors over the 19 dB channel at 105 °C, bits counted | 0 (stretch) | 0 / 31936 | 0 / 31936 | 0 / 31936 | 0 / 31936 | model with rx_ctrl's checker, model |
-| Model against the front end and CTLE transient, worst bit (mV) | at most 25 | 13.2 | 11.8 | 18.6 | 8.4 | schematic against model, fe_ctle |
+| Model against the front end and CTLE transient, worst bit (mV) | at most 25 | 9.9 | 8.9 | 17.8 | 6.0 | schematic against model, fe_ctle |
 | Slicer offset after trim, worst of 60 slicers (mV) | at most 12 | 6.5 | 7.2 | 4.9 | 10.0 | schematic, 20 fixed seeds, slicer |
 | Slicer offset before trim, worst (mV) | reported | 57.7 | 51.2 | 47.5 | 64.2 | schematic, slicer |
 | CTLE boost at code 15 (dB) | at least 11 | 17.3 | 16.3 | 19.4 | 17.0 | schematic, ctle |
-| S11 at the pad, worst 10 MHz to 4 GHz (dB) | at most −12 | −17.7 | −15.2 | −15.2 | −17.7 | schematic, frontend |
+| S11 at the pad, worst 10 MHz to 4 GHz (dB) | at most −12 | −17.8 | −15.3 | −15.3 | −17.7 | schematic, frontend |
 | Channel loss at 4 GHz, SPICE view (dB) | 13.0 to 13.5 cold, 16.0 to 16.5 hot | not run at tt | 16.24 | 13.22 | 13.22 | channel |
 | Threshold DAC step (mV) | 1.558 to 2.336 | 2.030 | 2.095 | 1.510 | 2.027 | schematic, dac |
 | Threshold DAC worst DNL (LSB) | at most 1 | 5.22 | 3.89 | 1.54 | 5.92 | schematic, dac |
 | Threshold DAC monotonic to ±127 | yes | yes | yes | no | yes | schematic, dac |
-| CTLE stage 1 range with gain within 10 % (mV) | at least 300 | 325 | 289 | 252 | 341 | schematic, ctle_dc |
-| inp and inn against vcm after release of mute, from empty capacitors (mV) | at most 5 | 0.07 | 0.05 | 0.03 | 0.12 | schematic, startup |
+| CTLE stage 1 range with gain within 10 % (mV) | at least 300 (out of reach) | 325 | **289** | **252** | 341 | schematic, ctle_dc |
+| CTLE stage 1 / stage 2 gain change over the real 102.5 mV swing (%) | at most 10 | 5.0 / 8.3 | 9.7 / **13.7** | 8.0 / 4.8 | 3.5 / 5.4 | schematic, ctle_dc (stage 2 pending) |
+| inp and inn against vcm after release of mute, from empty capacitors (mV) | at most 5 | 0.04 | 0.02 | 0.02 | 0.13 | schematic, startup (signoff sim on a88052d) |
 | DFE loop margin / master-slave race margin, wire loads doubled (ps) | at least 0 | 74.2 / 20.3 | 48.8 / 28.0 | 59.2 / 26.0 | 90.4 / 14.5 | schematic, dfe_loop |
-| code_reg: decisions off both codes, lines wrong, enable lines settled before ck_s (ps) | 0, 0, at least 10 | | 0, 0, 34.7 | | | schematic, code_step |
-| code_reg on the lane's ck_s load: lines wrong, enable margin (ps), first line move after ck_s falls (ps) | 0, at least 10, at most 20 | | 0, 38.4, 0.9 | | | schematic, code_reg |
-| Lane errors while code_reg steps h1 15 ↔ 16 and the CTLE 7 ↔ 8, bits compared; slicer input against a static run (mV) | 0 | 0 / 92; 4.99 | 0 / 92; 9.20 | | | schematic, lane (code steps) |
+| code_reg: decisions off both codes, lines wrong, enable lines settled before ck_s (ps), wire = 1 / 2 | 0, 0, at least 10 | | 0, 0, 45.0 / 0, 0, 33.7 | | | schematic, code_step |
+| code_reg on the lane's ck_s load: lines wrong, enable margin (ps), first line move after ck_s falls (ps), wire = 1 / 2 | 0, at least 10, at most 20 | | 0, 45.0, 2.2 / 0, 33.7, 3.9 | | | schematic, code_reg |
+| Lane errors while code_reg steps h1 15 ↔ 16 and the CTLE 7 ↔ 8, bits compared; slicer input against a static run (mV) | 0 | 0 / 92; 4.39 | 0 / 92; 9.67 | | | schematic, lane (code steps) |
 | Logic bench failures over cases, reset test unknown outputs | 0, at least 4 cases, 0 | 0 of 10, 0 | | | | RTL in Icarus against the model, logic and reset |
 | rx_ctrl routed: route violations; derate (%) | 0; at least 5 | 0; 5.0 | | | | layout, flow |
 | rx_ctrl setup / hold slack, slow and fast Liberty corners (ns) | at least 0 | slow +0.010 / +0.021, fast +0.161 / +0.011 | | | | layout, flow |
 | rx_ctrl register clock pins without a clock and endpoints without a constraint, worse corner | 0 | 0 | | | | layout, flow |
 | rx_ctrl cells; area (µm², fillers and taps aside) | | 6537; 876.4 | | | | layout, flow |
 
-The wire-load study (`make wire-study`, `doc/wire_loads.md`, run against the code and sign-off run of commit 89b4eaa) reruns every bench at every corner with every wire load doubled. The DFE loop keeps at least 48.8 ps (ss_hot) of loop margin and 14.5 ps (ff_cold) of race margin with doubled wire loads, and with the feedback loads at twice that again it fails first at ss_hot (`dfe_loop`, schematic). The lane with doubled wire loads stays error-free over 156 bits at all four corners, with eyes of 184.5/193.2, 163.6/168.7, 247.2/253.1 and 183.4/191.7 mV. code_reg loads only 1 of 9 code steps at ss_hot there, because the slaves of its flip-flops on the early clock's falling edge are too weak for the doubled wire (code_reg_wire2 in `signoff/pending`). slicer_memory reads 1.06 mV at ss_hot, the divider's start check 21 at ss_hot, and the DAC loses monotonicity at tt and ss_hot as well. The trimmed slicer offset stays at 4.7 to 9.1 mV. At tt the error slicer fires on no bit at all, so the error stream's offset cannot be placed (dac_clock_edge).
+The wire-load study (`make wire-study`, `doc/wire_loads.md`, run against the code and sign-off run of commit 89b4eaa) reruns every bench at every corner with every wire load doubled. The DFE loop keeps at least 48.8 ps (ss_hot) of loop margin and 14.5 ps (ff_cold) of race margin with doubled wire loads, and with the feedback loads at twice that again it fails first at ss_hot (`dfe_loop`, schematic). The lane with doubled wire loads stays error-free over 156 bits at all four corners, with eyes of 184.5/193.2, 163.6/168.7, 247.2/253.1 and 183.4/191.7 mV. That study found code_reg loading only 1 of 9 code steps at ss_hot and the divider's start check failing there. Both now hold with doubled wire loads as rows of their own (code_step_*_wire2, code_reg_*_wire2, divider_start_wire2), while slicer_memory (1.06 mV at ss_hot) and the DAC's monotonicity at tt and ss_hot still miss there. The study itself was not run again after those fixes. The trimmed slicer offset stays at 4.7 to 9.1 mV. At tt the error slicer fires on no bit at all, so the error stream's offset cannot be placed (dac_clock_edge).
 
-The rows that are not met stand in `signoff/pending` with their figures and reasons. rx_ctrl routes clean through the stock OpenROAD flow with the 5 % derate and now meets setup and hold at both corners, with every register clock pin clocked and every endpoint constrained. The word from the capture goes through a word register before any logic reads it, rx_adapt registers its votes, and the register port is read through a register, so a stepping vote reaches the lane two words later than before and a register read takes one word (`doc/logic.md`). The flow took 1081 s on 4 threads alone (`bash flow/run.sh` on commit bdd2906) and 1957 s inside the sign-off run of 53f0072, against an aim of 8, most of it in detailed routing, and its layout fault reruns it, so `.ci/run` stays over its 30 minutes (ci_time). The DAC misses its DNL at every corner and its step and monotonicity at ss_cold, and CTLE stage 1 misses its input range at ss_hot and ss_cold. The lane is error-free at every corner on those figures. The model's DAC thresholds are taken with a sharper clock edge than the lane's clk_buf gives, so the lane's error slicer sits above the model's threshold and fires on a single bit of 132 at ss_hot and too few at tt to place the error stream, which leaves error_alignment without a figure there (dac_clock_edge). It had read 0 at both on the codes of the earlier logic. `doc/crossings.md` gives every block bench at the crossings of process, supply, temperature and passive spread that no corner holds.
+The rows that are not met stand in `signoff/pending` with their figures and reasons. rx_ctrl routes clean through the stock OpenROAD flow with the 5 % derate and now meets setup and hold at both corners, with every register clock pin clocked and every endpoint constrained. The word from the capture goes through a word register before any logic reads it, rx_adapt registers its votes, and the register port is read through a register, so a stepping vote reaches the lane two words later than before and a register read takes one word (`doc/logic.md`). The flow took 1081 s on 4 threads alone (`bash flow/run.sh` on commit bdd2906) and 1957 s inside the sign-off run of 53f0072, against an aim of 8, most of it in detailed routing, and its layout fault reruns it, so `.ci/run` stays over its 30 minutes (ci_time). The DAC misses its DNL at every corner and its step and monotonicity at ss_cold. A DAC of unit cells met DNL and monotonicity at every corner outside the project, but its step grew by 36 to 47 % with doubled wire loads and the slicer's memory at large codes rose with it, so it waits for a clocked precharge of its bit nodes (design notes, Slicer and DACs). CTLE stage 1 cannot hold its gain within 10 % over ±150 mV at 0.665 V (out of reach, with its three attempts in `doc/attempts/`), so the tap is 30 and 20 Ω and stage 1 stays within 10 % over the real 102.5 mV swing at every corner. Stage 2 still changes its gain by 13.7 % at ss_hot over what stage 1 hands it. The lane is error-free at every corner. Its error and trim enables now come through the logic's output cell, and the error stream is placed at every corner, but the error slicer still sits 5 to 20 mV above the model's theta_e, because the model's thresholds come from a dac bench with a sharper clock (dac_clock_edge).
+
+The lane transient costs 685, 744, 721 and 800 s of CPU at tt, ss_hot, ss_cold and ff_cold in the sign-off run of db465d0, against 762, 720, 694 and 771 s in that of 53f0072, and its energy is 0.184, 0.165, 0.159 and 0.205 pJ/bit against 0.182, 0.164, 0.159 and 0.203 pJ/bit (schematic, lane, each run with other benches sharing the cores). The logic's output cells draw from the logic's own supply, which the energy does not count. `doc/crossings.md` gives every block bench at the crossings of process, supply, temperature and passive spread that no corner holds.
 
 ![slicer input around the sampling instants, tt](doc/plots/eye_tt.png) ![training trace, tt](doc/plots/training_tt.png) ![channel loss](doc/plots/channel_loss.png) ![codes and margin over the drift, ss](doc/plots/tracking_ss.png) ![rx_ctrl routed](doc/plots/rx_ctrl_layout.png)
 

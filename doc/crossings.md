@@ -23,30 +23,33 @@ The fast crossing at low supply and 105 °C is also a row of `signoff/cieq.toml`
 
 ## Results
 
-Every figure is from the schematic, from the bench named in the first column, run by the command above and by the same command with `--corner tt,ss_hot,ss_cold,ff_cold`. A value outside the row's limit is in bold. The stage 1 row runs at every corner of `signoff/cieq.toml`, and the crossings are held to its limit here.
+Every figure is from the schematic, from the bench named in the first column. The crossings come from the command above with `startup` added, on commit db465d0 with the 30 and 20 Ω tap, and the four corners from the sign-off run of `.ci/run` on a fresh clone of that commit (startup from `signoff sim` on a88052d, whose deck integrates with gear). A value outside the row's limit is in bold. The stage 1 rows run at every corner of `signoff/cieq.toml`, and the crossings are held to their limits here.
 
 | Bench | Figure | Row limit | tt | ss_hot | ss_cold | ff_cold | ff_hot_low | ff_hot_low_highrc | ss_hot_lowrc | ss_cold_lowrc | ff_cold_highrc |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| frontend | s11_db (dB) | at most −12 | −17.7 | −15.2 | −15.2 | −17.7 | −17.7 | −15.2 | −17.7 | −17.7 | −15.2 |
+| frontend | s11_db (dB) | at most −12 | −17.8 | −15.3 | −15.3 | −17.7 | −17.7 | −15.3 | −17.7 | −17.7 | −15.2 |
 | frontend | hp_corner_hz (kHz) | at most 1000 | 539 | 410 | 412 | 743 | 744 | 408 | 746 | 748 | 408 |
-| frontend_mute | mute_residual_mv (mV) | at most 1 | 0.007 | 0.037 | 0.016 | 0.0001 | 0.054 | 0.053 | 0.037 | 0.0005 | 0.008 |
-| frontend_wander | wander_mv (mV) | at most 2.4 | 1.10 | 0.91 | 0.88 | 1.34 | 1.35 | 0.86 | 1.38 | 1.35 | 0.89 |
+| frontend_mute | mute_residual_mv (mV) | at most 1 | 0.004 | 0.026 | 0.009 | 0.00005 | 0.022 | 0.022 | 0.016 | 0.0003 | 0.005 |
+| frontend_wander | wander_mv (mV) | at most 1.92 | 0.87 | 0.73 | 0.71 | 1.04 | 1.06 | 0.69 | 1.08 | 1.05 | 0.71 |
+| startup | release_offset_mv (mV) | at most 5 | 0.044 | 0.015 | 0.015 | 0.131 | 0.135 | 0.077 | 0.065 | 0.040 | 0.059 |
 | ctle | boost_db (dB) | at least 11 | 17.3 | 16.3 | 19.4 | 17.0 | 14.2 | 18.0 | 12.8 | 15.1 | 21.7 |
-| ctle_dc | linear_range_mv (mV) | at least 300 | 325 | **289** | **252** | 341 | **290** | **210** | **275** | **293** | **287** |
+| ctle_dc | linear_range_mv (mV) | at least 300 (out of reach) | 325 | **289** | **252** | 341 | **290** | **210** | **275** | **293** | **287** |
 | ctle_dc | low and high side (mV) | | −181/+144 | −186/+103 | −121/+131 | −173/+168 | −159/+131 | −113/+97 | −146/+129 | −150/+143 | −136/+151 |
+| ctle_dc | gain_error_at_swing_pct, stage 1 (%) | at most 10 | 5.0 | 9.7 | 8.0 | 3.5 | 6.1 | **11.1** | 6.5 | 5.2 | 5.3 |
+| ctle_dc | stage2_gain_error_at_swing_pct (%) | at most 10 | 8.3 | **13.7** | 4.8 | 5.4 | **16.3** | **23.9** | 8.9 | 4.4 | 7.2 |
 | dfe_sel | errors | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| deser | order_errors | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| deser | divider_errors | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| deser | order_errors, wire = 1 and 2 | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| deser | divider_errors, wire = 1 and 2 | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
-The timing figures that no row reads stay inside those of the ordinary corners:
+The timing figures that no row reads are below. The sign-off run holds dfe_sel at ss_cold and ff_cold only, so tt and ss_hot have no figure here:
 
 | Bench | Figure (ps) | tt | ss_hot | ss_cold | ff_cold | ff_hot_low | ff_hot_low_highrc | ss_hot_lowrc | ss_cold_lowrc | ff_cold_highrc |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dfe_sel | loop_ps | 30.3 | 43.4 | 38.2 | 21.9 | 27.8 | 30.8 | 38.1 | 33.9 | 24.2 |
-| dfe_sel | clk_to_d_ps | 25.4 | 37.1 | 32.7 | 17.8 | 22.8 | 25.5 | 32.5 | 28.5 | 20.0 |
-| deser | ck_l_after_ck_s_ps | 2.8 | 4.9 | 4.2 | 1.6 | 1.9 | 3.4 | 2.4 | 2.1 | 2.7 |
+| dfe_sel | loop_ps | not run | not run | 37.1 | 21.5 | 27.3 | 30.2 | 37.2 | 33.0 | 23.7 |
+| dfe_sel | clk_to_d_ps | not run | not run | 31.6 | 17.4 | 22.2 | 24.9 | 31.6 | 27.6 | 19.5 |
+| deser | ck_l_after_ck_s_ps | 1.3 | 2.3 | 2.0 | 0.8 | 0.9 | 1.9 | 0.6 | 0.6 | 1.6 |
 
-Every block keeps working at every crossing. Two things move more than at the ordinary corners. The CTLE's gain at 4 GHz at code 15 falls to 10.4 dB at ss_hot_lowrc (15.8 dB at ss_hot), and its boost to 12.8 dB, under the 13 dB that code 15 was sized for (DR-8), because low R and C raise the zero while slow hot silicon has the least gm. The stage 1 range is shortest at ff_hot_low_highrc, 210 mV, where the low supply meets the largest load drop and the lowest vcm.
+Every block works at every crossing, with no bit or edge wrong and every figure printed. Two things move more than at the ordinary corners. The CTLE's gain at 4 GHz at code 15 falls to 10.4 dB at ss_hot_lowrc (15.8 dB at ss_hot), and its boost to 12.8 dB, under the 13 dB that code 15 was sized for (DR-8), because low R and C raise the zero while slow hot silicon has the least gm. The stage 1 range is shortest at ff_hot_low_highrc, 210 mV, where the low supply meets the largest load drop and the lowest vcm. With the 30 and 20 Ω tap stage 1 sees a peak of 102.5 mV, and its gain stays within 10 % over it everywhere except at that crossing (11.1 %). Stage 2 changes its gain by more than 10 % over what stage 1 hands it at ss_hot and at both fast hot crossings, because its input device's gate sits at stage 1's output level (stage2_gain_at_swing in `signoff/pending`).
 
 ## Stage 1 range
 
