@@ -160,6 +160,11 @@ def register_state(codes, vdd, instance="xlane.xreg"):
     return "\n".join(lines)
 
 
+# enables that leave rx_ctrl straight for a DAC, each through the logic's output cell
+DRIVEN_BY_LOGIC = dac_pin_names("thr_e") + dac_pin_names("trim_p") + dac_pin_names("trim_m") + dac_pin_names("trim_e")
+LOGIC_OUT = ROOT / "benches" / "logic_out.sp"
+
+
 def output_cell_state(codes, vdd, driven=()):
     """Node guesses for the logic's output cells at the levels of codes.
 
@@ -181,11 +186,6 @@ LANE_PORTS = (["pad", "ck_in", "iref", "mute", "precharge", "sel0", "sel1", "cod
               + [f"dout{i}" for i in range(4)] + [f"eout{i}" for i in range(4)] + ["ck2g", "vdd", "vss"]
               + [f"{CTLE_PREFIX}{i}" for i in range(CTLE_LINES)]
               + [pin for key in DAC_PINS for pin in dac_pin_names(key)])
-
-
-# enables that leave rx_ctrl straight for a DAC, each through the logic's output cell
-DRIVEN_BY_LOGIC = dac_pin_names("thr_e") + dac_pin_names("trim_p") + dac_pin_names("trim_m") + dac_pin_names("trim_e")
-LOGIC_OUT = ROOT / "benches" / "logic_out.sp"
 
 
 def lane_instance(codes, driven=(), output_cells=True):
