@@ -32,11 +32,15 @@ Nrst1 sp ck vdd vdd pmos_lvt l=20n nfin=3 adeo={3*1.2e-15} aseo={3*1.2e-15} pdeo
 Nrst2 sn ck vdd vdd pmos_lvt l=20n nfin=3 adeo={3*1.2e-15} aseo={3*1.2e-15} pdeo={3*88n} pseo={3*88n}
 * ip and in also carry the DAC switch drains and the integration capacitors. 3 fins left 2 mV of the
 * last decision at the next one. With 4 fF on each node 6 fins still left 1.2 mV at ss_hot, and 10 fins
-* with the equaliser leave under 0.1 mV
-Nrst3 ip ck vdd vdd pmos_lvt l=20n nfin=10 adeo={10*1.2e-15} aseo={10*1.2e-15} pdeo={10*88n} pseo={10*88n}
-Nrst4 in ck vdd vdd pmos_lvt l=20n nfin=10 adeo={10*1.2e-15} aseo={10*1.2e-15} pdeo={10*88n} pseo={10*88n}
-* 2 fins short the residue between the two sides
-Neq1 ip ck in vdd pmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
+* with the equaliser leave under 0.1 mV at code 0
+* slvt, because the DAC's switched nodes hang on ip or in through their steering gates and recharge
+* from them all through the reset, from a level that the last decision left. lvt resets left 2.1 mV
+* of that history at code 127 at ss_hot
+Nrst3 ip ck vdd vdd pmos_slvt l=20n nfin=10 adeo={10*1.2e-15} aseo={10*1.2e-15} pdeo={10*88n} pseo={10*88n}
+Nrst4 in ck vdd vdd pmos_slvt l=20n nfin=10 adeo={10*1.2e-15} aseo={10*1.2e-15} pdeo={10*88n} pseo={10*88n}
+* the equaliser holds ip and in together while the switched nodes charge from one side. 2 lvt fins
+* were enough at code 0; 12 slvt fins cost 0.9 ps of decision time at ss_cold
+Neq1 ip ck in vdd pmos_slvt l=20n nfin=12 adeo={12*1.2e-15} aseo={12*1.2e-15} pdeo={12*88n} pseo={12*88n}
 Neq2 sp ck sn vdd pmos_lvt l=20n nfin=2 adeo={2*1.2e-15} aseo={2*1.2e-15} pdeo={2*88n} pseo={2*88n}
 
 * integration capacitors

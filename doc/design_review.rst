@@ -406,3 +406,73 @@ The plan changed for stage 1 (BR-14): the termination became 30 Ω from the pad 
      - none
      - None.
      - Lane at ss_hot 0.164 pJ/bit with the tap.
+
+Review of a reference-pair threshold plan (not built)
+-----------------------------------------------------
+
+A plan to take every threshold through a second input pair in each StrongARM, fed from a static current-steering ladder into two resistors (halves of 2^k units, so the reference common mode stays put), went to a fresh reviewer with the specification alone. The plan was not built, because the scratch runs in the design notes (Slicer and DACs, "A reference pair in place of the current DAC") showed a 1 % per mV dependence on the reference's common mode, and the findings below add mismatch and noise. No test exists for them yet. The figures come from the reviewer's hand estimates and single-device DC runs of the ASAP7 models (model figures, not the slicer).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test it needs
+   * - RR-1
+     - Unit sinks at 0.25 µA a fin run in weak inversion (gm/Id 27 to 43 /V), so with 10 mV of Vth sigma a fin the 63 to 64 carry has a DNL sigma of 3.7 LSB at tt and 4.8 at ss_cold.
+     - binding
+     - Three unary MSBs of 16 units and four binary LSBs, and each unit a stack of series fins near gm/Id 10 /V.
+     - dac bench in the mismatch run, DNL and monotonicity for every seed.
+   * - RR-2
+     - A reference node of 4 kΩ and 11 fF keeps about 0.5 mV of the last decision's kickback at the next one, which is the memory limit.
+     - likely
+     - Size the decoupling from the error bits' blanking (about 100 fF, 400 ps), not from one UI.
+     - memory after 64-UI runs at ±127 and the trained codes.
+   * - RR-3
+     - Shot and kT/C noise of the reference nodes add about 1.9 mV rms a slicer, which no transient shows and the model leaves out.
+     - likely
+     - 100 fF a node and an RC filter on vbdac; the model takes the reference noise from a noise run.
+     - ``.noise`` of the reference at idle and at ±127, 105 °C.
+   * - RR-4
+     - The exact threshold needs equal common modes at the decision, and the CTLE's and the ladder's come from unlike networks and kick differently; gm moves 0.4 to 1.6 % per 10 mV.
+     - likely
+     - A scaled replica of the CTLE output stage sets the reference common mode.
+     - threshold at ±32, ±64 and ±127 with the reference common mode forced ±20 mV off.
+   * - RR-5
+     - One vbdac for six DACs lets a code change kick every unit of the lane (about 5 mV on vbdac when the error slicer's code jumps).
+     - likely
+     - A local filter on vbdac at each DAC and make-before-break steering.
+     - DFE bench with the error slicer toggling under PRBS, rp − rn of the data slicers within 0.5 mV.
+   * - RR-6
+     - The reference pair takes half of each side's current and adds a drain to ip and in, so the integration gain falls by 1.5 to 2 and the decision slows.
+     - likely
+     - Budget the four-input slicer again, with larger tails or a smaller reference pair whose ratio the model carries.
+     - decision time against overdrive at ss_cold with doubled wire loads, in the DFE loop bench.
+   * - RR-7
+     - With halves of 2^k units a code of 1 moves rp − rn by 2·Iu·Ra, not 4·Iu·Ra.
+     - minor
+     - Size Ra from 2·Iu·Ra = 2 mV.
+     - dac bench step at tt.
+   * - RR-8
+     - A positive code that sinks from rp gives a negative threshold.
+     - minor
+     - Positive codes sink from rn.
+     - thresholds at ±64 with the sign of the code.
+   * - RR-9
+     - At thr +127 with trim +31 the quiet node reaches vdd and the pmos push loses its current.
+     - minor
+     - Keep the quiet node 100 mV under vdd at the largest sum.
+     - thresholds at ±127 with trim −31, 0 and +31.
+   * - RR-10
+     - A trim unit of 1.5 thr units is not a whole number of fins.
+     - minor
+     - Units of 2 and 3 fins from one vbdac.
+     - trim step over thr step within 1.5 ± 5 %.
+   * - RR-11
+     - The reference settles with its own time constant after each load, and enp and enn both high would short rp to rn.
+     - likely
+     - Wait about 6τ after each code step in calibration, and an idle reset of the decode.
+     - logic unit test of the decode with a planted both-enabled bug.

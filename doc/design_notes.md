@@ -80,7 +80,7 @@ Each design failure met on the way, with its cause and its fix. Every figure is 
 
 **DAC thresholds depend on what drives the enables.** With DC sources on the enables every DAC bit came out about 4 % stronger than with the old pass-gate decode, whose enables sagged through the steering gates' Cgd, and DNL rose to 5.2 LSB at tt.
 
-**DAC thresholds follow the clock edge.** At ss_hot a slicer's threshold at a given code moves by about 1.5 % for each ps of ck_s rise time (10 to 90 %), because a slower edge leaves the DAC current longer to act before the latch regenerates. The dac bench clocks its slicer with a 28.0 ps edge at ss_hot, the lane's clk_buf with its real load gives 32.4 ps, and code_step's lighter ck_s load 19.8 ps. So thr code 52 with trim +1 reads 101.1 mV on the dac bench, 107.0 to 107.4 mV behind clk_buf with the lane's load, and 108.8 mV in the lane itself (the remaining 1.4 mV from the input moving around the sampling instant), and code_step's 103.5 against 118.6 mV at code 63 is its light clock load, not code_reg's drivers (the enables stay within 14 mV of vdd around each ck_s edge there). The model takes its thresholds from the dac bench, so in the lane the error slicer sits 6 to 22 mV above the model's theta_e and fires on only 2 to 6 of 77 one-bits at tt, ss_hot and ff_cold. The fix is to clock the dac bench's slicer through clk_buf with the lane's ck_s load; it is not made yet and is listed as pending (dac_clock_edge). At tt and ff_cold part of the gap also comes from the decision instant, 10 to 14 ps before the ck_s crossing where the lane samples its input.
+**DAC thresholds follow the clock edge.** At ss_hot a slicer's threshold at a given code moves by about 1.5 % for each ps of ck_s rise time (10 to 90 %), because a slower edge leaves the DAC current longer to act before the latch regenerates. The dac bench clocks its slicer with a 28.0 ps edge at ss_hot, the lane's clk_buf with its real load gives 32.4 ps, and code_step's lighter ck_s load 19.8 ps. So thr code 52 with trim +1 reads 101.1 mV on the dac bench, 107.0 to 107.4 mV behind clk_buf with the lane's load, and 108.8 mV in the lane itself (the remaining 1.4 mV from the input moving around the sampling instant), and code_step's 103.5 against 118.6 mV at code 63 is its light clock load, not code_reg's drivers (the enables stay within 14 mV of vdd around each ck_s edge there). The model takes its thresholds from the dac bench, so in the lane the error slicer sits 6 to 22 mV above the model's theta_e and fires on only 2 to 6 of 77 one-bits at tt, ss_hot and ff_cold. The dac bench now clocks its slicer through clk_buf beside the other two slicers with their DACs, and drives every enable through the logic's output cell. Its ck_s rises in 24.2, 34.6, 26.0 and 18.4 ps at tt, ss_hot, ss_cold and ff_cold, every step rose by about 7 % (2.137 to 2.293 mV at tt, where codes 48 and 127 moved by 4.7 and 19.9 mV, of which the output cells took back 0.4 and 1.7 mV), and the lane's error threshold came to within 3.2 mV of theta_e at tt. At ff_cold it still sits 18.2 mV over it (99.7 against 81.5 mV at thr_e 35), where part of the gap comes from the decision instant, 10 to 14 ps before the ck_s crossing where the lane reads its input (dac and lane benches, schematic, signoff sim before the sign-off run). The bench's decisions cost about 2.3 s of CPU each against 0.78 s, and the model's DAC search 195 s a temperature at tt against 47 s.
 
 **Error stream offset read −4 at ss_hot.** The lane bench compared e with the slicer input against the model's theta_e, leaving out samples within 14 mV of it. With the real threshold 7.7 mV above theta_e no sample above the band was left, offsets −4, −1 and 0 all tied at no mismatch, and the search took the first. The offset is now found by separating e by the slicer input at each offset, with the threshold taken from e itself, and a tie or a weak minimum fails the measure. On the kept waveforms of the sign-off run it reads 0 at tt, ss_hot and ss_cold, and 0 at ss_hot with wire = 2 where the old measure read −3.
 
@@ -90,7 +90,13 @@ Each design failure met on the way, with its cause and its fix. Every figure is 
 
 **Memory at large codes is carried by the DAC's switched nodes.** At code 127 at ss_hot the threshold after a high bit and after a low one differed by 2.1 mV on the present DAC, and by 56 mV on the unit-cell DAC, where ip and in reset only to 0.58 to 0.65 V of 0.665 V. An ideal source in place of the CTLE stage changed the shift by 0.2 mV, so kickback is not the cause, and the enables' drivers changed nothing. Each bit's switched node charges from ip or in through its steering gate all through the reset, from a level that the last bit left, and pinning it to 0.45 V during reset (an ideal switch in a scratch copy) took the shift to 0 mV. slvt resets on ip and in and a 12-fin slvt equaliser took the code-127 shift at ss_hot from 56 to 6.8 mV on the unit-cell DAC and to 0.33 mV on the present one, at 0.9 ps more decision time at ss_cold (scratch runs of a memory bench with three slicers behind clk_buf, schematic). The fix that remains is a clocked precharge of each bit's switched node to a fixed level, in thr_dac. Through a real CTLE stage most of the 3 mV that the error slicer's threshold seemed to move in a long-run pattern is the input itself: at code 52 with CTLE code 7, the input at the ck_s crossing read 102.6 mV flat after 16 ones and 109.4 mV, still falling, after 16 zeros, against 0.4 mV of slicer memory.
 
+**The memory bench's input timing hid the memory.** With each level arriving 26 to 48 ps after the last run bit's ck_s edge, inside its evaluation, the memory bench read 0.34 and 0.31 mV at −127 and 127 at ss_hot, because the input late in an evaluation sets what the reset starts from. Every level now changes 2 ps after a fall of ck_s, which a short clock run finds, as the lane's data changes between two sampling instants. The bench then reads 0.19, 0.82, 0.69 and 0.06 mV at tt, ss_hot, ss_cold and ff_cold, worst at ±127 and under 0.1 mV at the trained codes. At ss_hot with doubled wire loads the input had not settled at the probe's edge (0.76 mV under its level after zeros at code 127), which read as less memory, so each threshold is now taken on the input at the probe's edge, and that case reads 2.76 mV (memory bench, schematic, signoff sim on the working tree). The slvt resets and 12-fin equaliser now in sa_slicer also load ck_s, which rises in 34.1 ps at ss_hot against 32.1 ps (a clock deck with the lane's three slicers).
+
 **Mismatch bench in the lane's clock costs ten times the CPU.** Three slicers behind clk_buf, both CTLE stages, lane_bias drawn with the slicers and DACs, and 72 enables through the logic's output cell took 1917 s of CPU at tt on the present cells and 3045 s on the unit-cell DAC, against 337 s, because the deck grew from about 273 to 900 devices and each seed needs its own operating point for lane_bias's decoupling to settle. The draws showed lane_bias's 2-fin reference mirror and 4-fin diodes setting the spread: CTLE tail currents from 86.5 to 535.7 µA around 312.4 µA and DAC steps from 0.99 to 2.93 mV over 20 seeds at tt (scratch runs, schematic), and one seed's +127 threshold out of the 450 mV search because its vbdac rose from 282 to 306 mV. The widened bench is not landed; lane_bias needs larger matched devices first.
+
+**A reference pair in place of the current DAC (studied, not built).** Every failure of the DAC above comes from charge that it moves on the integration nodes, whose amount follows the clock edge, the wire and the last decision. We tried a four-input StrongARM instead, with a second 24-fin pair beside the input pair on the same split sources, whose gates take a reference voltage pair rp and rn from a static DAC. With rp and rn at the CTLE's common mode and behind the same 530 Ω and 2 fF as the input, the slicer turned at 0.990 to 0.997 times rp − rn from 20 to 250 mV at tt and ff_cold, with no dependence on corner. Behind a stiff source the ratio was 1.15 to 1.28 over the four corners and the span, because the input's 530 Ω lets the kickback through and the reference does not. The ratio also moves by about 1 % per mV of common mode between the reference and the input: 1.35 to 1.67 with the reference 30 mV high and 0.88 to 0.98 with it 30 mV low. A current-steering ladder into two resistors from vdd sits half its full scale under vdd, which is 174 mV for the threshold and trim DACs together against the CTLE's 159 mV at tt, and the CTLE's drop moves with R over the corners while a step fixed in mV must not. The scheme therefore needs a common-mode loop that holds the reference on the CTLE's output within a few mV, and a reference impedance like the CTLE's, and it was not built in this round (dac bench decks with both DACs replaced by ideal references, scratch copy of commit 58c09d4, schematic, wire = 1, 40 to 69 transients a corner).
+
+**A current DAC with a clocked dump (tried, not built).** A DAC that moves no charge on ip and in keeps its current flowing all the time: each bit's sink feeds its node from vdd through a dump device while the slicer resets, and its steering gate takes over in evaluation at the same node level, so only current reaches ip or in. The dump gate took the inverted clock one stage before ck_s, and the dump and steering devices had the present steering fins (1, 1, 1, 2, 4, 8, 16) on binary sinks. On the present lane_bias replica the step from code −1 to 8 was 2.24, 2.18, 1.68 and 2.35 mV at tt, ss_hot, ss_cold and ff_cold, so it tracks far better than the charged DAC except at ss_cold, and the code-0 memory read 0 mV. But the transfer bends upward: at tt code 32 sat at 77.9 mV, code 63 at 177.1 and code 64 at 181.5 mV (4.4 mV a step there against 2.2 at code 8), and no threshold was found within 450 mV at code −127, because 229 µA of full-scale current is more than the input pair's clocked tails can answer. A pure current DAC therefore needs a slicer whose pair stays linear over ±254 mV, with stronger degeneration or larger tails, which costs decision time (dac bench with thr_dac replaced, scratch copy of commit 58c09d4, schematic, wire = 1, 60 to 75 s a corner).
 
 ## Crossed corners
 
