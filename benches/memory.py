@@ -19,7 +19,8 @@ from model.measure import MeasureError  # noqa: E402
 THR_BITS = lanedeck.THR_BITS
 TRIM_BITS = lanedeck.TRIM_BITS
 
-# full scale both ways and the error slicer's trained codes at the four corners
+# full scale both ways, and codes across the span that the error slicer trains to at the four corners
+# (35 to 73 in the sign-off runs of commits db465d0 and d988104)
 CODES = (-127, 41, 47, 73, 127)
 NOMINAL_STEP = 2.0e-3
 RUN_UI = 16
