@@ -92,7 +92,7 @@ Each design failure met on the way, with its cause and its fix. Every figure is 
 
 **The memory bench's input timing hid the memory.** With each level arriving 26 to 48 ps after the last run bit's ck_s edge, inside its evaluation, the memory bench read 0.34 and 0.31 mV at −127 and 127 at ss_hot, because the input late in an evaluation sets what the reset starts from. Every level now changes 2 ps after a fall of ck_s, which a short clock run finds, as the lane's data changes between two sampling instants. The bench then reads 0.19, 0.82, 0.69 and 0.06 mV at tt, ss_hot, ss_cold and ff_cold, worst at ±127 and under 0.1 mV at the trained codes. At ss_hot with doubled wire loads the input had not settled at the probe's edge (0.76 mV under its level after zeros at code 127), which read as less memory, so each threshold is now taken on the input at the probe's edge, and that case reads 2.76 mV (memory bench, schematic, signoff sim on the working tree). The slvt resets and 12-fin equaliser now in sa_slicer also load ck_s, which rises in 34.1 ps at ss_hot against 32.1 ps (a clock deck with the lane's three slicers).
 
-**A precharge of the DAC's bit nodes (tried, not landed).** Each of thr_dac's switched nodes was pulled up in reset through an nmos from vdd (1, 1, 1, 2, 4, 8 and 16 fins, as the steering gates), driven by a 2-fin inverter of ck in the DAC, so the node starts every evaluation near vdd less a threshold, where the last decision used to leave it at random. The threshold shift after 16 ones against 16 zeros at ±127 fell to 0.13 mV at ss_hot and 0.36 mV at ss_cold (0.82 and 0.69 mV without), and the DAC became monotonic at every corner, ss_cold included. DNL stayed at 5.02, 4.58, 2.74 and 5.45 LSB at tt, ss_hot, ss_cold and ff_cold, at the 63 to 64 carry, where bits 5 and 6 still carry the extra fins that once patched the charge they shared, and the step read 2.406, 2.330, 1.786 and 2.559 mV, a spread of 1.43 that fits the 1.5 of the window only with the unit current about 0.9 of today's (memory and dac benches on a scratch copy of commit 9297f9f, schematic, wire = 1). A pmos precharge to vdd in place of the nmos put the low bits the wrong way (code 1 at −0.95 mV at ss_hot), because a node above ip pushes charge into it. The trial did not go into the cells: binary sinks, the unit current, trim_dac, the extra load on ck_s and the decision time at ss_cold are still to be run, and a sign-off run takes 72 minutes.
+**A precharge of the DAC's bit nodes (tried, not landed).** Each of thr_dac's switched nodes was pulled up in reset through an nmos from vdd (1, 1, 1, 2, 4, 8 and 16 fins, as the steering gates), driven by a 2-fin inverter of ck in the DAC, so the node starts every evaluation near vdd less a threshold, where the last decision used to leave it at random. The threshold shift after 16 ones against 16 zeros at ±127 fell to 0.13 mV at ss_hot and 0.36 mV at ss_cold (0.82 and 0.69 mV without), and the DAC became monotonic at every corner, ss_cold included. DNL stayed at 5.02, 4.58, 2.74 and 5.45 LSB at tt, ss_hot, ss_cold and ff_cold, at the 63 to 64 carry, where bits 5 and 6 still carry the extra fins that once patched the charge they shared, and the step read 2.406, 2.330, 1.786 and 2.559 mV, a spread of 1.43 that fits the 1.5 of the window only with the unit current about 0.9 of today's (memory and dac benches on a scratch copy of commit 9297f9f, schematic, wire = 1). A pmos precharge to vdd in place of the nmos put the low bits the wrong way (code 1 at −0.95 mV at ss_hot), because a node above ip pushes charge into it. With binary sinks (32 and 64 fins for bits 5 and 6) beside the precharge, DNL fell to 2.15, 1.88, 0.80 and 2.33 LSB at tt, ss_hot, ss_cold and ff_cold, the DAC stayed monotonic everywhere, and the step read 2.237, 2.175, 1.667 and 2.375 mV. Every carry still comes out high, by 1.7 mV from code 3 to 4 up to 7.0 mV from 63 to 64 at tt, so each bit is a little stronger than the bits below it together, which points at the bits' gates and precharge devices that do not scale with the unit below bit 2. The trial did not go into the cells: that weighting, the unit current, trim_dac, the extra load on ck_s and the decision time at ss_cold are still to be run, and a sign-off run takes 72 minutes.
 
 **Mismatch bench in the lane's clock costs ten times the CPU.** Three slicers behind clk_buf, both CTLE stages, lane_bias drawn with the slicers and DACs, and 72 enables through the logic's output cell took 1917 s of CPU at tt on the present cells and 3045 s on the unit-cell DAC, against 337 s, because the deck grew from about 273 to 900 devices and each seed needs its own operating point for lane_bias's decoupling to settle. The draws showed lane_bias's 2-fin reference mirror and 4-fin diodes setting the spread: CTLE tail currents from 86.5 to 535.7 µA around 312.4 µA and DAC steps from 0.99 to 2.93 mV over 20 seeds at tt (scratch runs, schematic), and one seed's +127 threshold out of the 450 mV search because its vbdac rose from 282 to 306 mV. The widened bench is not landed; lane_bias needs larger matched devices first.
 
