@@ -36,7 +36,7 @@ CLOCK_DELAY = 40e-12
 # Every level changes just after a fall of ck_s, where the lane's data crosses between two sampling
 # instants, and holds through the next evaluation. A change 26 to 48 ps after the rise, inside the
 # last run bit's evaluation, read 0.34 and 0.31 mV at -127 and 127 at ss_hot where this timing reads
-# 0.78 and 0.69 mV, because the input late in an evaluation sets what the reset starts from
+# 0.77 and 0.82 mV, because the input late in an evaluation sets what the reset starts from
 CHANGE_AFTER_FALL = 2e-12
 FALL_CYCLES = 4         # clock cycles of the run that finds the ck_s fall
 SAMPLE_AFTER = 120e-12  # q is read just before the next ck_s rise, since it swings in up to 86 ps
