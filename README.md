@@ -57,7 +57,7 @@ Transistor figures come from the schematic (pre-layout netlists with wire loads 
 
 The wire-load study (`make wire-study`, `doc/wire_loads.md`, run against the code and sign-off run of commit 89b4eaa) reruns every bench at every corner with every wire load doubled. The DFE loop keeps at least 48.8 ps (ss_hot) of loop margin and 14.5 ps (ff_cold) of race margin with doubled wire loads, and with the feedback loads at twice that again it fails first at ss_hot (`dfe_loop`, schematic). The lane with doubled wire loads stays error-free over 156 bits at all four corners, with eyes of 184.5/193.2, 163.6/168.7, 247.2/253.1 and 183.4/191.7 mV. That study found code_reg loading only 1 of 9 code steps at ss_hot and the divider's start check failing there. Both now hold with doubled wire loads as rows of their own (code_step_*_wire2, code_reg_*_wire2, divider_start_wire2), while slicer_memory (1.06 mV at ss_hot) and the DAC's monotonicity at tt and ss_hot still miss there. The study itself was not run again after those fixes. The trimmed slicer offset stays at 4.7 to 9.1 mV. At tt the error slicer fired on no bit at all there, because the dac bench then clocked its slicer with a sharper edge than the lane's, so the error stream's offset could not be placed.
 
-The rows that are not met stand in `signoff/pending` with their figures and reasons. rx_ctrl routes clean through the stock OpenROAD flow with the 5 % derate and now meets setup and hold at both corners, with every register clock pin clocked and every endpoint constrained. The word from the capture goes through a word register before any logic reads it, rx_adapt registers its votes, and the register port is read through a register, so a stepping vote reaches the lane two words later than before and a register read takes one word (`doc/logic.md`). The flow took 1081 s on 4 threads alone (`bash flow/run.sh` on commit bdd2906) and 1957 s inside the sign-off run of 53f0072, against an aim of 8, most of it in detailed routing, and its layout fault reruns it, so `.ci/run` stays over its 30 minutes (ci_time). The dac bench now clocks its slicer through clk_buf beside the other two slicers and drives its enables through the logic's output cell, as the lane does, so the model's thresholds are the lane's: the error slicer sits within 3.2 mV of theta_e at tt, ss_hot and ss_cold, and 18.2 mV over it at ff_cold. With the real clock edge every DAC step rose by about 7 %, so the DAC misses its DNL at every corner, its step at ff_cold (2.402 mV) and its monotonicity at ss_cold. A DAC of unit cells met DNL and monotonicity outside the project but not its step at doubled wire loads, a reference pair beside the input pair and a current DAC with a clocked dump were studied and reviewed, and none of them is in the cells yet (design notes, Slicer and DACs). After 16 ones against 16 zeros the slicer's threshold moves by under 0.1 mV at the trained codes but by 0.82 mV at code 127 at ss_hot and 0.69 mV at −127 at ss_cold (memory bench), carried by the DAC's switched nodes, which slvt resets and a larger equaliser on ip and in only reduce. A precharge of those nodes, tried outside the project, took the shift at ±127 to 0.13 and 0.36 mV at ss_hot and ss_cold and made the DAC monotonic at every corner, and goes in with the DAC's next rework (design notes). CTLE stage 1 cannot hold its gain within 10 % over ±150 mV at 0.665 V (out of reach, with its three attempts in `doc/attempts/`), so the tap is 30 and 20 Ω and stage 1 stays within 10 % over the real 102.5 mV swing at every corner. Stage 2 still changes its gain by 13.7 % at ss_hot over what stage 1 hands it. The lane is error-free at every corner. Its error and trim enables come through the logic's output cell, and the error stream is placed at every corner.
+The rows that are not met stand in `signoff/pending` with their figures and reasons. rx_ctrl routes clean through the stock OpenROAD flow with the 5 % derate and now meets setup and hold at both corners, with every register clock pin clocked and every endpoint constrained. The word from the capture goes through a word register before any logic reads it, rx_adapt registers its votes, and the register port is read through a register, so a stepping vote reaches the lane two words later than before and a register read takes one word (`doc/logic.md`). The flow took 1081 s on 4 threads alone (`bash flow/run.sh` on commit bdd2906) and 1957 s inside the sign-off run of 53f0072, against an aim of 8, most of it in detailed routing, and its layout fault reruns it, so `.ci/run` stays over its 30 minutes (ci_time). The dac bench now clocks its slicer through clk_buf beside the other two slicers and drives its enables through the logic's output cell, as the lane does, so the model's thresholds are the lane's: the error slicer sits within 3.2 mV of theta_e at tt, ss_hot and ss_cold, and 18.2 mV over it at ff_cold. With the real clock edge every DAC step rose by about 7 %, so the DAC misses its DNL at every corner, its step at ff_cold (2.402 mV) and its monotonicity at ss_cold. A DAC of unit cells met DNL and monotonicity outside the project but not its step at doubled wire loads, a reference pair beside the input pair and a current DAC with a clocked dump were studied and reviewed, and none of them is in the cells yet (design notes, Slicer and DACs). After 16 ones against 16 zeros the slicer's threshold moves by under 0.1 mV at the trained codes but by 0.82 mV at code 127 at ss_hot and 0.69 mV at −127 at ss_cold (memory bench in the sign-off run of d988104, schematic), carried by the DAC's switched nodes, which slvt resets and a larger equaliser on ip and in only reduce. A precharge of those nodes, tried outside the project, took the shift at ±127 to 0.13 and 0.36 mV at ss_hot and ss_cold and made the DAC monotonic at every corner, and goes in with the DAC's next rework (memory and dac benches on a scratch copy, schematic, design notes). CTLE stage 1 cannot hold its gain within 10 % over ±150 mV at 0.665 V (out of reach, with its three attempts in `doc/attempts/`), so the tap is 30 and 20 Ω and stage 1 stays within 10 % over the real 102.5 mV swing at every corner. Stage 2 still changes its gain by 13.7 % at ss_hot over what stage 1 hands it. The lane is error-free at every corner. Its error and trim enables come through the logic's output cell, and the error stream is placed at every corner.
 
 The lane transient costs 706, 711, 750 and 766 s of CPU at tt, ss_hot, ss_cold and ff_cold in the sign-off run of d988104, against 685, 744, 721 and 800 s in that of db465d0, and its energy is 0.186, 0.168, 0.160 and 0.208 pJ/bit against 0.184, 0.165, 0.159 and 0.205 pJ/bit, with the slicer's slvt resets and equaliser the only cell change between the two runs (schematic, lane, each run with other benches sharing the cores). The model's block runs now take the dac bench's thresholds behind clk_buf, about 195 s of CPU a temperature at tt against 47 s. That whole `.ci/run` took 4292 s and 438 CPU minutes (unit tests 79 s, spec 2926 s, faults 1223 s), against 3990 s and 339 CPU minutes on db465d0. The logic's output cells draw from the logic's own supply, which the energy does not count. `doc/crossings.md` gives every block bench at the crossings of process, supply, temperature and passive spread that no corner holds.
 
