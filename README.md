@@ -33,7 +33,7 @@ Transistor figures come from the schematic (pre-layout netlists with wire loads 
 | Estimated vertical margin at 1e-12, 105 °C (mV) | at least 10 (stretch) | 90 | 122 | 122 | 86 | model (estimate, 0.8 mV rms noise, 1 ps rms jitter), model |
 | Errors over the 19 dB channel at 105 °C, bits counted | 0 (stretch) | 0 / 31936 | 0 / 31936 | 0 / 31936 | 0 / 31936 | model with rx_ctrl's checker, model |
 | Model against the front end and CTLE transient, worst bit (mV) | at most 25 | 9.9 | 8.9 | 17.8 | 6.0 | schematic against model, fe_ctle |
-| Slicer offset after trim, worst of 60 slicers (mV) | at most 12 | 6.1 | 4.0 | 5.7 | 10.9 | schematic, 20 fixed seeds, slicer |
+| Slicer offset after trim, calibrated and read at the same corner, worst of 60 (mV) | at most 12 | 6.1 | 4.0 | 5.7 | 10.9 | schematic, 20 fixed seeds, slicer |
 | Slicer offset before trim, worst (mV) | reported | 58.1 | 52.0 | 46.8 | 64.3 | schematic, slicer |
 | CTLE boost at code 15 (dB) | at least 11 | 17.3 | 16.3 | 19.4 | 17.0 | schematic, ctle |
 | S11 at the pad, worst 10 MHz to 4 GHz (dB) | at most −12 | −17.8 | −15.3 | −15.3 | −17.7 | schematic, frontend |

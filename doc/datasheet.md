@@ -93,7 +93,7 @@ Transistor figures come from the schematic, model figures from the statistical m
 | Model against transistors, eye (%) | 2.7 | 2.9 | 4.6 | 1.1 | lane |
 | Tracking −40 → 105 °C against a fresh training at 105 °C (%) | 120.7 | 100.0 | 100.0 | 102.1 | model |
 | Estimated vertical margin at 1e-12, 105 °C (mV) | 90 | 122 | 122 | 86 | model (estimate) |
-| Slicer offset after trim, worst of 60 (mV) | 6.1 | 4.0 | 5.7 | 10.9 | schematic, 20 seeds |
+| Slicer offset after trim, calibrated and read at the same corner, worst of 60 (mV) | 6.1 | 4.0 | 5.7 | 10.9 | schematic, 20 seeds |
 | CTLE boost at code 15 (dB) | 17.3 | 16.3 | 19.4 | 17.0 | schematic |
 | S11, 10 MHz to 4 GHz (dB) | −17.8 | −15.3 | −15.3 | −17.7 | schematic |
 

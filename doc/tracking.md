@@ -1,6 +1,6 @@
 # Temperature tracking
 
-A camera link is trained once, cold, at power-up. Its cable and front end then warm by more than 100 °C while video runs, and it is not trained again. rx_ctrl keeps adapting h1, dlev and the CTLE code in its track state with the same sign-sign loop it trains with, at the slower track shifts (STEP[7:4] = 7 for h1 and dlev, STEP[15:12] = 11 for the CTLE code, see Lane logic, Adaptation). The trims stay where the cold calibration left them, because calibration needs the front end muted. The question is how much of the eye that leaves at 105 °C, and the answer we sign off is the model's `tracking` row. We also run the transistor lane on the codes that tracking ends with.
+A camera link is trained once, cold, at power-up. Its cable and front end then warm by more than 100 °C while video runs, and it is not trained again. rx_ctrl keeps adapting h1, dlev and the CTLE code in its track state with the same sign-sign loop it trains with, at the slower track shifts (STEP[7:4] = 7 for h1 and dlev, STEP[15:12] = 11 for the CTLE code, see Lane logic, Adaptation). The trims stay where the cold calibration left them, because calibration needs the front end muted. A mismatched slicer's offset moves with temperature, and the cold trims do not follow it. With the trims of a −40 °C calibration held at 105 °C, the worst offset after trim fails the 12 mV limit at ss and at ff. The model's slicers have no offset, so the figures below leave this drift out. The question is how much of the eye that leaves at 105 °C, and the answer we sign off is the model's `tracking` row. We also run the transistor lane on the codes that tracking ends with.
 
 ## Drift run
 
@@ -39,7 +39,7 @@ Model bench, sign-off run on commit 9b37f39, wire 1, model. The codes are read f
 
 ss_cold gives exactly the ss_hot figures because both corners are slow silicon at 0.665 V and the bench simulates both at −40 and 105 °C.
 
-Two readings above 100 % need a word. The model's slicers have no offset, so each calibration stops one trim code either side of zero, whichever side the noise sends its first decision. A trim code is 3.2 to 4.3 mV at 105 °C. At tt the drift and the fresh training end on the same CTLE, h1 and dlev, and their trims differ by two codes on both data slicers, which is the whole 15 mV between them. Figures over 100 % therefore mean the fresh training's calibration landed on the worse side, not that tracking beats training. At ss_hot the cold trims are in fact about 6 mV better than the fresh ones, and the whole shortfall comes from the CTLE code, one step under the fresh training's 6.
+Two readings above 100 % need a word. The model's slicers have no offset, so each calibration stops one trim code either side of zero, whichever side the noise sends its first decision. A trim code is 3.2 to 4.3 mV at 105 °C. At tt the drift and the fresh training end on the same CTLE, h1 and dlev, and their trims differ by two codes on both data slicers, which is the whole 15 mV between them. Figures over 100 % therefore mean the fresh training's calibration landed on the worse side, not that tracking beats training. At ss_hot the cold trims are in fact about 6 mV better than the fresh ones on the model's offset-free slicers, and the whole shortfall comes from the CTLE code, one step under the fresh training's 6.
 
 ## On transistors
 
