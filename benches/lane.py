@@ -286,6 +286,17 @@ def slicer_samples(data, vdd, t_from):
     return edges, y
 
 
+def slicer_by_bit(data, vdd, t_from, bits):
+    """Slicer input at each ck_s edge, by sent bit (nan where none was taken), with the edges and the
+    sent-bit index of the first sample."""
+    times, y = slicer_samples(data, vdd, t_from)
+    first = align_samples(y, bits)
+    n = min(y.size, bits.size - first)
+    y_by_bit = np.full(bits.size, np.nan)
+    y_by_bit[first:first + n] = y[:n]
+    return times, y_by_bit, first
+
+
 def align_samples(y, bits):
     """Sent-bit index of the first slicer sample, found by correlation."""
     symbols = 2.0 * bits - 1.0
@@ -327,10 +338,38 @@ def error_separation(y, e):
     return best + undecided, float(threshold), int(ones.sum()), int(zeros.sum())
 
 
+def error_distance(y, e):
+    """Least total distance (V) from one threshold of the samples that e contradicts, and a constant guess's.
+
+    A one below the threshold, a zero above it and an undecided e (-1) on either side each cost their
+    sample's distance from the threshold, so a slicer that wavers just at its threshold costs little
+    while a bit taken from another slot costs the distance to its level. The cost is convex and
+    piecewise linear in the threshold with its corners at the samples, so the samples are the only
+    thresholds tried, the lowest and highest of them being the constant guesses. Returns (cost,
+    constant), the constant being the cheaper of the two guesses.
+    """
+    ys = np.sort(y)
+    below = y[np.newaxis, :] < ys[:, np.newaxis]         # row: threshold, column: sample
+    above = y[np.newaxis, :] > ys[:, np.newaxis]
+    wrong = ((e == 1)[np.newaxis, :] & below) | ((e == 0)[np.newaxis, :] & above) | (e < 0)[np.newaxis, :]
+    cost = np.where(wrong, np.abs(y[np.newaxis, :] - ys[:, np.newaxis]), 0.0).sum(axis=1)
+    return float(cost.min()), float(min(cost[0], cost[-1]))
+
+
 ERROR_MIN_PAIRS = 32        # slicer samples with an e bit, at every offset tried
 ERROR_MIN_PLACED = 2        # e decisions that the winner's threshold places beyond a constant guess
 ERROR_WINNER_SHARE = 0.5    # the winner misses at most this share of what a constant guess misses
 ERROR_RIVAL_GAP = 0.5       # and every other offset misses a share larger by this much
+
+
+def _single_winner(ranked, key):
+    """The first of ranked if it meets both bars on key, else None."""
+    best = ranked[0]
+    if best[key] > ERROR_WINNER_SHARE:
+        return None
+    if any(s[key] < best[key] + ERROR_RIVAL_GAP for s in ranked[1:]):
+        return None
+    return best
 
 
 def error_stream_offset(y_by_bit, received, centre, span=4):
@@ -338,10 +377,14 @@ def error_stream_offset(y_by_bit, received, centre, span=4):
 
     y_by_bit[k] is the slicer input sampled for sent bit k (nan where none was taken) and
     received[i] is e (0, 1, or -1 undecided) for sent bit offset + i. Each offset within span of
-    centre is scored by its fewest mismatches over every threshold, so the model's threshold is
-    not needed. A winner must beat a constant guess clearly while no other offset comes near it;
-    a tie or a weak minimum raises MeasureError. Returns a dict with offset, mismatches,
-    compared, threshold (V), ones and the score of every offset.
+    centre is scored twice against a constant guess, so the model's threshold is not needed: by
+    the count of decisions that its best threshold contradicts, and by their distance from the
+    threshold (error_distance). A winner must beat the constant guess clearly while no other
+    offset comes near it. The count decides first; where decisions that waver within a few mV of
+    the threshold hide the offset from it, the distance places the stream, and only on the offset
+    that the count also ranks first. A tie, a conflict or a weak minimum raises MeasureError.
+    Returns a dict with offset, mismatches, compared, threshold (V, at the fewest mismatches),
+    ones, placed_by ("count" or "distance") and the score of every offset.
     """
     y_by_bit = np.asarray(y_by_bit)
     received = np.asarray(received)
@@ -361,28 +404,34 @@ def error_stream_offset(y_by_bit, received, centre, span=4):
         if np.count_nonzero(use) < ERROR_MIN_PAIRS:
             raise MeasureError(f"fewer than {ERROR_MIN_PAIRS} slicer samples with an e bit at offset {offset}")
         mismatches, threshold, ones, zeros = error_separation(y[use], e[use])
+        distance, constant_distance = error_distance(y[use], e[use])
         undecided = int(np.count_nonzero(e[use] < 0))
         # a constant guess of the commoner level
         constant = min(ones, zeros) + undecided
-        share = mismatches / constant if constant else 1.0
         scores[offset] = {"offset": offset, "mismatches": mismatches, "compared": int(np.count_nonzero(use)),
                           "threshold": threshold, "ones": ones, "zeros": zeros, "constant": constant,
-                          "share": share}
+                          "share": mismatches / constant if constant else 1.0,
+                          "distance_share": distance / constant_distance if constant_distance > 0 else 1.0}
 
     ranked = sorted(scores.values(), key=lambda s: s["mismatches"] / s["compared"])
     best, rival = ranked[0], ranked[1] if len(ranked) > 1 else None
-    table = ", ".join(f"{s['offset']}: {s['mismatches']}/{s['compared']}" for s in scores.values())
+    table = ", ".join(f"{s['offset']}: {s['mismatches']}/{s['compared']} ({s['distance_share']:.2f})"
+                      for s in scores.values())
     if rival is not None and rival["mismatches"] * best["compared"] == best["mismatches"] * rival["compared"]:
         raise MeasureError(f"e stream offsets {best['offset']} and {rival['offset']} tie ({table})")
     if best["constant"] - best["mismatches"] < ERROR_MIN_PLACED:
         raise MeasureError(f"e holds {best['ones']} ones and {best['zeros']} zeros at offset {best['offset']}, "
                            f"too few of one level to place it ({table})")
+    if _single_winner(ranked, "share") is not None:
+        return dict(best, placed_by="count", scores=scores)
+    by_distance = sorted(scores.values(), key=lambda s: s["distance_share"])
+    if (by_distance[0] is best and by_distance[1]["distance_share"] > best["distance_share"]
+            and _single_winner(by_distance, "distance_share") is not None):
+        return dict(best, placed_by="distance", scores=scores)
     if best["share"] > ERROR_WINNER_SHARE:
         raise MeasureError(f"no offset separates e by the slicer input ({table})")
     close = [s["offset"] for s in ranked[1:] if s["share"] < best["share"] + ERROR_RIVAL_GAP]
-    if close:
-        raise MeasureError(f"e stream offset {best['offset']} has rivals at {close} ({table})")
-    return dict(best, scores=scores)
+    raise MeasureError(f"e stream offset {best['offset']} has rivals at {close} ({table})")
 
 
 def threshold_gap_mv(lane_threshold, model_threshold):
@@ -420,12 +469,7 @@ def measure_lane(corner, bits, data, model, delay, with_energy=True, min_bits=12
     received = {stream: measure.nibbles_to_bits(levels) for stream, levels in nibbles.items()}
     errors, compared, offset_d = measure.compare_bits(bits, received["dout"], bits.size - 1, min_bits=min_bits)
 
-    # slicer input at each ck_s edge, by sent bit
-    times, y = slicer_samples(data, vdd, t_from)
-    first = align_samples(y, bits)
-    n = min(y.size, bits.size - first)
-    y_by_bit = np.full(bits.size, np.nan)
-    y_by_bit[first:first + n] = y[:n]
+    times, y_by_bit, first = slicer_by_bit(data, vdd, t_from, bits)
     sampled = ~np.isnan(y_by_bit)
     eye_plus = measure.conditional_eye(y_by_bit[sampled], bits[sampled], 1)
     eye_minus = measure.conditional_eye(y_by_bit[sampled], bits[sampled], 0)
@@ -440,8 +484,9 @@ def measure_lane(corner, bits, data, model, delay, with_energy=True, min_bits=12
         log(f"lane: e stream against the slicer input: {err}")
         e_stream = {"offset": None, "mismatches": None, "compared": None, "threshold": None, "ones": None}
     else:
-        log("e stream mismatches by offset from d: " + ", ".join(
-            f"{offset - offset_d:+d}: {s['mismatches']}/{s['compared']}" for offset, s in e_stream["scores"].items()))
+        log(f"e stream placed by its {e_stream['placed_by']}; mismatches and distance shares by offset from d: "
+            + ", ".join(f"{offset - offset_d:+d}: {s['mismatches']}/{s['compared']} ({s['distance_share']:.2f})"
+                        for offset, s in e_stream["scores"].items()))
 
     energy = None
     if with_energy:

@@ -12,6 +12,9 @@ ROOT = Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches" / "lane.py")
 lane = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(lane)
+case_spec = importlib.util.spec_from_file_location("error_stream_case", ROOT / "tests" / "cases" / "error_stream_case.py")
+error_case = importlib.util.module_from_spec(case_spec)
+case_spec.loader.exec_module(error_case)
 
 
 def _prbs(n):
@@ -195,7 +198,7 @@ def test_error_stream_offset_counts_stray_and_undecided_bits():
     received[[5, 60]] = 1 - received[[5, 60]]
     received[90] = -1
     found = lane.error_stream_offset(y, received, centre=20)
-    assert (found["offset"], found["mismatches"], found["compared"]) == (20, 3, 150)
+    assert (found["offset"], found["mismatches"], found["compared"], found["placed_by"]) == (20, 3, 150, "count")
 
 
 def test_error_stream_offset_fails_without_a_clear_winner():
@@ -225,6 +228,92 @@ def test_error_stream_offset_fails_without_a_clear_winner():
     single[np.argmax(y[20:170])] = 1
     with pytest.raises(MeasureError, match="too few"):
         lane.error_stream_offset(y, single, centre=20)
+
+
+def test_error_distance_known_answer():
+    y = np.array([0.10, 0.20, 0.30, 0.40])
+    # a clean cut costs nothing; a cut at the top sample leaves the one at 0.3 V 0.1 V under it
+    assert lane.error_distance(y, np.array([0, 0, 1, 1])) == (0.0, pytest.approx(0.1))
+    # one zero 0.1 V over the cut, or one one 0.1 V under it
+    assert lane.error_distance(y, np.array([0, 1, 0, 1])) == (pytest.approx(0.1), pytest.approx(0.2))
+    # a one at the bottom costs twice as much as one next to the cut
+    assert lane.error_distance(y, np.array([1, 0, 0, 1]))[0] == pytest.approx(0.2)
+    # the wrong polarity: the best cut still leaves 0.4 V against 0.5 V for a constant
+    assert lane.error_distance(y, np.array([1, 1, 0, 0])) == (pytest.approx(0.4), pytest.approx(0.5))
+    # an undecided bit costs its distance from the cut, nothing at the cut itself
+    assert lane.error_distance(y, np.array([0, 0, -1, 1]))[0] == 0.0
+    # one between two zeros leaves 0.1 V at either cut that keeps the zeros right
+    assert lane.error_distance(y, np.array([0, -1, 0, 1]))[0] == pytest.approx(0.1)
+
+
+def test_error_distance_ignores_sample_order():
+    y = _slicer_input()
+    e = (y > 0.17).astype(int)
+    e[[3, 40]] = 1 - e[[3, 40]]
+    forward = lane.error_distance(y, e)
+    assert forward[0] > 0
+    assert lane.error_distance(y[::-1], e[::-1]) == pytest.approx(forward, rel=1e-12)
+    order = np.random.default_rng(1).permutation(y.size)
+    assert lane.error_distance(y[order], e[order]) == pytest.approx(forward, rel=1e-12)
+
+
+def _wavering_stream(threshold=0.19, band=0.005, seed=1):
+    """e of a tight slicer input, deciding at random within band of its threshold."""
+    y = _slicer_input(noise=0.005)
+    e = (y > threshold).astype(int)
+    near = np.abs(y - threshold) < band
+    e[near] = np.random.default_rng(seed).integers(0, 2, np.count_nonzero(near))
+    return y, e
+
+
+@pytest.mark.parametrize("true_offset", [17, 20, 23])
+def test_error_stream_offset_places_a_wavering_stream_by_distance(true_offset):
+    # about ten ones, most of them within 5 mV of the threshold: the count of mismatches alone
+    # names no clear winner, their distance does; both sides of the centre
+    y, e = _wavering_stream()
+    received = e[true_offset:true_offset + 150]
+    found = lane.error_stream_offset(y, received, centre=20)
+    assert (found["offset"], found["placed_by"]) == (true_offset, "distance")
+    assert found["mismatches"] >= 5
+    assert found["threshold"] == pytest.approx(0.19, abs=5e-3)
+    # counted alone, the winner misses more than half of what a constant guess misses
+    assert found["share"] > lane.ERROR_WINNER_SHARE
+
+
+def test_error_stream_offset_places_the_ss_hot_lane_stream():
+    # the lane's e stream at ss_hot (tests/cases/error_stream_ss_hot.txt): 14 ones, six decisions
+    # that waver within 4 mV of the threshold, a count rival four bits later
+    y, received, centre = error_case.read_case(ROOT / "tests" / "cases" / "error_stream_ss_hot.txt")
+    found = lane.error_stream_offset(y, received, centre)
+    assert (found["offset"], found["placed_by"], found["mismatches"], found["ones"]) == (centre, "distance", 6, 14)
+    assert found["threshold"] == pytest.approx(0.0859, abs=3e-4)
+    rivals = [s["distance_share"] for s in found["scores"].values() if s is not found["scores"][centre]]
+    assert found["distance_share"] < 0.2 and min(rivals) > 0.8
+
+
+def test_error_stream_offset_distance_places_only_the_count_favourite(monkeypatch):
+    # a distance that favours offset 23 while the count ranks 20 first must not place the stream
+    y, e = _wavering_stream()
+    received = e[20:170]
+
+    def favour_23(y_used, e_used):
+        offset = int(np.flatnonzero(y == y_used[0])[0])
+        return (0.0 if offset == 23 else 1.0), 1.0
+
+    monkeypatch.setattr(lane, "error_distance", favour_23)
+    with pytest.raises(MeasureError, match="rivals|no offset"):
+        lane.error_stream_offset(y, received, centre=20)
+
+
+def test_error_stream_case_reader_fails_on_a_missing_line(tmp_path):
+    text = (ROOT / "tests" / "cases" / "error_stream_ss_hot.txt").read_text()
+    broken = tmp_path / "case.txt"
+    broken.write_text("\n".join(line for line in text.splitlines() if not line.startswith("e ")))
+    with pytest.raises(ValueError, match="centre, y and e"):
+        error_case.read_case(broken)
+    broken.write_text(text.replace("centre ", "centre x"))
+    with pytest.raises(ValueError):
+        error_case.read_case(broken)
 
 
 def test_error_stream_offset_fails_on_missing_or_garbled_input():
