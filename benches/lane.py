@@ -362,14 +362,10 @@ ERROR_WINNER_SHARE = 0.5    # the winner misses at most this share of what a con
 ERROR_RIVAL_GAP = 0.5       # and every other offset misses a share larger by this much
 
 
-def _single_winner(ranked, key):
-    """The first of ranked if it meets both bars on key, else None."""
+def _clear_winner(ranked, key):
+    """Whether the first of ranked meets both bars on key: its own share, and every other's gap to it."""
     best = ranked[0]
-    if best[key] > ERROR_WINNER_SHARE:
-        return None
-    if any(s[key] < best[key] + ERROR_RIVAL_GAP for s in ranked[1:]):
-        return None
-    return best
+    return best[key] <= ERROR_WINNER_SHARE and all(s[key] >= best[key] + ERROR_RIVAL_GAP for s in ranked[1:])
 
 
 def error_stream_offset(y_by_bit, received, centre, span=4):
@@ -422,11 +418,10 @@ def error_stream_offset(y_by_bit, received, centre, span=4):
     if best["constant"] - best["mismatches"] < ERROR_MIN_PLACED:
         raise MeasureError(f"e holds {best['ones']} ones and {best['zeros']} zeros at offset {best['offset']}, "
                            f"too few of one level to place it ({table})")
-    if _single_winner(ranked, "share") is not None:
+    if _clear_winner(ranked, "share"):
         return dict(best, placed_by="count", scores=scores)
     by_distance = sorted(scores.values(), key=lambda s: s["distance_share"])
-    if (by_distance[0] is best and by_distance[1]["distance_share"] > best["distance_share"]
-            and _single_winner(by_distance, "distance_share") is not None):
+    if by_distance[0] is best and _clear_winner(by_distance, "distance_share"):
         return dict(best, placed_by="distance", scores=scores)
     if best["share"] > ERROR_WINNER_SHARE:
         raise MeasureError(f"no offset separates e by the slicer input ({table})")

@@ -168,7 +168,7 @@ Each design failure met on the way, with its cause and its fix. Every figure is 
 
 **Operating point at ss_cold with the logic's output cells.** With the error and trim enables driven through 44 instances of the logic's output cell, the lane's transient operating point at ss_cold failed in dynamic and true gmin and source stepping (singular matrix at a code register line driver), while the same deck with the enables tied to levels converged. Node guesses for each output cell's inner node and output at the levels of the codes (`output_cell_state` in `model/lanedeck.py`) let it converge after dynamic gmin stepping (scratch copy of the lane deck at ss_cold, schematic).
 
-**The error stream lost its offset at ss_hot in a second run of the same lane.** In `.ci/run` on a fresh clone of df6e23c, whose cells, benches and model are those of d988104, the lane at ss_hot ran on thr_e 41 (theta_e 84.4 mV, against 79.5 mV in the sign-off run of d988104), and its error slicer fired on 14 of 126 bits. Six of its decisions wavered within 4 mV of the threshold (between 83.4 and 89.6 mV), so the best offset missed 6 against 11 four bits later, short of the bench's rule for a clear winner, and `error_alignment` and `error_threshold_agreement` had no figure (schematic, lane). The two runs' block runs differ slightly on the same cells (fe_ctle at tt read 3.994 % there and 4.003 % here, the latter again in `signoff sim`), and rx_ctrl's sign-sign training turns that into codes one or two steps apart: `tracking` read 100.0 % at ss_hot there and 110.2 % here. Whether the machine or the build makes the difference was not traced. The bench now also scores each offset by the distance of the contradicted decisions from the threshold, which a slicer wavering at its threshold hardly pays and a stream from another slot pays in full. Where the count names no clear winner, the distance places the stream, with the same bars and only on the offset that the count ranks first. On that run's waveforms (`tests/cases/error_stream_ss_hot.txt`) it places ss_hot at 0, with a distance share of 0.16 against 0.87 or more at every other offset (0.867 one bit later), and the threshold 85.9 mV, 1.5 mV from theta_e; tt, ss_cold and ff_cold are placed by the count as before.
+**The error stream lost its offset at ss_hot in a second run of the same lane.** In `.ci/run` on a fresh clone of df6e23c, whose cells, benches and model are those of d988104, the lane at ss_hot ran on thr_e 41 (theta_e 84.4 mV, against 79.5 mV in the sign-off run of d988104), and its error slicer fired on 14 of 126 bits. Six of its decisions wavered within 4 mV of the threshold (between 83.4 and 89.6 mV), so the best offset missed 6 against 11 four bits later, short of the bench's rule for a clear winner, and `error_alignment` and `error_threshold_agreement` had no figure (schematic, lane). The two runs' block runs differ slightly on the same cells (fe_ctle at tt, schematic against model, read 3.994 % there and 4.003 % here, the latter again in `signoff sim`), and rx_ctrl's sign-sign training turns that into codes one or two steps apart: `tracking` (model) read 100.0 % at ss_hot there and 110.2 % here. Whether the machine or the build makes the difference was not traced. The bench now also scores each offset by the distance of the contradicted decisions from the threshold, which a slicer wavering at its threshold hardly pays and a stream from another slot pays in full. Where the count names no clear winner, the distance places the stream, with the same bars and only on the offset that the count ranks first. On that run's waveforms (`tests/cases/error_stream_ss_hot.txt`) it places ss_hot at 0, with a distance share of 0.16 against 0.87 or more at every other offset (0.867 one bit later), and the threshold 85.9 mV, 1.5 mV from theta_e; tt, ss_cold and ff_cold are placed by the count as before. `.ci/run` on a fresh clone of ebe5578, which made this change, placed ss_hot at 0 by the distance with a gap of 1.52 mV to theta_e (schematic against model, lane, 126 bits of e compared).
 
 ## Model
 
